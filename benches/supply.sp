@@ -1,0 +1,36 @@
+Sictock supply current running and in power-down
+.include spice/sictock.spice
+
+* SUPPLIES AND INPUTS
+* The macro has its own supply source, so the bench's drivers and loads stay out of idd.
+.param trel=20u tpd=1500u tstop=2100u
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Vpd pdsrc 0 PWL(0 0 {trel} 0 {trel+20n} {vdd} {tpd} {vdd} {tpd+20n} 0)
+Vcode code_n 0 0
+Xpdinv pdsrc 0 0 vbench vbench pd sky130_fd_sc_hd__inv_2
+Xc2inv code_n 0 0 vbench vbench code2 sky130_fd_sc_hd__inv_2
+Xc1inv vbench 0 0 vbench vbench code1 sky130_fd_sc_hd__inv_2
+Xc0inv vbench 0 0 vbench vbench code0 sky130_fd_sc_hd__inv_2
+
+* MACRO
+Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+
+* LOADS
+Xclkload clk 0 0 vbench vbench clk_n sky130_fd_sc_hd__inv_1
+Xrdyload ready 0 0 vbench vbench ready_n sky130_fd_sc_hd__inv_1
+Cclk clk 0 50f
+Cready ready 0 50f
+
+.control
+set num_threads=1
+option abstol=1e-15
+save v(vdd) v(pd) v(xdut.osc) i(vdd)
+tran 20n {tstop}
+let osc = v(xdut.osc)
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata supply.dat vdd pd osc idd
+.endc
+.end

@@ -1,0 +1,36 @@
+Sictock wake-up: supply ramp, two releases, READY and settled CLK
+.include spice/sictock.spice
+
+* SUPPLY AND INPUTS
+* The supply ramps with PD high, PD is released, pulsed high mid-cycle, and released again.
+.param tramp=50u trel1=60u tpd=1300u tpdw=40u tstop=3300u
+Vdd vdd 0 PWL(0 0 {tramp} {vdd})
+Vpd pdsrc 0 PWL(0 0 {trel1} 0 {trel1+20n} {vdd} {tpd} {vdd} {tpd+20n} 0 {tpd+tpdw} 0 {tpd+tpdw+20n} {vdd})
+Vcode code_n 0 0
+Xpdinv pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
+Xc2inv code_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
+Xc1inv vdd 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
+Xc0inv vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
+
+* MACRO
+Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+
+* LOADS
+Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1
+Xrdyload ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
+Cclk clk 0 50f
+Cready ready 0 50f
+
+.control
+set num_threads=1
+option abstol=1e-15
+save v(vdd) v(pd) v(clk) v(ready) v(xdut.osc) v(xdut.xcore.vc) v(xdut.vdig)
+tran 20n {tstop}
+let osc = v(xdut.osc)
+let vc = v(xdut.xcore.vc)
+let vdig = v(xdut.vdig)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat vdd pd clk ready osc vc vdig
+.endc
+.end

@@ -1,0 +1,16 @@
+* Sictock wake-up timer macro
+.subckt sictock VDD VSS PD CODE0 CODE1 CODE2 CLK READY
+
+* POWER-DOWN INVERTER
+Xpdinv PD VSS VSS VDD VDD pdb sky130_fd_sc_hd__inv_1
+
+* ANALOG BLOCKS
+Xbias VDD VSS PD pdb CODE0 CODE1 CODE2 vbp vbn sictock_bias
+Xcore VDD VSS PD pdb vbp rst trip_b sictock_core
+Xvreg VDD VSS PD pdb vbp vbn vdig sictock_vreg
+Xclkgen vdig VSS PD trip_b rst pulse pulse_b sictock_clkgen
+Xlshift VDD VSS PD pulse pulse_b osc sictock_lshift
+
+* SEQUENCER
+Xseq osc PD CLK READY VDD VSS sictock_seq
+.ends
