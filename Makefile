@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all schematics netlists seq test signoff clean
+.PHONY: all schematics netlists seq test pytest signoff clean
 
 all: netlists seq
 
@@ -21,6 +21,30 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
+
+# SEQUENCER
+# the Yosys script writes into build/, so BUILD must stay build
+seq: $(BUILD)/spice/sictock_seq.spice
+
+$(BUILD)/sictock_seq.json: rtl/sictock_seq.sv synth/sictock_seq.tcl
+	@mkdir -p $(BUILD)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/sictock_seq.yosys.log -c synth/sictock_seq.tcl
+
+$(BUILD)/spice/sictock_seq.spice: $(BUILD)/sictock_seq.json scripts/seq2spice.py
+	$(PYTHON) scripts/seq2spice.py $< $@
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+# every configuration in signoff/ except the included limits
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,6 @@
 Sictock frequency drift over 0 to 70 C
 * Each temperature starts from a release of PD, so the bias and start-up run as in the product.
-.param trel=10u tstop=800u
+.param trel=10u
 .include benches/release.inc
 
 .control
@@ -10,7 +10,7 @@ set wr_vecnames
 save v(vdd) v(xdut.osc)
 foreach temperature 0 10 27 40 55 70
   option temp=$temperature
-  tran 20n {tstop}
+  tran 1u 800u
   let osc = v(xdut.osc)
   wrdata drift_$temperature.dat vdd osc
 end

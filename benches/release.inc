@@ -18,3 +18,5 @@ Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1
 Xrdyload ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
 Cclk clk 0 50f
 Cready ready 0 50f
+
+.option method=gear

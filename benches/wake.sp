@@ -3,7 +3,7 @@ Sictock wake-up: supply ramp, two releases, READY and settled CLK
 
 * SUPPLY AND INPUTS
 * The supply ramps with PD high, PD is released, pulsed high mid-cycle, and released again.
-.param tramp=50u trel1=60u tpd=1300u tpdw=40u tstop=3300u
+.param tramp=50u trel1=60u tpd=1300u tpdw=40u
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vpd pdsrc 0 PWL(0 0 {trel1} 0 {trel1+20n} {vdd} {tpd} {vdd} {tpd+20n} 0 {tpd+tpdw} 0 {tpd+tpdw+20n} {vdd})
 Vcode code_n 0 0
@@ -21,11 +21,15 @@ Xrdyload ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
 Cclk clk 0 50f
 Cready ready 0 50f
 
+* The kit's flip-flops settle into the wrong state on microsecond steps unless reltol is
+* tightened, so the benches that judge the sequencer run with reltol=1e-5.
+.option method=gear trtol=1 reltol=1e-5
+
 .control
 set num_threads=1
 option abstol=1e-15
 save v(vdd) v(pd) v(clk) v(ready) v(xdut.osc) v(xdut.xcore.vc) v(xdut.vdig)
-tran 20n {tstop}
+tran 1u 3300u
 let osc = v(xdut.osc)
 let vc = v(xdut.xcore.vc)
 let vdig = v(xdut.vdig)

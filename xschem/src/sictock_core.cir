@@ -1,12 +1,12 @@
 .subckt sictock_core VDD VSS PD PDB vbp rst trip_b
 * UNIT SOURCES
-XMP11 g vbp VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ; unit, IB into the pair diode
-XMP13 vg13 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ; unit, IB into the comparator diode
+XMP11 g vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; unit, IB into the pair diode
+XMP13 vg13 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; unit, IB into the comparator diode
 * CHARGING SOURCE
-XMP14A cs vbp VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ; 2 x 2 units, IB with half the unit's mismatch
-XMP14B cs vbp VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ; 2 x 2 units, IB with half the unit's mismatch
-XMP14C vcomp vbp cs VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ; 2 x 2 units, IB with half the unit's mismatch
-XMP14D vcomp vbp cs VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ; 2 x 2 units, IB with half the unit's mismatch
+XMP14A cs vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; 2 x 2 units, IB with half the unit's mismatch
+XMP14B cs vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; 2 x 2 units, IB with half the unit's mismatch
+XMP14C vcomp vbp cs VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; 2 x 2 units, IB with half the unit's mismatch
+XMP14D vcomp vbp cs VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; 2 x 2 units, IB with half the unit's mismatch
 * REFERENCE PAIR
 XMN11 vref g VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=1 ; pair unit at 2 IB, centre of the 5 x 5 array
 XMN12_1 g g vref VSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=1 ; pair unit, 24 of them give VREF = Ut ln 49

@@ -1,0 +1,180 @@
+Sictock bias start-up: supply ramps of 10 us and 1 ms and two power-down releases
+
+* SUPPLIES
+* Cells A and B see supply ramps with PD low, cells C, L and H a steady supply and two PD releases.
+Vsa sa 0 PWL(0 0 10u 0 20u {vdd})
+Vsb sb 0 PWL(0 0 10u 0 1010u {vdd})
+Vsc sc 0 {vdd}
+Vca sa vdda 0
+Vcb sb vddb 0
+Vcc sc vddc 0
+Vdrain dl 0 0.9
+
+* INPUTS
+* PD and CODE reach each cell through kit inverters, and PDB from a second inverter on PD.
+Vrel rel 0 PWL(0 0 100u 0 100.02u {vdd} 1100u {vdd} 1100.02u 0 1400u 0 1400.02u {vdd})
+Vlo lo 0 0
+Xpda sa 0 0 sa sa pda sky130_fd_sc_hd__inv_2
+Xpdb sb 0 0 sb sb pdb sky130_fd_sc_hd__inv_2
+Xpdc rel 0 0 sc sc pdc sky130_fd_sc_hd__inv_2
+Xpdba pda 0 0 sa sa pdba sky130_fd_sc_hd__inv_2
+Xpdbb pdb 0 0 sb sb pdbb sky130_fd_sc_hd__inv_2
+Xpdbc pdc 0 0 sc sc pdbc sky130_fd_sc_hd__inv_2
+Xhia lo 0 0 sa sa hia sky130_fd_sc_hd__inv_2
+Xloa sa 0 0 sa sa loa sky130_fd_sc_hd__inv_2
+Xhib lo 0 0 sb sb hib sky130_fd_sc_hd__inv_2
+Xlob sb 0 0 sb sb lob sky130_fd_sc_hd__inv_2
+Xhic lo 0 0 sc sc hic sky130_fd_sc_hd__inv_2
+Xloc sc 0 0 sc sc loc sky130_fd_sc_hd__inv_2
+
+* CELLS
+* A, B and C run the nominal code 100, L the lowest (000) and H the highest (111).
+Xa vdda 0 pda pdba loa loa hia vbpa vbna sictock_bias
+Xb vddb 0 pdb pdbb lob lob hib vbpb vbnb sictock_bias
+Xc vddc 0 pdc pdbc loc loc hic vbpc vbnc sictock_bias
+Xl vddc 0 pdc pdbc loc loc loc vbpl vbnl sictock_bias
+Xh vddc 0 pdc pdbc hic hic hic vbph vbnh sictock_bias
+
+* LOADS
+* Seven PMOS and four NMOS units on each cell, as the core and regulator load it.
+* IB is read through the first unit of each kind.
+Xpa0 ipa vbpa sa sa sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vipa ipa dl 0
+Xpa1 dl vbpa sa sa sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpa2 dl vbpa sa sa sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpa3 dl vbpa sa sa sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpa4 dl vbpa sa sa sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpa5 dl vbpa sa sa sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpa6 dl vbpa sa sa sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xna0 ina vbna 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vina dl ina 0
+Xna1 dl vbna 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xna2 dl vbna 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xna3 dl vbna 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpb0 ipb vbpb sb sb sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vipb ipb dl 0
+Xpb1 dl vbpb sb sb sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpb2 dl vbpb sb sb sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpb3 dl vbpb sb sb sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpb4 dl vbpb sb sb sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpb5 dl vbpb sb sb sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpb6 dl vbpb sb sb sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnb0 inb vbnb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vinb dl inb 0
+Xnb1 dl vbnb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnb2 dl vbnb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnb3 dl vbnb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpc0 ipc vbpc sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vipc ipc dl 0
+Xpc1 dl vbpc sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpc2 dl vbpc sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpc3 dl vbpc sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpc4 dl vbpc sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpc5 dl vbpc sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpc6 dl vbpc sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnc0 inc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vinc dl inc 0
+Xnc1 dl vbnc 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnc2 dl vbnc 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnc3 dl vbnc 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpl0 ipl vbpl sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vipl ipl dl 0
+Xpl1 dl vbpl sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpl2 dl vbpl sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpl3 dl vbpl sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpl4 dl vbpl sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpl5 dl vbpl sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpl6 dl vbpl sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnl0 inl vbnl 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vinl dl inl 0
+Xnl1 dl vbnl 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnl2 dl vbnl 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnl3 dl vbnl 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xph0 iph vbph sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Viph iph dl 0
+Xph1 dl vbph sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xph2 dl vbph sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xph3 dl vbph sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xph4 dl vbph sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xph5 dl vbph sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xph6 dl vbph sc sc sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnh0 inh vbnh 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vinh dl inh 0
+Xnh1 dl vbnh 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnh2 dl vbnh 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnh3 dl vbnh 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.control
+set num_threads=1
+option abstol=1e-15 method=gear
+save i(Vipa) i(Vipb) i(Vipc) i(Vipl) i(Viph) i(Vinc) i(Vcc) v(vbpc) v(vbnc) v(xc.vg)
+save @m.xc.xmpm.msky130_fd_pr__pfet_01v8[id] @m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id] @m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id]
+tran 1u 3000u 0 2u
+
+* SETTLED VALUES
+* Every start is over by 2.8 ms (C's second release is 1.4 ms old), so this window is the settled reference.
+meas tran iba avg i(Vipa) from=2800u to=3000u
+meas tran ibb avg i(Vipb) from=2800u to=3000u
+meas tran ibc avg i(Vipc) from=2800u to=3000u
+meas tran ibl avg i(Vipl) from=2800u to=3000u
+meas tran ibh avg i(Viph) from=2800u to=3000u
+meas tran ibnc avg i(Vinc) from=2800u to=3000u
+meas tran iddc avg i(Vcc) from=2800u to=3000u
+meas tran ipdc avg i(Vcc) from=1350u to=1400u
+meas tran vbp avg v(vbpc) from=2800u to=3000u
+meas tran vbn avg v(vbnc) from=2800u to=3000u
+meas tran vg avg v(xc.vg) from=2800u to=3000u
+meas tran ibc_late avg i(Vipc) from=2400u to=2600u
+let istart = abs(@m.xc.xmpm.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id])
+meas tran istat avg istart from=2800u to=3000u
+
+* START TIMES
+* Each start is the last 2% crossing after its event, and counts only if the error stays under 2% at the end of its window.
+let ea = abs(i(Vipa)/iba - 1)
+let eb = abs(i(Vipb)/ibb - 1)
+let ec = abs(i(Vipc)/ibc - 1)
+meas tran ta when ea=0.02 cross=LAST
+meas tran tb when eb=0.02 cross=LAST
+meas tran tc1 when ec=0.02 cross=LAST from=100u to=1099u
+meas tran tc2 when ec=0.02 cross=LAST from=1400u to=3000u
+meas tran ea_end find ea at=3000u
+meas tran eb_end find eb at=3000u
+meas tran ec1_end find ec at=1099u
+meas tran ec2_end find ec at=3000u
+
+let ok = ea_end lt 0.02 and eb_end lt 0.02 and ec1_end lt 0.02 and ec2_end lt 0.02
+if ok
+  let start_a = (ta - 20u) * 1e6
+  let start_b = (tb - 1010u) * 1e6
+  let start_c1 = (tc1 - 100u) * 1e6
+  let start_c2 = (tc2 - 1400u) * 1e6
+  let start_us = max(max(start_a, start_b), max(start_c1, start_c2))
+  echo "start_ramp10_us = $&start_a"
+  echo "start_ramp1m_us = $&start_b"
+  echo "start_release1_us = $&start_c1"
+  echo "start_release2_us = $&start_c2"
+  echo "start_us = $&start_us"
+else
+  echo "a start did not settle within 2%: ea_end=$&ea_end eb_end=$&eb_end ec1_end=$&ec1_end ec2_end=$&ec2_end"
+end
+let ib_na = ibc * 1e9
+let ibn_na = ibnc * 1e9
+let ib_code000_na = ibl * 1e9
+let ib_code111_na = ibh * 1e9
+let tail_pct = (ibc_late / ibc - 1) * 100
+let static_na = istat * 1e9
+let idd_ib = iddc / ibc
+let ipd_na = ipdc * 1e9
+echo "ib_na = $&ib_na"
+echo "ibn_na = $&ibn_na"
+echo "ib_code000_na = $&ib_code000_na"
+echo "ib_code111_na = $&ib_code111_na"
+echo "tail_pct = $&tail_pct"
+echo "static_na = $&static_na"
+echo "idd_ib = $&idd_ib"
+echo "ipd_na = $&ipd_na"
+echo "vbp_v = $&vbp"
+echo "vbn_v = $&vbn"
+echo "vg_v = $&vg"
+.endc
+.end

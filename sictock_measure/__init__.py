@@ -1,0 +1,1 @@
+"""Post scripts of the Sictock benches: figures from ngspice wrdata files."""
