@@ -30,7 +30,7 @@ Cosc osc VSS 5f ; sequencer clock wiring
 
 * LOOP BREAK
 * The inductor closes the loop at DC and opens it for AC, where the capacitor drives the sense input.
-Lbreak vdig fb 1e9
+Lbreak vdig fb 1e12
 Cbreak fb inj 1
 Vinj inj VSS dc 0 ac 1
 
@@ -40,7 +40,7 @@ save vdig fb
 op
 let vdig_v = v(vdig)
 print vdig_v
-ac dec 40 1m 100meg
+ac dec 40 0.1 100meg
 let loop = -v(vdig) / v(fb)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)

@@ -8,6 +8,8 @@ Vsc sc 0 {vdd}
 Vca sa vdda 0
 Vcb sb vddb 0
 Vcc sc vddc 0
+Vcl sc vddl 0
+Vch sc vddh 0
 Vdrain dl 0 0.9
 
 * INPUTS
@@ -32,8 +34,8 @@ Xloc sc 0 0 sc sc loc sky130_fd_sc_hd__inv_2
 Xa vdda 0 pda pdba loa loa hia vbpa vbna sictock_bias
 Xb vddb 0 pdb pdbb lob lob hib vbpb vbnb sictock_bias
 Xc vddc 0 pdc pdbc loc loc hic vbpc vbnc sictock_bias
-Xl vddc 0 pdc pdbc loc loc loc vbpl vbnl sictock_bias
-Xh vddc 0 pdc pdbc hic hic hic vbph vbnh sictock_bias
+Xl vddl 0 pdc pdbc loc loc loc vbpl vbnl sictock_bias
+Xh vddh 0 pdc pdbc hic hic hic vbph vbnh sictock_bias
 
 * LOADS
 * Seven PMOS and four NMOS units on each cell, as the core and regulator load it.

@@ -24,12 +24,12 @@ def column_name(word):
     return name
 
 
-def read(path, columns):
+def read(path, columns, scale="time"):
     """Return {name: array} for the named columns of a wrdata file.
 
     The file is written with wr_singlescale and wr_vecnames: a header of
-    vector names, then one row of numbers per time point, time first.
-    Lines starting with '#' are allowed before the header only.
+    vector names, then one row of numbers per point, the scale (time or
+    frequency) first. Lines starting with '#' are allowed before the header only.
     """
     path = Path(path)
     try:
@@ -44,8 +44,8 @@ def read(path, columns):
     header = [column_name(word) for word in lines[0][1].split()]
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: a column name appears twice in {header}")
-    if header[0] != "time":
-        raise MeasureError(f"{path}: the first column is {header[0]}, not time")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: the first column is {header[0]}, not {scale}")
     missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in {header}")
@@ -66,8 +66,8 @@ def read(path, columns):
         raise MeasureError(f"{path}: fewer than two time points")
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time goes backwards")
-    return {name: data[:, header.index(name)] for name in ["time", *columns]}
+        raise MeasureError(f"{path}: {scale} goes backwards")
+    return {name: data[:, header.index(name)] for name in [scale, *columns]}
 
 
 # EDGES

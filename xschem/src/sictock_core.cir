@@ -37,8 +37,8 @@ XMN12_24 g g vref VSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=1 ; pair unit, 24 of t
 XMN13 vg13 vg13 vref VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; unit, matched to MN14 for the comparator offset
 XMN14 vcomp vg13 vc VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; unit, carries IB into C until VC reaches VREF
 * FIRST GATE
-XMN17 trip_b vcomp VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 nf=1 ; small for Cx, W/L puts the trip at least 8 Ut above VREF at ff and 70 C
-XMP17 trip_b vbp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ; about 4 IB pull-up, flows only while vcomp is high
+XMN17 trip_b vcomp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; smallest gate for Cx, W/L puts the trip at least 8 Ut above VREF at ff and 70 C
+XMP17 trip_b vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ; about 2 IB pull-up, flows only while vcomp is high
 * TIMING CAPACITOR
 XC1 vc VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 ; about 0.9 pF, sets the core period with IB and VREF
 * RESET SWITCH

@@ -1,0 +1,94 @@
+Design notes
+============
+
+These notes keep each design failure met while building the first cut, with its cause and
+the fix, and the CPU times that size the benches. Figures name the run that made them.
+"Work deck" means a deck outside the repository that was run once while designing.
+
+Core and clock-form generator
+-----------------------------
+
+- **First gate with its source on VREF.** The first gate on vcomp was an NMOS copy of MN13
+  with its source on VREF, so its trip would equal VG13. At release vcomp rose before VG13,
+  the gate worked as a source follower and lifted VREF to 1.1 V, because VREF is only held by
+  MN11. Fix: the first gate's source is on VSS. It sits in the core, loaded by a PMOS source
+  from vbp, and its output trip_b goes to the clock-form generator.
+- **Stacked first gate with a diode.** A second try put a diode under the first gate to lift
+  its trip. Its low level was the diode's 0.5 V, which is no logic level. Fix: one small
+  device (W=0.42, L=0.5) with a 2 IB pull-up.
+- **Pair gate charged by IB alone.** After release the pair gate (25 units) took about
+  250 us to reach its level, and VREF and the first periods were wrong meanwhile (core work
+  deck, tt). This is the second review's first case. Fix: MIM capacitors from PDB to the
+  pair gate and to VG13 lift both near their levels when PDB rises. PD clamps both to VSS,
+  so every release starts from the same charge.
+- **Comparator overhead.** The period came out 98 us where C VREF / IB gave about 60 us
+  (core work deck, tt, C = 1.38 pF). The current-mode comparator leaves VC rising as
+  Ut ln(1 + t / tau) past its balance point, with tau = C Ut / IB, and vcomp must charge its
+  own capacitance to the trip. Since VREF is only about 4 Ut, this takes 25 to 30% of the
+  period whatever C is. The core bench prints it as overhead_pct. Fix: C is sized from the
+  whole period, and the first gate's gate area was cut to keep vcomp light.
+- **Clock-form generator leakage.** Output stages at L=0.15 leaked about 4.5 nA from vdig at
+  ff_hot, which the regulator had to source (regulator work deck). Fix: L=0.5 throughout.
+- **Switched charge on vdig.** A MOS load on the minimum-width node made the generator draw
+  1.35 nA from vdig (core work deck, tt). The slow rise of trip_b already holds the reset for
+  about 1.5 us, far longer than the discharge of C, so the load was removed (0.94 nA).
+
+Bias
+----
+
+- **Line 24 %/V.** The nfet unit moves about 11 %/V in weak inversion and MN3's drains
+  followed VDD. Fix: an NMOS cascode on vg holds them near 0.25 V. Then MPj's drain still
+  followed VDD (2.2 %/V). Fix: MPj as two parallel stacks of two units (1.16 %/V at tt).
+- **Loop stuck after a 1 ms ramp.** The kick fired at about 0.9 V, the loop could not hold
+  there, and its weak current kept the 0.2 pF memory node charged, so the kick never fired
+  again. Fix: a 1 pF memory node, which a loop that weak cannot follow up a 1.8 V/ms ramp.
+- **No operating point at ss.** A kick stack of W=0.42, L=20 nfets failed to converge, even
+  with uic. Fix: W=0.5.
+- **Slow settling.** With every device a 100 um2 unit, vbn carried about 6.6 pF and vbp
+  4.4 pF, each driven by a diode at IB inside a positive-feedback loop of gain 0.57.
+  start_us was 1.2 to 1.6 ms at the three corners (startup bench, first cut). Fix: units of
+  36 um2 outside the bias, and a smaller loop inside it (see below).
+
+Regulator
+---------
+
+- **Replica at minimum length.** A pfet_01v8 at L=0.15 carries 2.5 nA at only 0.12 V at
+  ff_hot, which is its leakage, so the replica set no voltage. Fix: both replica devices at
+  L=0.5.
+- **DC gain near 40 dB.** Lengthening the pair and mirror from L=4 to L=8 gained 2 dB. The
+  nfet in weak inversion keeps gm/gds near 130. We accepted 40 dB.
+- **Capacitor between dip and slew.** A larger MOS capacitor that holds the dip under 5%
+  against the clock-form generator pushes the slew after release past 150 us at ss_cold.
+  A pfet capacitor slewed faster but dipped as much.
+- **No place to break the loop.** The OTA's inverting input was vdig inside the cell, so no
+  bench could open the loop. Fix: the cell has a sense port (fb), tied to vdig in the macro
+  top, and the regulator bench breaks the loop there with an inductor and a capacitor.
+
+Level shifter and sequencer
+---------------------------
+
+- **Level shifter leakage.** Minimum-length inputs and output drew 0.25 nA idle at tt.
+  Fix: L=0.3 (8 pA). Loads of L=2 switched more gate charge every cycle (1.23 nA average);
+  L=1 brought it to 0.90 nA and still switches at ss_cold with vdig at 0.9 V.
+- **Five reset inverters.** dfflibmap put a clkinv_1 before every flop's reset. Fix:
+  opt_merge -share_all leaves one.
+- **Flip-flops losing their state.** In the whole macro with microsecond steps the kit's
+  dfrtp_1 changed state while osc was steady, so READY came on the fourth edge or never
+  (wake work decks, tt). Neither gear with trtol=1 nor a 100 ns step cured it. Fix: the
+  wake and supply benches run with reltol=1e-5, which counts correctly with 1 us steps.
+
+Benches
+-------
+
+- **Print step as maximum step.** With ``tran 20n`` ngspice limits its step to 20 ns, and the
+  wake bench took 8 min 23 s for 3.3 ms at tt. With ``tran 1u`` and reltol=1e-5 it takes
+  about 3 min 20 s per ms at tt (300 us in 60 s).
+- **Trapezoidal ringing.** With the default method, logic nodes rang by a few millivolts at
+  every step. The benches use gear.
+
+CPU time
+--------
+
+The cost of one simulated millisecond of the wake bench at ss_cold, measured before the
+bench lengths were fixed: 85 s of CPU for 1 ms (first-cut bias, gear, trtol=1,
+reltol=1e-5, ``signoff sim`` of a 1 ms copy of the wake bench). At tt a 300 us copy took 60 s.
