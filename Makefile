@@ -3,9 +3,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all schematics netlists seq test pytest signoff clean
+.PHONY: all deps schematics netlists seq run test pytest signoff clean
 
 all: netlists seq
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # SCHEMATICS
 # the .sch files are typed out from xschem/src and committed
@@ -33,8 +37,14 @@ $(BUILD)/sictock_seq.json: rtl/sictock_seq.sv synth/sictock_seq.tcl
 $(BUILD)/spice/sictock_seq.spice: $(BUILD)/sictock_seq.json scripts/seq2spice.py
 	$(PYTHON) scripts/seq2spice.py $< $@
 
+# MAIN JOB
+# the wake and supply benches at tt: CLK, READY time and supply current
+run: deps all
+	signoff sim signoff/sictock.toml wake --corner tt
+	signoff sim signoff/sictock.toml supply --corner tt
+
 # TESTS
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF

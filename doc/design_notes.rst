@@ -44,10 +44,32 @@ Bias
   again. Fix: a 1 pF memory node, which a loop that weak cannot follow up a 1.8 V/ms ramp.
 - **No operating point at ss.** A kick stack of W=0.42, L=20 nfets failed to converge, even
   with uic. Fix: W=0.5.
-- **Slow settling.** With every device a 100 um2 unit, vbn carried about 6.6 pF and vbp
-  4.4 pF, each driven by a diode at IB inside a positive-feedback loop of gain 0.57.
-  start_us was 1.2 to 1.6 ms at the three corners (startup bench, first cut). Fix: units of
-  36 um2 outside the bias, and a smaller loop inside it (see below).
+- **Slow settling, first cut.** With every device a 100 um2 unit, vbn carried about 6.6 pF
+  and vbp 4.4 pF, each driven by a diode at IB inside a positive-feedback loop of gain 0.57.
+  start_us was 1428, 1632 and 1216 us at tt, ss_cold and ff_hot (startup bench).
+- **Slow settling, second cut.** The mirror units outside the bias became 36 um2 (W=3,
+  L=12), MPd, MPj and MN4 were built as 2 x 2 of them, and the N mirror became 26 units of
+  9 um2 at the nominal code, so MN3 has about MN4's area. start_us fell to 479, 613 and
+  370 us. The loop's small-signal time constant was still about 136 us at tt, and the kick
+  overshoots (IB 80 to 350 times its final value within 2 us), so the tail comes down from
+  above: +47% 100 us after release, +7.5% at 300 us. The wake bench then gave a first CLK
+  period 5.5% off at tt.
+- **Unit current.** On this kit the W=3, L=12 unit carries 3.51 nA where the W=5, L=20 unit
+  carried 2.54 nA at the same gate voltage, although W/L is the same. Fix: the bias's diodes
+  are built from the new unit, so vbp and vbn stay the unit's gate voltages at IB.
+- **Clamp on vbp during the kick (third attempt, rejected).** A switched pfet diode held vbp
+  near 20 IB while the kick was on, so vbn and vg landed close to their levels. A single
+  release at ss_cold settled in 54 us, but the landing moved by hundreds of microseconds for
+  a 1 um change of width, the kick fired before a slow supply ramp ended (start_us 708, 763
+  and 603 us), and PD did not reset the clamp, so a second release was slower than the first.
+  The second cut was kept.
+- **Twice the current (fourth attempt).** MN1 was cut from 12 to 6 segments and MN2 from 8 to
+  4, so IB is 5.5 nA at tt where the plan had 2.5 nA. Every node of the loop then moves
+  twice as fast for the same capacitance. start_us is 218 us at tt (startup bench). C was
+  resized to 2.1 pF for the same period, and the macro draws about twice the current of the
+  plan, still under half of the 120 nA limit. The inversion level of MN1 rose, so mi at the
+  nominal code fell from 1.05 to 0.93, which suits the core: the frequency drift at tt fell
+  from 360 to 136 ppm/C (drift bench, tt).
 
 Regulator
 ---------

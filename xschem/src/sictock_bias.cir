@@ -73,26 +73,16 @@ XMN3g4_13 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched 
 XMNc vbp vg d3 VSS sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ; cascode holds N's drains low for line
 
 * DEGENERATION MN1 AND MN2
-XMN1_0 vx vg m1_1 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_1 m1_1 vg m1_2 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_2 m1_2 vg m1_3 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_3 m1_3 vg m1_4 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_4 m1_4 vg m1_5 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_5 m1_5 vg m1_6 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_6 m1_6 vg m1_7 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_7 m1_7 vg m1_8 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_8 m1_8 vg m1_9 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_9 m1_9 vg m1_10 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_10 m1_10 vg m1_11 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
-XMN1_11 m1_11 vg VSS VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 12 x 20 um sets IB
+XMN1_0 vx vg m1_1 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
+XMN1_1 m1_1 vg m1_2 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
+XMN1_2 m1_2 vg m1_3 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
+XMN1_3 m1_3 vg m1_4 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
+XMN1_4 m1_4 vg m1_5 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
+XMN1_5 m1_5 vg VSS VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
 XMN2_0 vg vg m2_1 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
 XMN2_1 m2_1 vg m2_2 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
 XMN2_2 m2_2 vg m2_3 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
-XMN2_3 m2_3 vg m2_4 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
-XMN2_4 m2_4 vg m2_5 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
-XMN2_5 m2_5 vg m2_6 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
-XMN2_6 m2_6 vg m2_7 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
-XMN2_7 m2_7 vg vx VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
+XMN2_3 m2_3 vg vx VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
 
 * CODE
 XMPi0 code0_b CODE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-downs

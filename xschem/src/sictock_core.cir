@@ -40,7 +40,7 @@ XMN14 vcomp vg13 vc VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; unit, carries IB
 XMN17 trip_b vcomp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; smallest gate for Cx, W/L puts the trip at least 8 Ut above VREF at ff and 70 C
 XMP17 trip_b vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ; about 2 IB pull-up, flows only while vcomp is high
 * TIMING CAPACITOR
-XC1 vc VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 ; about 0.9 pF, sets the core period with IB and VREF
+XC1 vc VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; about 2.1 pF, sets the 61 us core period with IB, VREF and the comparator overhead
 * RESET SWITCH
 XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; stacked, discharges C in a few ns, leaks little when hot
 XMN16B rs rst VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; stacked, discharges C in a few ns, leaks little when hot

@@ -1,17 +1,20 @@
-* Macro released from power-down at trel, nominal code, outputs loaded
+* Macro running from the operating point, nominal code, outputs loaded
+* PD is low from the start, so the operating point holds the running bias. VC starts
+* discharged, which begins the first ramp at once.
 .include spice/sictock.spice
 
 * SUPPLY AND INPUTS
 Vdd vdd 0 {vdd}
-Vpd pdsrc 0 PWL(0 0 {trel} 0 {trel+20n} {vdd})
+Vpdin pdin 0 {vdd}
 Vcode code_n 0 0
-Xpdinv pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
+Xpdinv pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
 Xc2inv code_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
 Xc1inv vdd 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
 Xc0inv vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 
 * MACRO
 Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+.ic v(xdut.xcore.vc)=0
 
 * LOADS
 Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1
