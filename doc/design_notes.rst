@@ -5,6 +5,20 @@ These notes keep each design failure met while building the first cut, with its 
 the fix, and the CPU times that size the benches. Figures name the run that made them.
 "Work deck" means a deck outside the repository that was run once while designing.
 
+Changes to the plan
+-------------------
+
+The first cut departs from the plan in six places. Each follows from a failure below.
+
+- The first gate on vcomp sits in the core, as a small nfet to VSS loaded by about 2 IB
+  from vbp. Its output trip_b goes to the clock-form generator. The core's ports are
+  VDD VSS PD PDB vbp rst trip_b, and the generator's are vdig VSS PD trip_b rst pulse pulse_b.
+- The regulator senses vdig at its own port fb, tied to vdig in the macro top.
+- The bias gives a settling flag (port settling) that holds the core's ramp after release.
+- IB is about 5.5 nA at tt, 27 C, twice the plan's, and C is 2.1 pF.
+- Every copy of IB outside the bias is a 36 um2 unit (W=3, L=12) in place of 100 um2.
+- The comparator's overhead is 22 to 34% of the period, not 3 to 10%, and C is sized with it.
+
 Core and clock-form generator
 -----------------------------
 
@@ -27,6 +41,14 @@ Core and clock-form generator
   own capacitance to the trip. Since VREF is only about 4 Ut, this takes 25 to 30% of the
   period whatever C is. The core bench prints it as overhead_pct. Fix: C is sized from the
   whole period, and the first gate's gate area was cut to keep vcomp light.
+- **Charge dumped into C at release.** The bias kick drives vbp far down for a few
+  microseconds, and the charging source dumped about 1.5 C VREF into C before the first
+  ramp, so the first osc edge came 3.8 us after release at tt and READY followed seven real
+  charges (wake bench, tt, found by the review of the changes). The wake bench's charge
+  count had passed it, because the dump rose from 0 to the peak. Fix: the bias gives a
+  settling flag from its start-up memory node, which climbs to VDD on about IB after the
+  kick, and the core holds VC and vcomp at VSS while the flag is high. The wake bench now
+  counts a charge only if its rise takes at least half a settled ramp.
 - **Clock-form generator leakage.** Output stages at L=0.15 leaked about 4.5 nA from vdig at
   ff_hot, which the regulator had to source (regulator work deck). Fix: L=0.5 throughout.
 - **Switched charge on vdig.** A MOS load on the minimum-width node made the generator draw
@@ -114,3 +136,12 @@ CPU time
 The cost of one simulated millisecond of the wake bench at ss_cold, measured before the
 bench lengths were fixed: 85 s of CPU for 1 ms (first-cut bias, gear, trtol=1,
 reltol=1e-5, ``signoff sim`` of a 1 ms copy of the wake bench). At tt a 300 us copy took 60 s.
+
+Code span
+---------
+
+The wake bench ran once at the lowest and highest codes at tt (copies of the wake bench with
+the code inverters changed): CLK is 4.59 kHz at code 000 and 14.6 kHz at code 111, against
+8.33 kHz at the nominal code 100. A code step therefore moves the frequency far outside
+8 kHz +-10%, as the review's tenth case expected, and a later trim must pair each loop-gain
+step with a step of C.

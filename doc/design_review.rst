@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan, and each fault below was shown with a failing case. The plan was then fixed. A
-second review of the plan found two more cases (R1 and R2). The table gives each case, its
+second review of the plan found two more cases (R1 and R2). The first cut changed the plan in
+six places (design notes), and a reviewer with no part in the design reviewed those changes
+by hand calculation against the specification and the plan (C1 to C5). The table gives each case, its
 severity, the fix in the design or the reason for none, and the test or run that covers it.
 Where that test is not built yet, the table says so, and the item is on signoff/pending.
 
@@ -56,8 +58,9 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - medium
      - Matched gates on vbp and vbn of 4 to 8 pF settle in 230 to 720 us, so READY misses
        1 ms at ss_cold.
-     - Mirror units of 36 um2 outside the bias, a smaller bias loop, start-up kicks on the
-       pair gate and VG13. The first cut with 100 um2 units took 1.2 to 1.6 ms.
+     - Mirror units of 36 um2 outside the bias, a smaller N mirror, IB of 5.5 nA in place
+       of 2.5 nA, and start-up kicks on the pair gate and VG13. The first cut with 100 um2
+       units took 1.2 to 1.6 ms to settle, the second 0.37 to 0.61 ms.
      - Startup bench (start_us) and wake bench (ready_us, first_err_pct) at every corner.
    * - DR7
      - medium
@@ -85,7 +88,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - A CODE step moves the frequency as well as the drift.
      - Only the nominal code is held to rows. The later trim must pair each loop-gain step
        with a step of C.
-     - The wake bench at the lowest and highest codes at tt, run once, is not run yet.
+     - The wake bench at the lowest and highest codes at tt, run once: 4.59 kHz at code 000
+       and 14.6 kHz at code 111, against 8.33 kHz at 100 (design notes).
    * - DR11
      - medium
      - The drift deck runs six temperatures in series from start-up and takes 5 to 21
@@ -105,3 +109,37 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - A line figure from the end points alone passes a frequency that peaks at 1.8 V.
      - line_pct_v is the steeper of the two 0.2 V segments.
      - tests/test_points.py: the peaked case (7.80, 8.00 and 7.82 kHz) gives 12.5 %/V.
+   * - C1
+     - high
+     - From C = 2.07 pF, VREF = Ut ln 48 and IB = 5.5 nA, C VREF / IB is 37.7 us, so with a
+       22% overhead CLK would be 10.9 kHz, outside 7.2 to 8.8 kHz.
+     - None needed. The case does not hold: VREF is 0.12 V in simulation, not 0.10 V
+       (MN11 sits at the edge of saturation and in moderate inversion), and the core bench
+       reads C VREF / IB from the ramp itself.
+     - Wake bench at tt: 8.33 kHz. Core bench: ramp_us and period_us.
+   * - C2
+     - medium
+     - The comparator's overhead depends on Cx dVx / (C Ut), which falls with temperature,
+       so it alone could drift 350 to 790 ppm/C against the 150 ppm/C that the plan booked.
+     - None in the design. The nominal code's IB exponent (0.93) offsets it, and the drift
+       row holds the sum at every corner.
+     - Drift bench at every corner (92 to 307 ppm/C in the first full run).
+   * - C3
+     - medium
+     - At release the bias kick drives vbp far down, and the charging source dumps about
+       1.5 C VREF into C before the first ramp, so the first osc edge came 3.8 us after
+       release and READY followed seven real charges.
+     - The bias gives a settling flag from its start-up memory node, and the core holds VC
+       and vcomp at VSS until it falls.
+     - Wake bench: osc edges after each release, charges_to_ready.
+   * - C4
+     - low
+     - At ss_cold the core period is about 78 us, so bias settling plus eight periods comes
+       within 10% of the 1 ms limit.
+     - None needed if the wake bench shows margin.
+     - Wake bench at ss_cold (ready_us).
+   * - C5
+     - low
+     - At twice the plan's IB the macro draws about 68 nA, over the 60 nA stretch row.
+     - None. The 120 nA row binds and is met, and the stretch row is printed.
+     - Supply bench at tt (idd_na).

@@ -12,6 +12,9 @@ CHARGES_TO_READY = 8
 SETTLED_PERIODS = 4
 LEAST_FINAL_PERIODS = 6
 LOW, HIGH = 0.1, 0.9
+# A full charge takes at least this share of a settled ramp, so charge dumped into C at
+# release, which reaches the peak in microseconds, is no full charge.
+LEAST_RAMP = 0.5
 
 
 def settled_peak(time, vc, start, stop):
@@ -32,19 +35,31 @@ def settled_peak(time, vc, start, stop):
     return float(np.median(peaks))
 
 
-def full_charges(time, vc, peak):
-    """Times at which VC reaches 90% of the peak after starting below 10%."""
-    charges = []
-    armed = False
+def charges(time, vc, peak):
+    """Times at which VC reaches 90% of the peak after starting below 10%, and how long
+    each rise took from the last sample below 10%."""
+    ends, rises = [], []
+    low_since = None
     for index in range(len(vc)):
         if vc[index] < LOW * peak:
-            armed = True
-        elif armed and vc[index] >= HIGH * peak:
-            armed = False
+            low_since = time[index]
+        elif low_since is not None and vc[index] >= HIGH * peak:
             before, after = vc[index - 1], vc[index]
             t0, t1 = time[index - 1], time[index]
-            charges.append(t0 + (t1 - t0) * (HIGH * peak - before) / (after - before))
-    return np.array(charges)
+            end = t0 + (t1 - t0) * (HIGH * peak - before) / (after - before)
+            ends.append(end)
+            rises.append(end - low_since)
+            low_since = None
+    return np.array(ends), np.array(rises)
+
+
+def full_charges(time, vc, peak, settled_start, settled_stop):
+    """Ends of the charges whose rise takes at least LEAST_RAMP of a settled one."""
+    ends, rises = charges(time, vc, peak)
+    settled = rises[(ends > settled_start) & (ends <= settled_stop)]
+    if len(settled) == 0:
+        raise MeasureError("no full charge in the settled cycles")
+    return ends[rises >= LEAST_RAMP * np.median(settled)]
 
 
 def interleaved(charges, edges):
@@ -100,7 +115,7 @@ def measure(path):
 
     # CHARGES
     peak = settled_peak(time, wave["vc"], last[0], last[-1])
-    charges = full_charges(time, wave["vc"], peak)
+    charges = full_charges(time, wave["vc"], peak, last[0], last[-1])
     notes = []
     counts = []
     right = []

@@ -82,6 +82,15 @@ def test_pedestal_withholds_ready():
     assert len(notes) == 1 and "release 2" in notes[0]
 
 
+def test_dumped_first_charge_withholds_ready():
+    values, notes = figures("wake_dump")
+    assert "ready_us" not in values
+    assert "ready1_us" not in values
+    assert values["ready2_us"] == pytest.approx(expected("wake_dump")["ready_us"][1], abs=1e-3)
+    assert values["charges_to_ready"] == 7
+    assert len(notes) == 1 and "release 1" in notes[0]
+
+
 def test_pedestal_prints_reason_not_ready():
     result = run("wake_pedestal")
     assert "release 2 has 7 full charges" in result.stdout

@@ -88,7 +88,7 @@ def osc_edges(release, start_delay, first_error, count):
     return edges
 
 
-def wake_record(folder, delays, errors, pedestal_cycle=None, columns=None):
+def wake_record(folder, delays, errors, pedestal_cycle=None, columns=None, dump_cycle=None):
     """Ramp, release, 14 osc edges, PD pulse mid-charge, release, 23 edges."""
     vdd, pd, clk, ready, osc, vc, vdig = (Wave() for _ in range(7))
     vdd.to(RAMP, VDD)
@@ -107,6 +107,9 @@ def wake_record(folder, delays, errors, pedestal_cycle=None, columns=None):
         for number, edge in enumerate(edges, 1):
             # a reset that leaves a pedestal, so the next ramp is no full charge
             floor = 0.2 * VC_PEAK if pedestal_cycle == (run, number + 1) else 0.0
+            # charge dumped into C in 2 us, so the ramp is no full charge
+            if dump_cycle == (run, number):
+                vc.to(edge - 2e-6, 0.0)
             vc.to(edge - 50e-9, VC_PEAK)
             vc.to(edge + RESET, floor)
             start = edge + RESET
@@ -245,6 +248,7 @@ def main():
     wake_record("wake_late1", delays=(40e-6, 20e-6), errors=(0.01, 0.03))
     wake_record("wake_late2", delays=(20e-6, 40e-6), errors=(0.03, 0.01))
     wake_record("wake_pedestal", delays=(40e-6, 20e-6), errors=(0.01, 0.03), pedestal_cycle=(1, 3))
+    wake_record("wake_dump", delays=(40e-6, 20e-6), errors=(0.01, 0.03), dump_cycle=(0, 1))
     wake_record("wake_no_vdig", delays=(40e-6, 20e-6), errors=(0.01, 0.03),
                 columns=["vdd", "pd", "clk", "ready", "osc", "vc"])
     wake_record("wake_garbled", delays=(40e-6, 20e-6), errors=(0.01, 0.03))
