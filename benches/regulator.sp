@@ -15,7 +15,7 @@ Xcode1 codehi VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__inv_2
 Xcode2 codelo VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__inv_2
 
 * BIAS
-Xbias VDD VSS PD PDB CODE0 CODE1 CODE2 vbp vbn settling sictock_bias
+Xbias VDD VSS PD PDB CODE0 CODE1 CODE2 vbp vbn kick sictock_bias
 
 * DEVICE UNDER TEST
 Xdut VDD VSS PD PDB vbp vbn vdig fb sictock_vreg

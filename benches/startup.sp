@@ -31,11 +31,11 @@ Xloc sc 0 0 sc sc loc sky130_fd_sc_hd__inv_2
 
 * CELLS
 * A, B and C run the nominal code 100, L the lowest (000) and H the highest (111).
-Xa vdda 0 pda pdba loa loa hia vbpa vbna settlinga sictock_bias
-Xb vddb 0 pdb pdbb lob lob hib vbpb vbnb settlingb sictock_bias
-Xc vddc 0 pdc pdbc loc loc hic vbpc vbnc settlingc sictock_bias
-Xl vddl 0 pdc pdbc loc loc loc vbpl vbnl settlingl sictock_bias
-Xh vddh 0 pdc pdbc hic hic hic vbph vbnh settlingh sictock_bias
+Xa vdda 0 pda pdba loa loa hia vbpa vbna kicka sictock_bias
+Xb vddb 0 pdb pdbb lob lob hib vbpb vbnb kickb sictock_bias
+Xc vddc 0 pdc pdbc loc loc hic vbpc vbnc kickc sictock_bias
+Xl vddl 0 pdc pdbc loc loc loc vbpl vbnl kickl sictock_bias
+Xh vddh 0 pdc pdbc hic hic hic vbph vbnh kickh sictock_bias
 
 * LOADS
 * Seven PMOS and four NMOS units on each cell, as the core and regulator load it.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan, and each fault below was shown with a failing case. The plan was then fixed. A
 second review of the plan found two more cases (R1 and R2). The first cut changed the plan in
-six places (design notes), and a reviewer with no part in the design reviewed those changes
-by hand calculation against the specification and the plan (C1 to C5). The table gives each case, its
+five places, and a reviewer with no part in the design reviewed those changes by hand
+calculation against the specification and the plan (C1 to C5). The fix of C3 added a sixth
+change, the settling flag, which has not been reviewed. The table gives each case, its
 severity, the fix in the design or the reason for none, and the test or run that covers it.
 Where that test is not built yet, the table says so, and the item is on signoff/pending.
 

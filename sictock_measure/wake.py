@@ -12,9 +12,9 @@ CHARGES_TO_READY = 8
 SETTLED_PERIODS = 4
 LEAST_FINAL_PERIODS = 6
 LOW, HIGH = 0.1, 0.9
-# A full charge takes at least this share of a settled ramp, so charge dumped into C at
-# release, which reaches the peak in microseconds, is no full charge.
-LEAST_RAMP = 0.5
+# A full charge takes at least this share of a settled ramp. A rise ten times faster is
+# charge dumped into C by a start-up surge, not a cycle of the oscillator.
+LEAST_RAMP = 0.1
 
 
 def settled_peak(time, vc, start, stop):

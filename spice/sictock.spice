@@ -5,8 +5,8 @@
 Xpdinv PD VSS VSS VDD VDD pdb sky130_fd_sc_hd__inv_1
 
 * ANALOG BLOCKS
-Xbias VDD VSS PD pdb CODE0 CODE1 CODE2 vbp vbn settling sictock_bias
-Xcore VDD VSS PD pdb vbp rst trip_b settling sictock_core
+Xbias VDD VSS PD pdb CODE0 CODE1 CODE2 vbp vbn kick sictock_bias
+Xcore VDD VSS PD pdb vbp rst trip_b kick sictock_core
 * the regulator senses vdig at the macro level, so a bench can break its loop
 Xvreg VDD VSS PD pdb vbp vbn vdig vdig sictock_vreg
 Xclkgen vdig VSS PD trip_b rst pulse pulse_b sictock_clkgen

@@ -1,4 +1,4 @@
-.subckt sictock_bias VDD VSS PD PDB CODE0 CODE1 CODE2 vbp vbn settling
+.subckt sictock_bias VDD VSS PD PDB CODE0 CODE1 CODE2 vbp vbn kick
 
 * PMOS DIODE AND MIRRORS J AND K
 XMPd0a pd0 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; diode, 2 x 2 of the load unit so vbp is the unit's gate at IB
@@ -123,10 +123,4 @@ XMNk1 vbp kick k1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; kick pulls vbp d
 XMNk2 k1 kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; kick pulls vbp down, stack limits it
 
 
-* SETTLING FLAG
-* mem climbs from the kick's level to VDD on about IB, which outlasts the kick's current
-* overshoot, so the core holds its ramp until mem passes this inverter's high threshold.
-XMPst settling mem VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ; strong side, puts the threshold near VDD - 0.45 V
-XMNst settling mem VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; weak side, long to limit the crowbar, W=0.42 L=20 fails to converge at ss
-Cw_settling settling VSS 3f ; wire estimate, removed once drawn
 .ends

@@ -1,4 +1,4 @@
-.subckt sictock_core VDD VSS PD PDB vbp rst trip_b settling
+.subckt sictock_core VDD VSS PD PDB vbp rst trip_b kick
 * UNIT SOURCES
 XMP11 g vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; unit, IB into the pair diode
 XMP13 vg13 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; unit, IB into the comparator diode
@@ -49,8 +49,8 @@ XMN18 vc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C disc
 XMN19 vcomp PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, keeps the first gate off
 XMN20 g PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, pair gate starts from VSS every release
 XMN21 vg13 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, comparator gate starts from VSS every release
-XMN18S vc settling VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C discharged while the bias settles
-XMN19S vcomp settling VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, sinks the charging source's overshoot while the bias settles
+XMN18K vc kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C discharged while the bias start-up kicks
+XMN19K vcomp kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, sinks the charging source's surge while the bias start-up kicks
 XMP18 trip_b PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; long, reports vcomp low while powered down
 * START-UP KICK
 XC2 g PDB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; PDB's rise at release lifts the pair gate near its level
