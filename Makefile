@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all deps schematics netlists seq run test pytest signoff clean
+.PHONY: all deps schematics retyped netlists seq run test pytest signoff clean
 
-all: netlists seq
+all: netlists seq retyped
 
 # PYTHON PACKAGES
 deps:
@@ -16,6 +16,13 @@ deps:
 schematics: $(CELLS:%=xschem/%.sch)
 
 xschem/%.sch: xschem/src/%.cir scripts/spice2sch.py
+	$(PYTHON) scripts/spice2sch.py $< $@
+
+# the same schematics typed out into build/, which sign-off compares with the committed ones
+retyped: $(CELLS:%=$(BUILD)/sch/%.sch)
+
+$(BUILD)/sch/%.sch: xschem/src/%.cir scripts/spice2sch.py
+	@mkdir -p $(BUILD)/sch
 	$(PYTHON) scripts/spice2sch.py $< $@
 
 # NETLISTS

@@ -24,7 +24,7 @@ Xdut VDD VSS PD PDB vbp vbn vdig fb sictock_vreg
 * trip_b is held where the core holds it during the ramp.
 Xclkgen vdig VSS PD VDD rst pulse pulse_b sictock_clkgen
 Crst rst VSS 9f ; reset switch gates in the core
-Xlshift VDD VSS PD pulse pulse_b osc sictock_lshift
+Xlshift VDD VSS PD VDD pulse pulse_b osc sictock_lshift
 Xseq osc VSS VSS VDD VDD osc_b sky130_fd_sc_hd__inv_1
 Cosc osc VSS 5f ; sequencer clock wiring
 

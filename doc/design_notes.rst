@@ -14,7 +14,7 @@ The first cut departs from the plan in six places. Each follows from a failure b
   from vbp. Its output trip_b goes to the clock-form generator. The core's ports are
   VDD VSS PD PDB vbp rst trip_b, and the generator's are vdig VSS PD trip_b rst pulse pulse_b.
 - The regulator senses vdig at its own port fb, tied to vdig in the macro top.
-- The bias gives a settling flag (port settling) that holds the core's ramp after release.
+- The bias brings out its start-up kick (port kick), which holds the core's ramp at release.
 - IB is about 5.5 nA at tt, 27 C, twice the plan's, and C is 2.1 pF.
 - Every copy of IB outside the bias is a 36 um2 unit (W=3, L=12) in place of 100 um2.
 - The comparator's overhead is 22 to 34% of the period, not 3 to 10%, and C is sized with it.
@@ -45,10 +45,13 @@ Core and clock-form generator
   microseconds, and the charging source dumped about 1.5 C VREF into C before the first
   ramp, so the first osc edge came 3.8 us after release at tt and READY followed seven real
   charges (wake bench, tt, found by the review of the changes). The wake bench's charge
-  count had passed it, because the dump rose from 0 to the peak. Fix: the bias gives a
-  settling flag from its start-up memory node, which climbs to VDD on about IB after the
-  kick, and the core holds VC and vcomp at VSS while the flag is high. The wake bench now
-  counts a charge only if its rise takes at least half a settled ramp.
+  count had passed it, because the dump rose from 0 to the peak. A first fix took a flag
+  from the start-up's memory node, but that node reaches VDD within the kick itself, since
+  the kick drives its charger too, so the dump stayed. Fix: the bias brings out its kick
+  node, and the core holds VC and vcomp at VSS while the kick is on. The wake bench now
+  counts a charge only if its rise takes at least a tenth of a settled ramp, which a dump
+  (3.4 us against 60 us) does not. The ramps just after release, while IB still overshoots,
+  are genuine cycles and count.
 - **Clock-form generator leakage.** Output stages at L=0.15 leaked about 4.5 nA from vdig at
   ff_hot, which the regulator had to source (regulator work deck). Fix: L=0.5 throughout.
 - **Switched charge on vdig.** A MOS load on the minimum-width node made the generator draw

@@ -6,7 +6,7 @@ the plan, and each fault below was shown with a failing case. The plan was then 
 second review of the plan found two more cases (R1 and R2). The first cut changed the plan in
 five places, and a reviewer with no part in the design reviewed those changes by hand
 calculation against the specification and the plan (C1 to C5). The fix of C3 added a sixth
-change, the settling flag, which has not been reviewed. The table gives each case, its
+change, the kick port, which has not been reviewed. The table gives each case, its
 severity, the fix in the design or the reason for none, and the test or run that covers it.
 Where that test is not built yet, the table says so, and the item is on signoff/pending.
 
@@ -130,8 +130,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - At release the bias kick drives vbp far down, and the charging source dumps about
        1.5 C VREF into C before the first ramp, so the first osc edge came 3.8 us after
        release and READY followed seven real charges.
-     - The bias gives a settling flag from its start-up memory node, and the core holds VC
-       and vcomp at VSS until it falls.
+     - The bias brings out its kick node, and the core holds VC and vcomp at VSS while the
+       kick is on. A full charge must take a tenth of a settled ramp.
      - Wake bench: osc edges after each release, charges_to_ready.
    * - C4
      - low

@@ -6,11 +6,11 @@ Xpdinv PD VSS VSS VDD VDD pdb sky130_fd_sc_hd__inv_1
 
 * ANALOG BLOCKS
 Xbias VDD VSS PD pdb CODE0 CODE1 CODE2 vbp vbn kick sictock_bias
-Xcore VDD VSS PD pdb vbp rst trip_b kick sictock_core
+Xcore VDD VSS PD pdb vbp rst trip_b kick run sictock_core
 * the regulator senses vdig at the macro level, so a bench can break its loop
 Xvreg VDD VSS PD pdb vbp vbn vdig vdig sictock_vreg
 Xclkgen vdig VSS PD trip_b rst pulse pulse_b sictock_clkgen
-Xlshift VDD VSS PD pulse pulse_b osc sictock_lshift
+Xlshift VDD VSS PD run pulse pulse_b osc sictock_lshift
 
 * SEQUENCER
 Xseq osc PD CLK READY VDD VSS sictock_seq

@@ -6,10 +6,10 @@ XMN1 a trip_b nr VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b rise
 XMN2 nr trip_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b rises on IB alone, so crowbar is limited
 XMN3 a PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; no reset request while powered down
 * MINIMUM WIDTH
-XMP4 m a vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ; weak pull-up on the next gate's input, m rises late and holds the reset on
-XMN4 m a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; m falls at once when the comparator trips
-XMP5 s m vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
-XMN5 s m VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
+XMP4 a_b a vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
+XMN4 a_b a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
+XMP5 s a_b vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; s rises at once when the comparator trips
+XMN5 s a_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; weak, s falls late and holds the reset on
 * RESET NOR
 XMP6 rn a vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; series pull-up, twice the width
 XMP7 rst_b s rn vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; series pull-up, twice the width

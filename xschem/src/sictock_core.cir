@@ -1,4 +1,4 @@
-.subckt sictock_core VDD VSS PD PDB vbp rst trip_b kick
+.subckt sictock_core VDD VSS PD PDB vbp rst trip_b kick run
 * UNIT SOURCES
 XMP11 g vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; unit, IB into the pair diode
 XMP13 vg13 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; unit, IB into the comparator diode
@@ -49,12 +49,28 @@ XMN18 vc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C disc
 XMN19 vcomp PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, keeps the first gate off
 XMN20 g PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, pair gate starts from VSS every release
 XMN21 vg13 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, comparator gate starts from VSS every release
-XMN18K vc kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C discharged while the bias start-up kicks
-XMN19K vcomp kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, sinks the charging source's surge while the bias start-up kicks
+XMN18K vc hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C discharged through the bias start-up's surge
+XMN19K vcomp hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, sinks the charging source's surge while hold is high
 XMP18 trip_b PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; long, reports vcomp low while powered down
 * START-UP KICK
 XC2 g PDB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; PDB's rise at release lifts the pair gate near its level
 XC3 vg13 PDB sky130_fd_pr__cap_mim_m3_1 W=11 L=11 ; PDB's rise at release lifts VG13 near its level
+* KICK STRETCH
+* vbp stays low for a few microseconds after the kick ends, and vdig comes up in that time,
+* so hold outlasts the kick and keeps the level shifter quiet while the logic rail ramps.
+XMN30 kick_b kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; kick_b falls at once when the kick starts
+XMN30P kick_b PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; holds kick_b low in power-down, so hold covers PD too
+XMP30A kick_b kick sk1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
+XMP30B sk1 kick sk2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
+XMP30C sk2 kick sk3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
+XMP30D sk3 kick sk4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
+XMP30E sk4 kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
+XC30 kick_b VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF sets the stretch with the stack
+XMP31 hold kick_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; long, kick_b ramps slowly through it once a release
+XMN31 hold kick_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; long, kick_b ramps slowly through it once a release
+XMP32 run hold VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; run lets the level shifter pass pulses once hold ends
+XMN32 run hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; run lets the level shifter pass pulses once hold ends
+
 * WIRE LOADS
 Cw_vcomp vcomp VSS 3f ; wire estimate, removed once drawn
 Cw_trip_b trip_b VSS 2f ; wire estimate, removed once drawn
