@@ -12,9 +12,12 @@ The first cut departs from the plan in six places. Each follows from a failure b
 
 - The first gate on vcomp sits in the core, as a small nfet to VSS loaded by about 2 IB
   from vbp. Its output trip_b goes to the clock-form generator. The core's ports are
-  VDD VSS PD PDB vbp rst trip_b, and the generator's are vdig VSS PD trip_b rst pulse pulse_b.
+  VDD VSS PD PDB vbp rst trip_b kick run, and the generator's are
+  vdig VSS PD trip_b rst pulse pulse_b.
 - The regulator senses vdig at its own port fb, tied to vdig in the macro top.
-- The bias brings out its start-up kick (port kick), which holds the core's ramp at release.
+- The bias brings out its start-up kick (port kick). The core stretches it to hold its ramp
+  at release, and gives run, which keeps the level shifter (ports VDD VSS PD run in in_b out)
+  quiet until the logic rail is up.
 - IB is about 5.5 nA at tt, 27 C, twice the plan's, and C is 2.1 pF.
 - Every copy of IB outside the bias is a 36 um2 unit (W=3, L=12) in place of 100 um2.
 - The comparator's overhead is 22 to 34% of the period, not 3 to 10%, and C is sized with it.
@@ -47,11 +50,30 @@ Core and clock-form generator
   charges (wake bench, tt, found by the review of the changes). The wake bench's charge
   count had passed it, because the dump rose from 0 to the peak. A first fix took a flag
   from the start-up's memory node, but that node reaches VDD within the kick itself, since
-  the kick drives its charger too, so the dump stayed. Fix: the bias brings out its kick
-  node, and the core holds VC and vcomp at VSS while the kick is on. The wake bench now
-  counts a charge only if its rise takes at least a tenth of a settled ramp, which a dump
-  (3.4 us against 60 us) does not. The ramps just after release, while IB still overshoots,
-  are genuine cycles and count.
+  the kick drives its charger too, so the dump stayed. A second held VC while the kick was
+  on, but vbp stays low for about 2 us after the kick, and the dump moved there. Fix: the
+  bias brings out its kick node, the core stretches it by about 4 us (a stack of five long
+  pfets into 0.4 pF) into hold, and holds VC and vcomp at VSS while hold is high. The wake
+  bench now counts a charge only if its rise takes at least a tenth of a settled ramp,
+  which a dump (3.4 us against 60 us) does not. The ramps just after release, while IB
+  still overshoots, are genuine cycles and count.
+- **Pulse while the logic rail ramps.** With the dump gone, an osc edge still came 5.8 us
+  after release at ss_cold (kick work deck). The kick's surge brings vdig up in about 2 us,
+  and below the pfet threshold (near 1 V at ss_cold) the generator's nodes float, so
+  pulse rose with vdig while pulse_b stayed low. Two fixes: the minimum-width node now
+  rests low, as the powered-down rail does, so it needs no pull-up to follow the ramp, and
+  the core gives run, the inverse of hold (which covers PD too), which cuts the level
+  shifter's set input off until vdig is up. The first edge now comes 31, 46 and 22 us after
+  release at tt, ss_cold and ff_hot, each after a genuine ramp.
+- **108 nA in power-down.** The first version of run pulled the stretch node low in
+  power-down, against the pfet stack whose gates (the kick) are low then, and the macro drew
+  108 nA with PD high (first full sign-off run). Fix: run is a NOR of hold and PD, and the
+  stretch node rests high in power-down as the stack wants.
+- **vdig dip over 5% at ff_hot.** The reset-stretch device's 3.4 um2 gate moved from the
+  receiver's starved output to a node driven from vdig, and the dip at ff_hot rose from 4.6
+  to 5.5% (first full sign-off run). Fix: that device is W=0.42, L=2, and the regulator's
+  MOS capacitor grew from 168 to 252 um2, which the 4 IB tail still slews up in time now
+  that IB is twice the plan's.
 - **Clock-form generator leakage.** Output stages at L=0.15 leaked about 4.5 nA from vdig at
   ff_hot, which the regulator had to source (regulator work deck). Fix: L=0.5 throughout.
 - **Switched charge on vdig.** A MOS load on the minimum-width node made the generator draw

@@ -6,7 +6,7 @@ the plan, and each fault below was shown with a failing case. The plan was then 
 second review of the plan found two more cases (R1 and R2). The first cut changed the plan in
 five places, and a reviewer with no part in the design reviewed those changes by hand
 calculation against the specification and the plan (C1 to C5). The fix of C3 added a sixth
-change, the kick port, which has not been reviewed. The table gives each case, its
+change, the kick and run ports, which has not been reviewed. The table gives each case, its
 severity, the fix in the design or the reason for none, and the test or run that covers it.
 Where that test is not built yet, the table says so, and the item is on signoff/pending.
 
@@ -52,7 +52,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - high
      - An osc edge before the first full charge makes READY come after seven charges.
      - PD discharges VC, clamps vcomp and the level shifter's latch node, and the reset
-       path has no stored state.
+       path has no stored state. After release the level shifter stays quiet until the
+       logic rail is up (the core's run).
      - Wake bench: ready_us is printed only if READY comes on the eighth full charge after
        each release, every osc edge after its own charge.
    * - DR6
@@ -130,8 +131,9 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - At release the bias kick drives vbp far down, and the charging source dumps about
        1.5 C VREF into C before the first ramp, so the first osc edge came 3.8 us after
        release and READY followed seven real charges.
-     - The bias brings out its kick node, and the core holds VC and vcomp at VSS while the
-       kick is on. A full charge must take a tenth of a settled ramp.
+     - The bias brings out its kick node, the core stretches it by about 4 us and holds VC
+       and vcomp at VSS meanwhile, and the level shifter passes no pulse until the core's
+       run rises. A full charge must take a tenth of a settled ramp.
      - Wake bench: osc edges after each release, charges_to_ready.
    * - C4
      - low

@@ -9,7 +9,7 @@ XMN3 a PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; no reset request whi
 XMP4 a_b a vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
 XMN4 a_b a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
 XMP5 s a_b vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; s rises at once when the comparator trips
-XMN5 s a_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; weak, s falls late and holds the reset on
+XMN5 s a_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ; weak, s falls late and holds the reset on, small gate for the vdig dip
 * RESET NOR
 XMP6 rn a vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; series pull-up, twice the width
 XMP7 rst_b s rn vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; series pull-up, twice the width

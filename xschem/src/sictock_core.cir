@@ -57,9 +57,8 @@ XC2 g PDB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; PDB's rise at release lifts the
 XC3 vg13 PDB sky130_fd_pr__cap_mim_m3_1 W=11 L=11 ; PDB's rise at release lifts VG13 near its level
 * KICK STRETCH
 * vbp stays low for a few microseconds after the kick ends, and vdig comes up in that time,
-* so hold outlasts the kick and keeps the level shifter quiet while the logic rail ramps.
+* so hold outlasts the kick, and run keeps the level shifter quiet while the logic rail ramps.
 XMN30 kick_b kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; kick_b falls at once when the kick starts
-XMN30P kick_b PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; holds kick_b low in power-down, so hold covers PD too
 XMP30A kick_b kick sk1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
 XMP30B sk1 kick sk2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
 XMP30C sk2 kick sk3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
@@ -68,8 +67,10 @@ XMP30E sk4 kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five
 XC30 kick_b VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF sets the stretch with the stack
 XMP31 hold kick_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; long, kick_b ramps slowly through it once a release
 XMN31 hold kick_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; long, kick_b ramps slowly through it once a release
-XMP32 run hold VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; run lets the level shifter pass pulses once hold ends
-XMN32 run hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; run lets the level shifter pass pulses once hold ends
+XMP32A rn PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
+XMP32B run hold rn VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
+XMN32A run hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
+XMN32B run PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
 
 * WIRE LOADS
 Cw_vcomp vcomp VSS 3f ; wire estimate, removed once drawn

@@ -16,7 +16,7 @@ XMN26 tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; tail unit 3 of 4
 XMN27 tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; tail unit 4 of 4
 
 * DECOUPLING
-XMN28 VSS vdig VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=12 nf=2 ; 168 um2, 50 fF dips vdig 3.4%, slews in 135 us at ss_cold
+XMN28 VSS vdig VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=18 nf=2 ; 252 um2 holds the switched charge's dip under 5%, the 4 IB tail still slews it up in time
 Cw_vdig vdig VSS 10f ; wire estimate, removed once drawn
 
 * POWER-DOWN

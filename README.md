@@ -17,7 +17,7 @@ ngspice at the three corners. Nothing is drawn yet.
 ```
  VDD ──┬───────────────┬────────────────┬───────────────┬──────────────┐
        │               │                │               │              │
- CODE ─▶ sictock_bias  ├─ vbp ─────────▶│ sictock_core  │              │
+ CODE ─▶ sictock_bias  ├─ vbp, kick ───▶│ sictock_core  │              │
  PD ───▶ IB, J N       │                │ ref pair,     │              │
        │               └─ vbp, vbn ─┐   │ comparator,   │              │
        │                            ▼   │ first gate,   │              │
@@ -30,6 +30,7 @@ ngspice at the three corners. Nothing is drawn yet.
        │                                 │ pulse, pulse_b              │
        │                                 ▼                             │
        │                              sictock_lshift (vdig to VDD) ────┘
+       │                              (quiet until run from the core)
        │                                 │ osc, 16 kHz
        │                                 ▼
        └────────────────────────────▶ sictock_seq (kit cells)
