@@ -158,9 +158,54 @@ Benches
 CPU time
 --------
 
-The cost of one simulated millisecond of the wake bench at ss_cold, measured before the
-bench lengths were fixed: 85 s of CPU for 1 ms (first-cut bias, gear, trtol=1,
-reltol=1e-5, ``signoff sim`` of a 1 ms copy of the wake bench). At tt a 300 us copy took 60 s.
+The cost of one simulated millisecond of the wake bench at ss_cold was measured before the
+bench lengths were fixed: 85 s of CPU for 1 ms (first-cut bias, gear, trtol=1, reltol=1e-5,
+``signoff sim`` of a 1 ms copy of the wake bench). The full sign-off run on commit 9075d3e
+took 7 min 18 s on 8 cores and 38 min 49 s of CPU. Within it, each ngspice run is single
+threaded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wake
+     - 3.3 ms
+     - 335 s
+     - 304 s
+     - 436 s
+   * - supply
+     - 2.1 ms
+     - 175 s
+     -
+     -
+   * - drift
+     - 6 x 0.6 ms
+     - 73 s
+     - 57 s
+     - 103 s
+   * - line
+     - 3 x 0.6 ms
+     - 31 s
+     - 26 s
+     - 42 s
+   * - mismatch, each of 30 samples
+     - 0.6 ms
+     - about 12 s
+     -
+     -
+   * - core
+     - 0.6 ms
+     - 15 s
+     - 8 s
+     - 22 s
+
+These are wall times read from each run folder's file times, for runs that shared the 8
+cores with up to seven others. By the same reading the startup bench took 236 s at tt, 19 s
+at ss_cold and 36 s at ff_hot, and the regulator and jitter runs 2 s or less.
 
 Code span
 ---------

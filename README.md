@@ -48,11 +48,41 @@ ngspice at the three corners. Nothing is drawn yet.
 
 ## Results
 
-All figures are from the schematics (no layout is drawn yet). The run that made each is
-named in the last column. Rows that are not met stand in signoff/pending with their best
-figure.
+Every figure below is from the schematics, simulated in ngspice 45 by `signoff run
+signoff/sictock.toml` on commit 9075d3e (the full sign-off run of 2026-12-24), at the corner
+named. None is from an extracted layout or from the model, which do not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| CLK frequency | 7.2 to 8.8 kHz at tt | 8.39 kHz | 6.53 kHz | 10.57 kHz | wake |
+| CLK duty | 45 to 55% | 50.0% | 50.0% | 50.0% | wake |
+| READY after release, later of two releases | at most 1000 us | 417 us | 547 us | 327 us | wake |
+| First CLK period against settled | at most 5% | 0.033% | 0.028% | 0.029% | wake |
+| Drift over 0 to 70 C, box method | at most 1000 ppm/C (stretch 500) | 286 | 380 | 75 | drift |
+| Line sensitivity, steeper 0.2 V segment | at most 5 %/V | 1.11 | 1.55 | 2.01 | line |
+| Mismatch sigma over mean, 30 samples | at most 10% | 3.1% | | | mismatch |
+| Supply current running | at most 120 nA (stretch 60) | 71.7 nA | | | supply |
+| Supply current in power-down | at most 3 nA | 0.32 nA | | | supply |
+| Regulator phase margin | at least 60 deg | 85.3 | 85.4 | 85.2 | regulator |
+| Bias start-up to 2% | at most 500 us | 218 us | 277 us | 171 us | startup |
+| Start-up circuit current once running | at most 0.05 nA | 0.0019 | 0.0016 | 0.0039 | startup |
+| Period jitter, an estimate from .noise | none (stretch) | 1472 ppm | | | jitter |
+| Osc edges per full charge | exactly 1 | 1 | 1 | 1 | wake |
+| Full charges from release to READY | exactly 8 | 8 | 8 | 8 | wake |
+| VDIG dip in a settled cycle | at most 5% | 2.7% | 2.4% | 3.2% | wake |
+| Reset pulses per core cycle | exactly 1 | 1 | 1 | 1 | core |
+| VC at the start of a ramp | at most 2.5 mV | 0.65 mV | 0.71 mV | 0.85 mV | core |
+| First gate's trip above VREF | at least 236 mV | 481 mV | 533 mV | 408 mV | core |
+
+The last five rows are the project's own (design review, DR1, DR5, DR7 and DR9). The rows of
+the model, the sequencer's bench and its flow have no bench yet and are open, as are the
+layout, the planted faults and the crossing runs (signoff/pending). The supply current
+misses the 60 nA stretch row because IB runs at twice the plan's current so that the bias
+settles in time (doc/design_notes.rst).
+
+The whole sign-off run took 7 min 18 s on 8 cores (38 min 49 s of CPU). Within it, one wake
+run of 3.3 ms took 335 s at tt, 304 s at ss_cold and 436 s at ff_hot, and one mismatch sample
+of 0.6 ms took about 12 s.
 
 ## Use
 
