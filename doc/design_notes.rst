@@ -64,7 +64,8 @@ Core and clock-form generator
   rests low, as the powered-down rail does, so it needs no pull-up to follow the ramp, and
   the core gives run, the inverse of hold (which covers PD too), which cuts the level
   shifter's set input off until vdig is up. The first edge now comes 31, 46 and 22 us after
-  release at tt, ss_cold and ff_hot, each after a genuine ramp.
+  release at tt, ss_cold and ff_hot, each after a genuine ramp (kick work deck). That is far
+  beyond the flip-flops' reset recovery, so the release still needs no synchroniser.
 - **108 nA in power-down.** The first version of run pulled the stretch node low in
   power-down, against the pfet stack whose gates (the kick) are low then, and the macro drew
   108 nA with PD high (first full sign-off run). Fix: run is a NOR of hold and PD, and the
