@@ -12,11 +12,9 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # SCHEMATICS
-# the .sch files are typed out from xschem/src and committed
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/src/%.cir scripts/spice2sch.py
-	$(PYTHON) scripts/spice2sch.py $< $@
+# the .sch files are typed out from xschem/src and committed; the build never rewrites them
+schematics:
+	for cell in $(CELLS); do $(PYTHON) scripts/spice2sch.py xschem/src/$$cell.cir xschem/$$cell.sch || exit 1; done
 
 # the same schematics typed out into build/, which sign-off compares with the committed ones
 retyped: $(CELLS:%=$(BUILD)/sch/%.sch)
