@@ -2,7 +2,8 @@ Design notes
 ============
 
 These notes keep each design failure met while building the first cut, with its cause and
-the fix, and the CPU times that size the benches. Figures name the run that made them.
+the fix, and the CPU times that size the benches. Figures name the run that made them, and
+every one is from the schematics, since nothing is drawn and there is no model yet.
 "Work deck" means a deck outside the repository that was run once while designing.
 
 Changes to the plan
@@ -211,8 +212,8 @@ at ss_cold and 36 s at ff_hot, and the regulator and jitter runs 2 s or less.
 Code span
 ---------
 
-The wake bench ran once at the lowest and highest codes at tt (copies of the wake bench with
-the code inverters changed): CLK is 4.59 kHz at code 000 and 14.6 kHz at code 111, against
-8.33 kHz at the nominal code 100. A code step therefore moves the frequency far outside
+The wake bench ran once at the lowest and highest codes at tt on commit 6041858 (copies of
+the wake bench with the code inverters changed): CLK is 4.59 kHz at code 000 and 14.6 kHz at
+code 111, against 8.33 kHz at the nominal code 100. A code step therefore moves the frequency far outside
 8 kHz +-10%, as the review's tenth case expected, and a later trim must pair each loop-gain
 step with a step of C.

@@ -62,7 +62,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
        1 ms at ss_cold.
      - Mirror units of 36 um2 outside the bias, a smaller N mirror, IB of 5.5 nA in place
        of 2.5 nA, and start-up kicks on the pair gate and VG13. The first cut with 100 um2
-       units took 1.2 to 1.6 ms to settle, the second 0.37 to 0.61 ms.
+       units took 1.2 to 1.6 ms to settle, the second 0.37 to 0.61 ms, the kept version
+       0.17 to 0.28 ms (startup bench, schematics).
      - Startup bench (start_us) and wake bench (ready_us, first_err_pct) at every corner.
    * - DR7
      - medium
@@ -90,8 +91,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - A CODE step moves the frequency as well as the drift.
      - Only the nominal code is held to rows. The later trim must pair each loop-gain step
        with a step of C.
-     - The wake bench at the lowest and highest codes at tt, run once: 4.59 kHz at code 000
-       and 14.6 kHz at code 111, against 8.33 kHz at 100 (design notes).
+     - The wake bench at the lowest and highest codes at tt, run once on commit 6041858
+       (schematics): 4.59 kHz at code 000 and 14.6 kHz at code 111, against 8.33 kHz at 100.
    * - DR11
      - medium
      - The drift deck runs six temperatures in series from start-up and takes 5 to 21
@@ -118,14 +119,16 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - None needed. The case does not hold: VREF is 0.12 V in simulation, not 0.10 V
        (MN11 sits at the edge of saturation and in moderate inversion), and the core bench
        reads C VREF / IB from the ramp itself.
-     - Wake bench at tt: 8.33 kHz. Core bench: ramp_us and period_us.
+     - Wake bench at tt: 8.39 kHz (full sign-off run on commit 9075d3e, schematics). Core
+       bench: ramp_us and period_us.
    * - C2
      - medium
      - The comparator's overhead depends on Cx dVx / (C Ut), which falls with temperature,
        so it alone could drift 350 to 790 ppm/C against the 150 ppm/C that the plan booked.
      - None in the design. The nominal code's IB exponent (0.93) offsets it, and the drift
        row holds the sum at every corner.
-     - Drift bench at every corner (92 to 307 ppm/C in the first full run).
+     - Drift bench at every corner (75 to 380 ppm/C in the full sign-off run on commit
+       9075d3e, schematics).
    * - C3
      - medium
      - At release the bias kick drives vbp far down, and the charging source dumps about

@@ -74,7 +74,7 @@ named. None is from an extracted layout or from the model, which do not exist ye
 | VC at the start of a ramp | at most 2.5 mV | 0.65 mV | 0.71 mV | 0.85 mV | core |
 | First gate's trip above VREF | at least 236 mV | 481 mV | 533 mV | 408 mV | core |
 
-The last five rows are the project's own (design review, DR1, DR5, DR7 and DR9). The rows of
+The last six rows are the project's own (design review, DR1, DR5, DR7 and DR9). The rows of
 the model, the sequencer's bench and its flow have no bench yet and are open, as are the
 layout, the planted faults and the crossing runs (signoff/pending). The supply current
 misses the 60 nA stretch row because IB runs at twice the plan's current so that the bias
