@@ -73,22 +73,16 @@ def test_vdig_dip():
     assert values["vdig_dip_pct"] == pytest.approx((mean - (VDIG - DIP)) / mean * 100, rel=1e-3)
 
 
-def test_pedestal_withholds_ready():
-    values, notes = figures("wake_pedestal")
+# a pedestal spoils a charge of release 2, a dump at release spoils the first of release 1
+@pytest.mark.parametrize("case, spoilt", [("wake_pedestal", 2), ("wake_dump", 1)])
+def test_spoilt_charge_withholds_ready(case, spoilt):
+    values, notes = figures(case)
+    good = 3 - spoilt
     assert "ready_us" not in values
-    assert "ready2_us" not in values
-    assert values["ready1_us"] == pytest.approx(expected("wake_pedestal")["ready_us"][0], abs=1e-3)
+    assert f"ready{spoilt}_us" not in values
+    assert values[f"ready{good}_us"] == pytest.approx(expected(case)["ready_us"][good - 1], abs=1e-3)
     assert values["charges_to_ready"] == 7
-    assert len(notes) == 1 and "release 2" in notes[0]
-
-
-def test_dumped_first_charge_withholds_ready():
-    values, notes = figures("wake_dump")
-    assert "ready_us" not in values
-    assert "ready1_us" not in values
-    assert values["ready2_us"] == pytest.approx(expected("wake_dump")["ready_us"][1], abs=1e-3)
-    assert values["charges_to_ready"] == 7
-    assert len(notes) == 1 and "release 1" in notes[0]
+    assert len(notes) == 1 and f"release {spoilt}" in notes[0]
 
 
 def test_pedestal_prints_reason_not_ready():
