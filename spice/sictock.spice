@@ -13,5 +13,8 @@ Xclkgen vdig VSS PD trip_b rst pulse pulse_b sictock_clkgen
 Xlshift VDD VSS PD run pulse pulse_b osc sictock_lshift
 
 * SEQUENCER
-Xseq osc PD CLK READY VDD VSS sictock_seq
+* The flops are reset while the core is not running (PD, or the start-up's stretched kick),
+* so a supply ramp with PD low restarts the count as a release does.
+Xruninv run VSS VSS VDD VDD restart sky130_fd_sc_hd__inv_1
+Xseq osc restart CLK READY VDD VSS sictock_seq
 .ends

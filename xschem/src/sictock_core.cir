@@ -40,7 +40,10 @@ XMN14 vcomp vg13 vc VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; unit, carries IB
 XMN17 trip_b vcomp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; smallest gate for Cx, W/L puts the trip at least 8 Ut above VREF at ff and 70 C
 XMP17 trip_b vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ; about 2 IB pull-up, flows only while vcomp is high
 * TIMING CAPACITOR
-XC1 vc VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; about 2.1 pF, sets the 61 us core period with IB, VREF and the comparator overhead
+XC1A vc VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; one of four units, 2.1 pF in all sets the core period, at most 30 um a side for the generator
+XC1B vc VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; one of four units, 2.1 pF in all sets the core period, at most 30 um a side for the generator
+XC1C vc VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; one of four units, 2.1 pF in all sets the core period, at most 30 um a side for the generator
+XC1D vc VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; one of four units, 2.1 pF in all sets the core period, at most 30 um a side for the generator
 * RESET SWITCH
 XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; stacked, discharges C in a few ns, leaks little when hot
 XMN16B rs rst VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; stacked, discharges C in a few ns, leaks little when hot
@@ -63,7 +66,9 @@ XMP30A kick_b kick sk1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of f
 XMP30B sk1 kick sk2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
 XMP30C sk2 kick sk3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
 XMP30D sk3 kick sk4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
-XMP30E sk4 kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
+XMP30E sk4 kick sk5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, rises kick_b in about 5 us at tt
+XMP30F sk5 PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; cuts the stack in power-down, so MN30P draws nothing
+XMN30P kick_b PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; hold is high through power-down, so run cannot rise before it at release
 XC30 kick_b VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF sets the stretch with the stack
 XMP31 hold kick_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; long, kick_b ramps slowly through it once a release
 XMN31 hold kick_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; long, kick_b ramps slowly through it once a release
