@@ -1,11 +1,13 @@
 CELLS := sictock_bias sictock_core sictock_vreg sictock_clkgen sictock_lshift
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all deps schematics retyped netlists seq run test pytest signoff clean
+.PHONY: all deps schematics retyped netlists seq layout run test pytest signoff clean
 
-all: netlists seq retyped
+all: netlists seq retyped layout
 
 # PYTHON PACKAGES
 deps:
@@ -30,6 +32,15 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
+
+# LAYOUT
+# each drawn cell is one Magic script, run headless in build/layout
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/$*.log)"; exit 1; }
 
 # SEQUENCER
 # the Yosys script writes into build/, so BUILD must stay build
