@@ -3,9 +3,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all deps schematics retyped netlists seq layout run test pytest signoff clean
+.PHONY: all deps schematics retyped netlists seq layout plots crossings codes binned run test pytest signoff clean
 
 all: netlists seq retyped layout
 
@@ -42,6 +43,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/$*.log)"; exit 1; }
 
+# pictures of the drawn cells for the documents, committed
+plots: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$$cell.png || exit 1; done
+
 # SEQUENCER
 # the Yosys script writes into build/, so BUILD must stay build
 seq: $(BUILD)/spice/sictock_seq.spice
@@ -58,6 +63,38 @@ $(BUILD)/spice/sictock_seq.spice: $(BUILD)/sictock_seq.json scripts/seq2spice.py
 run: deps all
 	signoff sim signoff/sictock.toml wake --corner tt
 	signoff sim signoff/sictock.toml supply --corner tt
+
+# RUNS OUTSIDE CI
+# Each prints its figures, and its results are kept in the design notes, failures too.
+ONCE := signoff/once/sictock_once.toml
+CROSSINGS := ss_1v8_hot,ss_1v6_hot,ff_1v6_hot,ff_hot_cap_high,ss_cold_cap_low,sf_1v8_cold,sf_1v8_hot,fs_1v8_cold,fs_1v8_hot
+
+# each block's shortest bench at the crossings of the ranges, and the whole macro at low supply and hot
+crossings: all
+	signoff sim $(ONCE) startup core regulator --corner $(CROSSINGS) --out $(BUILD)/signoff/crossings_blocks
+	signoff sim $(ONCE) wake --corner ss_1v6_hot,ff_1v6_hot --out $(BUILD)/signoff/crossings_wake
+
+# the core period at the lowest and highest loop-gain codes, at tt
+codes: all
+	signoff sim $(ONCE) codes --corner tt --at code2=0 --out $(BUILD)/signoff/code000
+	signoff sim $(ONCE) codes --corner tt --at code0=1 --at code1=1 --out $(BUILD)/signoff/code111
+
+# BINNED LIBRARY
+# The power-on case with the kit's binned ngspice library, which an integrator's testbench
+# loads by default. It runs outside sign-off, and its result is kept in the design notes.
+BINNED_LIB := $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+binned: all
+	@mkdir -p $(BUILD)/binned
+	{ echo "Sictock power-on with the kit's binned library"; \
+	  echo ".lib $(BINNED_LIB) tt"; \
+	  echo ".include $(CELL_SPICE)"; \
+	  for cell in $(CELLS) sictock_seq; do echo ".include $(CURDIR)/$(BUILD)/spice/$$cell.spice"; done; \
+	  echo ".include $(CURDIR)/spice/sictock.spice"; \
+	  echo ".include $(CURDIR)/benches/binned.sp"; } > $(BUILD)/binned/run.sp
+	cd $(BUILD)/binned && ngspice -b run.sp > run.log 2>&1; status=$$?; \
+	  grep -E '^binned:|rror|too small' run.log; exit $$status
 
 # TESTS
 pytest: deps

@@ -6,11 +6,15 @@
 * SUPPLY AND INPUTS
 Vdd vdd 0 {vdd}
 Vpdin pdin 0 {vdd}
-Vcode code_n 0 0
+* The code is a parameter, so that the code span runs from the same deck (nominal 100).
+.param code2=1 code1=0 code0=0
+Vc2 code2_n 0 {vdd*(1-code2)}
+Vc1 code1_n 0 {vdd*(1-code1)}
+Vc0 code0_n 0 {vdd*(1-code0)}
 Xpdinv pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
-Xc2inv code_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
-Xc1inv vdd 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
-Xc0inv vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
+Xc2inv code2_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
+Xc1inv code1_n 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
+Xc0inv code0_n 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 
 * MACRO
 Xdut vdd 0 pd code0 code1 code2 clk ready sictock

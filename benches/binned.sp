@@ -1,0 +1,47 @@
+* Power-on of the macro with the kit's binned ngspice library
+* The make target binned writes the title line and the library, cell and netlist includes
+* ahead of this file, because signoff always loads the continuous models.
+
+* SUPPLY AND INPUTS
+* VDD ramps from 0 V in 10 us with PD held low, as an integrator's first testbench would.
+.param vdd=1.8
+Vdd vdd 0 PWL(0 0 10u {vdd})
+Vpdin pdin 0 PWL(0 0 10u {vdd})
+Vc2 code2_n 0 0
+Xpdinv pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
+Xc2inv code2_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
+Xc1inv pdin 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
+Xc0inv pdin 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
+
+* MACRO
+Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1
+Xrdyload ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
+Cclk clk 0 50f
+Cready ready 0 50f
+
+.option method=gear trtol=1 reltol=1e-5
+
+.control
+set num_threads=1
+option abstol=1e-15
+save v(vdd) v(ready) v(clk) v(xdut.osc)
+* A run that stalls takes steps of picoseconds, so it is cut at a count of steps and the
+* time that it reached is printed.
+stop after 200000
+tran 1u 1200u
+let reached_us = time[length(time) - 1] * 1e6
+let steps = length(time)
+echo "binned: steps = $&steps"
+echo "binned: reached_us = $&reached_us"
+let ready_v = v(ready)
+let clk_v = v(clk)
+meas tran ready_rise when ready_v=0.9 rise=1
+meas tran clk_rise2 when clk_v=0.9 rise=2
+meas tran clk_rise3 when clk_v=0.9 rise=3
+let ready_us = ready_rise * 1e6
+let clk_khz = 1e-3 / (clk_rise3 - clk_rise2)
+echo "binned: ready_us = $&ready_us"
+echo "binned: clk_khz = $&clk_khz"
+.endc
+.end

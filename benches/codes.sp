@@ -1,0 +1,19 @@
+Sictock core cycle at one loop-gain code
+* The core bench with a longer record, so that the lowest code still gives seven settled periods.
+.include benches/running.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(xdut.osc) v(xdut.xcore.vc) v(xdut.xcore.vref) v(xdut.xcore.vcomp) v(xdut.trip_b) v(xdut.rst)
+tran 1u 1500u
+let osc = v(xdut.osc)
+let vc = v(xdut.xcore.vc)
+let vref = v(xdut.xcore.vref)
+let vcomp = v(xdut.xcore.vcomp)
+let trip_b = v(xdut.trip_b)
+let rst = v(xdut.rst)
+wrdata core.dat vdd osc vc vref vcomp trip_b rst
+.endc
+.end
