@@ -26,14 +26,17 @@ Cready ready 0 50f
 set num_threads=1
 option abstol=1e-15
 save v(vdd) v(ready) v(clk) v(xdut.osc)
-* A run that stalls takes steps of picoseconds, so it is cut at a count of steps and the
-* time that it reached is printed.
-stop after 200000
+* A run that stalls takes steps of femtoseconds, so the first 1000 steps must pass 1 us
+* of the supply ramp before the run goes on to its end.
+stop after 1000
 tran 1u 1200u
 let reached_us = time[length(time) - 1] * 1e6
-let steps = length(time)
-echo "binned: steps = $&steps"
-echo "binned: reached_us = $&reached_us"
+echo "binned: reached_us = $&reached_us after 1000 steps"
+if reached_us < 1
+  echo "binned: stalled"
+  quit 1
+end
+resume
 let ready_v = v(ready)
 let clk_v = v(clk)
 meas tran ready_rise when ready_v=0.9 rise=1

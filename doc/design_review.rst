@@ -69,7 +69,7 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - medium
      - A decoupling capacitor sized by slew alone lets one cycle's switched charge dip VDIG
        by up to 19%.
-     - Tail of 4 IB, MOS capacitor of 168 um2, and less switched charge in the clock-form
+     - Tail of 4 IB, MOS capacitor of 252 um2, and less switched charge in the clock-form
        generator.
      - Wake bench: vdig_dip_pct, held to 5% by a row of the project's own.
    * - DR8
