@@ -76,9 +76,4 @@ XMP32A rn PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and P
 XMP32B run hold rn VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
 XMN32A run hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
 XMN32B run PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
-
-* WIRE LOADS
-Cw_vcomp vcomp VSS 3f ; wire estimate, removed once drawn
-Cw_trip_b trip_b VSS 2f ; wire estimate, removed once drawn
-Cw_vref vref VSS 5f ; wire estimate, removed once drawn
 .ends
