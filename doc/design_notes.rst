@@ -82,6 +82,64 @@ Core and clock-form generator
   1.35 nA from vdig (core work deck, tt). The slow rise of trip_b already holds the reset for
   about 1.5 us, far longer than the discharge of C, so the load was removed (0.94 nA).
 
+Core layout
+~~~~~~~~~~~
+
+The core is drawn by layout/sictock_core.tcl and checked by its own configuration,
+signoff/core.toml, which passes DRC (Magic and the kit's KLayout deck), netgen LVS and the
+reset row on the extracted netlist at the five corners. The cell is 150.3 um by 71.2 um
+(10704 um2). Its wire-load estimates have left the schematic.
+
+- The unit sources from vbp sit in one PMOS row along the top edge of the cell, which must
+  abut the bias's PMOS array: a dummy, MP11, MP14A, MP14C, MP14D, MP14B, MP13, MP17 and a
+  dummy. The charging source is the common-centroid sequence A C D B. The kick-stretch stack
+  and the logic pfets form a second row in the same n-well and guard ring.
+- The reference pair is a 7 by 7 array of the W=2, L=10 unit in a p+ guard ring, with MN11 at
+  the centre, the 24 MN12 units around it and 24 dummies on the outer ring. MN13 and MN14 sit
+  side by side between two dummies in a guard ring of their own above it.
+- The four timing capacitor units form a 2 x 2 at the bottom right, the left column
+  mirrored so that the top plates (vc) meet in the middle on metal4. The reset switch
+  MN16A/MN16B is in the NMOS row just above them.
+- vcomp is one straight metal2 line from MN14's drain through MN19's drain to the charging
+  source, with a short tap on the channel to MN17's gate. In the extracted netlist it
+  carries 7.8 fF, trip_b 8.8 fF and vref 29 fF, against estimates of 3, 2 and 5 fF.
+- Nets that leave their group run on metal3 tracks in one channel between the NMOS rows
+  and the PMOS block. The capacitors are reached on metal4. The port labels (VDD, VSS, PD,
+  PDB, vbp, rst, trip_b, kick, run) lie on the guard rings and on the channel tracks, not on
+  the cell's edge.
+
+Failures met while drawing it:
+
+- **Gate mesh broken into columns.** The first script tied the gates of the reference pair
+  only between rows of the same column, so LVS found five g nets (``signoff extract
+  signoff/core.toml``). Fix: one metal1 strip across the whole array between each pair of
+  active rows, clear of the diffusion strips.
+- **Stale GDS after a script error.** A Tcl error in the script left the previous GDS in
+  build/layout, and ``make layout`` reported success because it only checks that the file
+  exists. Fix: the script deletes its GDS before it draws.
+- **trip_b coupled to run and PDB.** On adjacent tracks 0.5 um apart, trip_b carried
+  10.3 fF to run and 10.6 fF to PDB in the extracted netlist. Fix: a free track on either
+  side of it, which brings each below 1 fF.
+- **MIM bottom plates too close.** C2 and C3 share PDB but their bottom plates sat 1.0 um
+  apart, under capm.2b (1.2 um) and capm.11 (1.34 um). Fix: 2.0 um.
+- **Metal3 minimum area.** The vbp and rst tracks have one pin each, and their via pads alone
+  fell under 0.24 um2. Fix: every track is at least 1 um long.
+- **Row met only on the schematic.** With the other blocks listed as cells with no layout,
+  signoff simulated the extracted core but judged the row "met on the schematic" and failed
+  it. Fix: signoff/core.toml lists the core alone and includes the other blocks' netlists
+  and the kit's standard-cell SPICE through ``[spice] include``. ngspice keeps the first
+  definition of a subcircuit, so in that configuration the PD and run inverters and the
+  bench's drivers come from the kit's SPICE, not from their extracted layout.
+- **MIM plate parasitic.** Magic extracts 23.3 fF between the plates of one 16 x 16 um
+  cap_mim_m3_1 as wiring, on top of the device (a single unit extracted alone, work deck).
+  Most of it is the metal4-to-metal3 overlap counted through the capacitor's top plate,
+  which lies between the two at the metal4's potential and shields them in silicon, so it
+  is probably an artefact of the extraction rules. With the four units it adds about 4.5%
+  to C. With 16 um units the period at tt was 60.07 us on the schematic with its wire
+  estimates and 63.92 us on the extracted core (core bench, tt). Fix: the units are
+  15.73 um a side, which gives 62.52 us on the extracted core (CLK 8.00 kHz) and 57.93 us
+  on the schematic. If the overlap term is dropped, the units must grow by about 2% a side.
+
 Bias
 ----
 
