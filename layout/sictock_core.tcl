@@ -1,5 +1,3 @@
-# Layout of sictock_core, drawn in um with the kit's device generators.
-
 # DRAWING PROCEDURES
 proc pr {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -16,22 +14,28 @@ proc vwire {layer x y1 y2 {w 0.3}} {
     pr $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
+# rectangle of half sizes hx, hy about (x, y)
+proc sq {layer x y hx {hy {}}} {
+    if {$hy == ""} {set hy $hx}
+    pr $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
 proc via1 {x y} {
-    pr metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    pr metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    pr via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sq metal1 $x $y 0.13 0.16
+    sq metal2 $x $y 0.13 0.16
+    sq via1 $x $y 0.13
 }
 
 proc via2 {x y} {
-    pr metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    pr metal3 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    pr via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sq metal2 $x $y 0.2
+    sq metal3 $x $y 0.23
+    sq via2 $x $y 0.14
 }
 
 proc via3 {x y} {
-    pr metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    pr metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    pr via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sq metal3 $x $y 0.25
+    sq metal4 $x $y 0.3
+    sq via3 $x $y 0.16
 }
 
 # tap strip with contacts to metal1 along its length
@@ -572,23 +576,25 @@ foreach net $tracks {
     set trackstart($net) $lo
 }
 
-proc pinlabel {name layer x y index} {
+# Labels sit on plain metal, clear of the vias: 0.3 um along a track from its first stub,
+# where the next via cannot start, and on the metal1 between a guard ring and its devices.
+proc pinlabel {name layer x y {index 0}} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
-    port make $index
+    if {$index > 0} {port make $index}
 }
-pinlabel VDD metal1 [expr {$px1 + 0.25}] [expr {$yps}] 1
-pinlabel VSS metal1 [expr {$cx1 + 0.25}] [expr {$yc + 4.0}] 2
+pinlabel VDD metal1 [expr {$x0 - 6.47 - 1.0}] $ypu 1
+pinlabel VSS metal1 40.5 [expr {($ay2 + $cy1) / 2.0}] 2
 set i 3
 foreach net {PD PDB vbp rst trip_b kick run} {
-    pinlabel $net metal3 $trackstart($net) [ty $net] $i
+    pinlabel $net metal3 [expr {$trackstart($net) + 0.3}] [ty $net] $i
     incr i
 }
-foreach {net layer x y} [list vc metal3 $xvc [ty vc] vcomp metal2 $xvcomp [expr {$ypu - 3.0}] \
-                            vref metal2 $xv [expr {$yc - 3.5}] g metal3 $xg [ty g] vg13 metal3 $xk2 [ty vg13]] {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $net c $layer
+foreach net {vc g vg13} {
+    pinlabel $net metal3 [expr {$trackstart($net) + 0.3}] [ty $net]
 }
+pinlabel vcomp metal2 $xvcomp [expr {$ypu - 3.0}]
+pinlabel vref metal2 $xv [expr {$yc - 3.5}]
 
 # OUTPUT
 select top cell
