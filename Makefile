@@ -40,6 +40,7 @@ layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(BUILD)/layout
+	rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/$*.log)"; exit 1; }
 
