@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all deps schematics retyped netlists seq layout plots crossings codes binned run test pytest signoff clean
+.PHONY: all deps schematics retyped netlists seq layout plots crossings codes leakage binned run test pytest signoff clean
 
 all: netlists seq retyped layout
 
@@ -79,6 +79,10 @@ crossings: all
 codes: all
 	signoff sim $(ONCE) codes --corner tt --at code2=0 --out $(BUILD)/signoff/code000
 	signoff sim $(ONCE) codes --corner tt --at code0=1 --at code1=1 --out $(BUILD)/signoff/code111
+
+# what the off clamps and CODE switches take from IB while the macro runs, hot and typical
+leakage: all
+	signoff sim $(ONCE) leakage --schematic --corner ff_hot,tt --out $(BUILD)/signoff/leakage
 
 # BINNED LIBRARY
 # The power-on case with the kit's binned ngspice library, which an integrator's testbench
