@@ -12,64 +12,48 @@ XMPj1b vbn vbp pj1 VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; J = 1, 2 x 2 like
 XMPk vg vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; K = 1, little weight in IB mismatch
 
 * NMOS DIODE
-XMN40a vbn vbn n40 VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; diode, 2 x 2 of the load unit so vbn is the unit's gate at IB
-XMN40b n40 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; diode, 2 x 2 of the load unit so vbn is the unit's gate at IB
-XMN41a vbn vbn n41 VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; diode, 2 x 2 of the load unit so vbn is the unit's gate at IB
-XMN41b n41 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; diode, 2 x 2 of the load unit so vbn is the unit's gate at IB
+XMN4 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; diode, one N unit, so N is a count of units and vbn is the load unit's gate at IB
 
 * NMOS MIRROR N
-XMN3_0 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_1 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_2 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_3 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_4 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_5 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_6 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_7 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_8 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_9 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_10 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_11 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_12 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_13 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_14 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3_15 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit, one of 16 always on, small for vbn's capacitance
-XMN3g0_0 d3 g0 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE0
-XMN3g0_1 d3 g0 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE0
-XMN3g1_0 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1
-XMN3g1_1 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1
-XMN3g1_2 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1
-XMN3g1_3 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1
-XMN3g1_4 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1
-XMN3g2_0 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_1 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_2 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_3 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_4 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_5 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_6 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_7 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_8 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g2_9 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE2
-XMN3g3_0 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g3_1 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g3_2 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g3_3 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g3_4 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g4_0 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_1 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_2 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_3 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_4 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_5 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_6 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_7 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_8 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_9 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_10 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_11 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_12 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_13 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ; N unit switched by CODE1.CODE2
+* N is 19 units at the nominal code 100, 12 at 000 and 38 at 111.
+XMN3_0 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_1 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_2 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_3 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_4 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_5 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_6 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_7 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_8 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_9 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_10 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3_11 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
+XMN3g0_0 d3 g0 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0
+XMN3g1_0 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1
+XMN3g1_1 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1
+XMN3g1_2 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1
+XMN3g1_3 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1
+XMN3g2_0 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
+XMN3g2_1 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
+XMN3g2_2 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
+XMN3g2_3 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
+XMN3g2_4 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
+XMN3g2_5 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
+XMN3g2_6 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
+XMN3g3_0 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0.CODE2
+XMN3g3_1 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0.CODE2
+XMN3g3_2 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0.CODE2
+XMN3g3_3 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0.CODE2
+XMN3g4_0 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_1 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_2 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_3 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_4 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_5 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_6 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_7 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_8 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+XMN3g4_9 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
 XMNc vbp vg d3 VSS sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ; cascode holds N's drains low for line
 
 * DEGENERATION MN1 AND MN2
