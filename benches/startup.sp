@@ -106,11 +106,31 @@ Xnh1 dl vbnh 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 p
 Xnh2 dl vbnh 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnh3 dl vbnh 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* KICK LOADS
+* Each kick drives the core's stretch input, an nfet and a stack of five long pfets into the
+* 0.4 pF stretch node, with the PD devices that the core puts on that node.
+.subckt stretch_load vdd pd kick
+Xn kick_b kick 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpa kick_b kick s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpb s1 kick s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc s2 kick s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd s3 kick s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpe s4 kick s5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpf s5 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnp kick_b pd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc kick_b 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+.ends
+Xka sa pda kicka stretch_load
+Xkb sb pdb kickb stretch_load
+Xkc sc pdc kickc stretch_load
+Xkl sc pdc kickl stretch_load
+Xkh sc pdc kickh stretch_load
+
 .control
 set num_threads=1
 option abstol=1e-15 method=gear
 save i(Vipa) i(Vipb) i(Vipc) i(Vipl) i(Viph) i(Vinc) i(Vcc) v(vbpc) v(vbnc) v(xc.vg)
-save @m.xc.xmpm.msky130_fd_pr__pfet_01v8[id] @m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id] @m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id]
+save @m.xc.xmnrun.msky130_fd_pr__nfet_01v8[id] @m.xc.xmpdt.msky130_fd_pr__pfet_01v8[id] @m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id] @m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id]
 tran 1u 3000u 0 2u
 
 * SETTLED VALUES
@@ -127,7 +147,7 @@ meas tran vbp avg v(vbpc) from=2800u to=3000u
 meas tran vbn avg v(vbnc) from=2800u to=3000u
 meas tran vg avg v(xc.vg) from=2800u to=3000u
 meas tran ibc_late avg i(Vipc) from=2400u to=2600u
-let istart = abs(@m.xc.xmpm.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id])
+let istart = abs(@m.xc.xmnrun.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xmpdt.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id])
 meas tran istat avg istart from=2800u to=3000u
 
 * START TIMES

@@ -94,15 +94,20 @@ XMNog4_1 g4 code2_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the 
 XMPcl vbp PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; vbp to VDD, long for leakage
 XMNcln vbn PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; vbn to VSS, long for leakage
 XMNclg vg PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; MN1 gate to VSS, long for leakage
-XMNclm mem PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; re-arms the start-up on every release
 
 * START-UP
-XMPm mem vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; charges mem from the loop, stops at VDD
-XCm mem VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; memory, 0.51 pF
-XMPnr1 nr mem VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; NOR of mem and PD, long to limit crowbar
-XMPnr2 kick PD nr VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; NOR of mem and PD, long to limit crowbar
-XMNnr1 kick mem VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; NOR of mem and PD, long to limit crowbar
-XMNnr2 kick PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; NOR of mem and PD, long to limit crowbar
+* idle has its capacitor to VDD, so it follows every supply rise and reads "not running" unless
+* the loop sinks more than C dV/dt through MNrun. A loop that dies pulls nothing, so a supply
+* event with PD low always ends in a kick.
+XMPpd idle PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; PD sets idle high, re-arms the start-up at every release
+XMNrun idle vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, sinks IB from idle while the loop runs
+XCm idle VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; 0.51 pF, top plate on idle, carries idle up with VDD
+XMPdt idle_b idle VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ; weak, so the trip sits near the nfet threshold
+XMNdt idle_b idle VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; small gate keeps idle light against Cm
+XMPnr1 nr idle_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; NOR of idle_b and PD, long to limit crowbar
+XMPnr2 kick PD nr VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; NOR of idle_b and PD, long to limit crowbar
+XMNnr1 kick idle_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; NOR of idle_b and PD, long to limit crowbar
+XMNnr2 kick PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; NOR of idle_b and PD, long to limit crowbar
 XMNk1 vbp kick k1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; kick pulls vbp down, W=0.42 L=20 stacks fail to converge at ss
 XMNk2 k1 kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; kick pulls vbp down, stack limits it
 
