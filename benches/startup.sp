@@ -147,8 +147,20 @@ meas tran vbp avg v(vbpc) from=2800u to=3000u
 meas tran vbn avg v(vbnc) from=2800u to=3000u
 meas tran vg avg v(xc.vg) from=2800u to=3000u
 meas tran ibc_late avg i(Vipc) from=2400u to=2600u
-let istart = abs(@m.xc.xmnrun.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xmpdt.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id])
-meas tran istat avg istart from=2800u to=3000u
+
+* START-UP CURRENT
+* Device probes exist only in the schematic, since an extracted bias has its devices renumbered.
+* There the probe measure fails, keeps its preset 0, and static_na is left out.
+let probe = 0
+meas tran probe find @m.xc.xmnrun.msky130_fd_pr__nfet_01v8[id] at=2900u
+if probe ne 0
+  meas tran istat_run avg @m.xc.xmnrun.msky130_fd_pr__nfet_01v8[id] from=2800u to=3000u
+  meas tran istat_detect avg @m.xc.xmpdt.msky130_fd_pr__pfet_01v8[id] from=2800u to=3000u
+  meas tran istat_nor avg @m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id] from=2800u to=3000u
+  meas tran istat_kick avg @m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id] from=2800u to=3000u
+  let static_na = (abs(istat_run) + abs(istat_detect) + abs(istat_nor) + abs(istat_kick)) * 1e9
+  echo "static_na = $&static_na"
+end
 
 * START TIMES
 * Each start is the last 2% crossing after its event, and counts only if the error stays under 2% at the end of its window.
@@ -184,7 +196,6 @@ let ibn_na = ibnc * 1e9
 let ib_code000_na = ibl * 1e9
 let ib_code111_na = ibh * 1e9
 let tail_pct = (ibc_late / ibc - 1) * 100
-let static_na = istat * 1e9
 let idd_ib = iddc / ibc
 let ipd_na = ipdc * 1e9
 echo "ib_na = $&ib_na"
@@ -192,7 +203,6 @@ echo "ibn_na = $&ibn_na"
 echo "ib_code000_na = $&ib_code000_na"
 echo "ib_code111_na = $&ib_code111_na"
 echo "tail_pct = $&tail_pct"
-echo "static_na = $&static_na"
 echo "idd_ib = $&idd_ib"
 echo "ipd_na = $&ipd_na"
 echo "vbp_v = $&vbp"
