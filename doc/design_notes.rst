@@ -119,6 +119,119 @@ Bias
   plan, still under half of the 120 nA limit. The inversion level of MN1 rose, so mi at the
   nominal code fell from 1.05 to 0.93, which suits the core: the frequency drift at tt fell
   from 360 to 136 ppm/C (drift bench, tt).
+- **N as a ratio of two geometries.** The N units were W=1.5, L=6 and the vbn diode 2 x 2
+  of W=3, L=12. At a gate voltage of 0.45 V the narrow unit carries 0.81 of the W=3, L=12
+  unit's current, and a series pair of L=12 units carries 1.10 times half of one unit, so the
+  nominal N of 26 acted as about 19 (device work deck, tt). Fix: the diode is one W=3, L=12
+  unit and N is a count of the same unit, 19 at the nominal code. IB is 5.37 nA at tt against
+  5.49 nA before, and 2.88 and 10.13 nA at codes 000 and 111 (startup bench, tt). The diode's
+  gate area fell from 144 to 36 um2, yet the mismatch sigma stayed at 3.09% (mismatch bench,
+  tt, 30 samples). The gate area on vbn rose from 378 to 720 um2, and the release start went
+  from 218 to 255 us at tt (startup bench, tt).
+- **No kick after a supply dip.** The start-up memory charged a 0.51 pF capacitor to VSS,
+  and with PD low it discharged only through junctions. After a dip to 0.7 V for 1 ms the
+  kick rose to only 54 mV when VDD returned, and the loop regrew from leakage, settling 776 us
+  after the supply was back (supply work deck below, tt). Fix: the memory node idle has its
+  capacitor to VDD, so every supply rise carries it up, and an N unit on vbn (MNrun) pulls it
+  to VSS only while the loop runs. A skewed inverter reads idle, with its trip near the nfet
+  threshold, and the NOR with PD gives kick as before. PD sets idle to VDD through a pfet,
+  which re-arms the start-up at every release. Once the loop runs, idle sits at VSS and every
+  start-up device is off or has no voltage across it.
+- **Kick left unloaded.** The startup bench now loads each kick with a copy of the core's
+  stretch stage (an nfet, five long pfets, the PD devices and the 0.4 pF node). With the new
+  start-up, start_us is 257, 308 and 222 us and static_na 0.0046, 0.0035 and 0.0075 nA at
+  tt, ss_cold and fs_hot (startup bench).
+- **Device probes on the extracted bias.** The startup bench takes the start-up's current
+  from device probes, which the extracted netlist renumbers, so the first sign-off of the
+  drawn bias voided every run. Fix: one probe measure is tried first, and static_na is
+  printed only when it succeeds, which it does on the schematic alone.
+
+The supply work deck loads the bias as the startup bench does, kick included, holds PD low
+at code 100, and drives three cells: VDD to 0 V for 10 us and back (5 us edges), a dip to
+0.7 V for 1 ms and back (5 us edges), and a ramp from 0 V over 1 ms. The start is the last
+2% crossing of IB after VDD is back. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Work deck
+     - tt
+     - ss_cold
+     - fs_hot
+   * - Start after 0 V for 10 us
+     - 254 us
+     - 303 us
+     - 219 us
+   * - Start after 0.7 V for 1 ms
+     - 253 us
+     - 303 us
+     - 218 us
+   * - Start after the 1 ms ramp ends
+     - settled before
+     - 64 us
+     - settled before
+   * - idle as VDD returns from 0 V
+     - 1.52 V
+     - 1.46 V
+     - 1.85 V
+   * - idle as VDD returns from 0.7 V
+     -
+     - 0.87 V
+     - 0.93 V
+
+A supply step inside the range must not restart a running loop. Stepping VDD from 1.6 to
+2.0 V in 1 us at fs_hot lifted idle to 0.37 V, and kick stayed below 5 mV (work deck). A
+faster or larger rise restarts the macro as a supply event does.
+
+Layout
+~~~~~~
+
+The bias is drawn by layout/sictock_bias.tcl as rows of the kit's devices, each group in its
+own guard ring, with one m2 track per net above each row, m1 stubs from every terminal, and
+m3 trunks in a channel on the west side for nets that leave a row. The ports are labelled on
+their trunks. From the north edge, which faces the core's PMOS row, the groups are:
+
+- The PMOS diode, J and K as one row of eleven W=3, L=12 units, D J D J K J D J D between two
+  dummies, in an n-tap ring.
+- The small pfets (clamp, CODE inverters, the PD set of idle, detector and NOR).
+- The 16 x 16 um MIM capacitor of the start-up memory.
+- The N units and the vbn diode as a 3 x 13 array with the diode at its centre and every
+  other unit in a pair about it, one dummy at each row end, in a p-tap ring.
+- MN1 and MN2 segments interleaved in two rows of 1 2 1 2 1 between dummies.
+- The small nfets (cascode, MNrun, CODE switches, clamps, detector, NOR and kick stack).
+
+Dummies have gate, source and drain on their rail, so LVS drops them. The cell is 246.9 by
+144.2 um (35,642 um2) with 1.87 pF of extracted wiring. ``signoff run signoff/bias.toml``
+passes DRC in Magic and the kit's KLayout deck, the netgen match, and the start-up row on the
+extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - start_us
+     - 265
+     - 328
+     - 192
+     - 301
+     - 189
+   * - ib_na
+     - 5.37
+     - 4.44
+     - 6.71
+     - 4.93
+     - 6.10
+
+Three DRC failures came up in the first drawn cut. The tap rings carried li only as wide as
+their contacts (li.5), so each ring is now 1 um wide with li across it and its tap and m1
+contacts on separate halves. The middle row of the N array sat more than 15 um from a tap
+(LU.2), so a tap strip now runs between the rows of a ring. The MIM's bottom-plate via2 sat
+under the capacitor (capm.8), and now sits beside it.
 
 Regulator
 ---------
