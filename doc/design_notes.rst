@@ -179,6 +179,10 @@ at code 100, and drives three cells: VDD to 0 V for 10 us and back (5 us edges),
      - 0.87 V
      - 0.93 V
 
+The same work deck on the extracted bias (the netlist of ``signoff run signoff/bias.toml``)
+gave starts of 323, 322 and 154 us at ss_cold and 182, 181 and 80 us at fs_hot for the three
+events, with idle at 0.78 and 1.05 V as VDD returned from 0.7 V.
+
 A supply step inside the range must not restart a running loop. Stepping VDD from 1.6 to
 2.0 V in 1 us at fs_hot lifted idle to 0.37 V, and kick stayed below 5 mV (work deck). A
 faster or larger rise restarts the macro as a supply event does.

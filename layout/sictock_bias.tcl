@@ -31,6 +31,7 @@ proc nrow {groups} {
     return $row
 }
 
+# A group is {ring type, ring net, rows}, and its rows follow it in the list of rows.
 set rows {}
 set groups {}
 
@@ -350,6 +351,5 @@ foreach net $ports {
 
 select top cell
 puts "sictock_bias bounding box [box size]"
-save sictock_bias
 gds write sictock_bias.gds
 quit -noprompt
