@@ -159,8 +159,8 @@ proc place {cell name x y} {
 }
 
 # PLACEMENT
-# A terminal is {x y net}. Devices sit 1 um apart; contacts of the kit's generator sit
-# l/2 + 0.145 from the gate centre, and the gate contact on top.
+# A terminal is {x y net kind}. Devices sit 1 um apart. The kit's generator puts source and
+# drain contacts l/2 + 0.145 from the gate centre, and the gate contact on top.
 set left 40.0
 set gap 1.0
 set y 0.0
@@ -189,7 +189,7 @@ foreach group $groups {
             lassign $device name type w l source gate drain
             set cell [devcell $type $w $l]
             if {$type eq "c"} {
-                # MIM: bottom plate reached on m3, top plate taken out on m4 to the left
+                # MIM bottom plate reached on m3, top plate taken out on m4 to the west
                 set xo [expr {$x + 11.5}]
                 set yo [expr {$yorigin + 8.2 - $wmax / 2.0}]
                 place $cell $name $xo $yo
