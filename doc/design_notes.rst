@@ -127,7 +127,11 @@ Bias
   5.49 nA before, and 2.88 and 10.13 nA at codes 000 and 111 (startup bench, tt). The diode's
   gate area fell from 144 to 36 um2, yet the mismatch sigma stayed at 3.09% (mismatch bench,
   tt, 30 samples). The gate area on vbn rose from 378 to 720 um2, and the release start went
-  from 218 to 255 us at tt (startup bench, tt).
+  from 218 to 255 us at tt (startup bench, tt). In the macro CLK moved from 8.39 to
+  8.17 kHz, READY came 436 us after release, and the supply current is 72.6 nA (wake and
+  supply benches, tt). The regulator's tail units on vbn
+  now carry 6.7 nA each at tt against 6.2 nA before, because vbn is set by one unit while
+  vbp is still set by a 2 x 2 stack.
 - **No kick after a supply dip.** The start-up memory charged a 0.51 pF capacitor to VSS,
   and with PD low it discharged only through junctions. After a dip to 0.7 V for 1 ms the
   kick rose to only 54 mV when VDD returned, and the loop regrew from leakage, settling 776 us
