@@ -1,4 +1,6 @@
 Sictock bias start-up: supply ramps of 10 us and 1 ms and two power-down releases
+* The start-up command (sictock_measure.startup) puts the probes of cell C's start-up devices
+* in place of @RUN@, @DETECT@, @NOR@ and @KICK@, found by their nets in the netlist simulated.
 
 * SUPPLIES
 * Cells A and B see supply ramps with PD low, cells C, L and H a steady supply and two PD releases.
@@ -130,7 +132,7 @@ Xkh sc pdc kickh stretch_load
 set num_threads=1
 option abstol=1e-15 method=gear
 save i(Vipa) i(Vipb) i(Vipc) i(Vipl) i(Viph) i(Vinc) i(Vcc) v(vbpc) v(vbnc) v(xc.vg)
-save @m.xc.xmnrun.msky130_fd_pr__nfet_01v8[id] @m.xc.xmpdt.msky130_fd_pr__pfet_01v8[id] @m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id] @m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id]
+save @RUN@ @DETECT@ @NOR@ @KICK@
 tran 1u 3000u 0 2u
 
 * SETTLED VALUES
@@ -149,18 +151,12 @@ meas tran vg avg v(xc.vg) from=2800u to=3000u
 meas tran ibc_late avg i(Vipc) from=2400u to=2600u
 
 * START-UP CURRENT
-* Device probes exist only in the schematic, since an extracted bias has its devices renumbered.
-* There the probe measure fails, keeps its preset 0, and static_na is left out.
-let probe = 0
-meas tran probe find @m.xc.xmnrun.msky130_fd_pr__nfet_01v8[id] at=2900u
-if probe ne 0
-  meas tran istat_run avg @m.xc.xmnrun.msky130_fd_pr__nfet_01v8[id] from=2800u to=3000u
-  meas tran istat_detect avg @m.xc.xmpdt.msky130_fd_pr__pfet_01v8[id] from=2800u to=3000u
-  meas tran istat_nor avg @m.xc.xmpnr1.msky130_fd_pr__pfet_01v8[id] from=2800u to=3000u
-  meas tran istat_kick avg @m.xc.xmnk2.msky130_fd_pr__nfet_01v8[id] from=2800u to=3000u
-  let static_na = (abs(istat_run) + abs(istat_detect) + abs(istat_nor) + abs(istat_kick)) * 1e9
-  echo "static_na = $&static_na"
-end
+meas tran istat_run avg @RUN@ from=2800u to=3000u
+meas tran istat_detect avg @DETECT@ from=2800u to=3000u
+meas tran istat_nor avg @NOR@ from=2800u to=3000u
+meas tran istat_kick avg @KICK@ from=2800u to=3000u
+let static_na = (abs(istat_run) + abs(istat_detect) + abs(istat_nor) + abs(istat_kick)) * 1e9
+echo "static_na = $&static_na"
 
 * START TIMES
 * Each start is the last 2% crossing after its event, and counts only if the error stays under 2% at the end of its window.
