@@ -1,4 +1,4 @@
-CELLS := sictock_bias sictock_core sictock_vreg sictock_clkgen sictock_lshift
+CELLS := sictock_bias sictock_core sictock_vreg sictock_clkgen sictock_lshift sictock_pdfilt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))

@@ -1,16 +1,19 @@
 * Sictock wake-up timer macro
 .subckt sictock VDD VSS PD CODE0 CODE1 CODE2 CLK READY
 
-* POWER-DOWN INVERTER
-Xpdinv PD VSS VSS VDD VDD pdb sky130_fd_sc_hd__inv_1
+* POWER-DOWN FILTER
+* Every block takes PD from the filter. A pulse shorter than its filter time (0.7 to 1.3 us)
+* reaches no block, and a longer one holds every block in power-down for at least the
+* filter's minimum width, so each clamp completes and the release is a full restart.
+Xpdfilt VDD VSS PD pdi pdib sictock_pdfilt
 
 * ANALOG BLOCKS
-Xbias VDD VSS PD pdb CODE0 CODE1 CODE2 vbp vbn kick sictock_bias
-Xcore VDD VSS PD pdb vbp rst trip_b kick run sictock_core
+Xbias VDD VSS pdi pdib CODE0 CODE1 CODE2 vbp vbn kick sictock_bias
+Xcore VDD VSS pdi pdib vbp rst trip_b kick run sictock_core
 * the regulator senses vdig at the macro level, so a bench can break its loop
-Xvreg VDD VSS PD pdb vbp vbn vdig vdig sictock_vreg
-Xclkgen vdig VSS PD trip_b rst pulse pulse_b sictock_clkgen
-Xlshift VDD VSS PD run pulse pulse_b osc sictock_lshift
+Xvreg VDD VSS pdi pdib vbp vbn vdig vdig sictock_vreg
+Xclkgen vdig VSS pdi trip_b rst pulse pulse_b sictock_clkgen
+Xlshift VDD VSS pdi run pulse pulse_b osc sictock_lshift
 
 * SEQUENCER
 * The flops are reset while the core is not running (PD, or the start-up's stretched kick),

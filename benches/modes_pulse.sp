@@ -1,0 +1,45 @@
+Sictock modes: PD pulses of 3 ns, 30 ns, 300 ns and 3 us with READY high
+.include spice/sictock.spice
+
+* SUPPLY AND INPUTS
+* PD is high from the start and released at trel. Once READY is high, PD is pulsed for
+* 3, 30 and 300 ns within about one CLK period and for 3 us later on.
+.param trel=10u tp1=650u tp2=680u tp3=710u tp4=1050u
+Vdd vdd 0 {vdd}
+Vpd pdsrc 0 PWL(0 0 {trel} 0 {trel+2n} {vdd}
++ {tp1} {vdd} {tp1+2n} 0 {tp1+5n} 0 {tp1+7n} {vdd}
++ {tp2} {vdd} {tp2+2n} 0 {tp2+32n} 0 {tp2+34n} {vdd}
++ {tp3} {vdd} {tp3+2n} 0 {tp3+302n} 0 {tp3+304n} {vdd}
++ {tp4} {vdd} {tp4+2n} 0 {tp4+3002n} 0 {tp4+3004n} {vdd})
+Vcode code_n 0 0
+Xpdinv pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
+Xc2inv code_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
+Xc1inv vdd 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
+Xc0inv vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
+
+* MACRO
+Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+
+* LOADS
+Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1
+Xrdyload ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
+Cclk clk 0 50f
+Cready ready 0 50f
+
+* The kit's flip-flops settle into the wrong state on microsecond steps unless reltol is
+* tightened, so the benches that judge the sequencer run with reltol=1e-5.
+.option method=gear trtol=1 reltol=1e-5
+
+.control
+set num_threads=1
+option abstol=1e-15
+save v(vdd) v(pd) v(clk) v(ready) v(xdut.osc) v(xdut.xcore.vc) v(xdut.restart)
+tran 1u 2200u
+let osc = v(xdut.osc)
+let vc = v(xdut.xcore.vc)
+let restart = v(xdut.restart)
+set wr_singlescale
+set wr_vecnames
+wrdata modes_pulse.dat vdd pd clk ready osc vc restart
+.endc
+.end

@@ -1,0 +1,229 @@
+"""Mode-change figures from a modes record: supply ramps, PD pulses and supply events."""
+
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from .wake import full_charges, interleaved, settled_peak
+from .wave import MeasureError, logic_edges, main, read, run_dir
+
+COLUMNS = ["vdd", "pd", "clk", "ready", "osc", "vc", "restart"]
+CHARGES_TO_READY = 8
+SETTLED_PERIODS = 2
+HELD_PERIODS = 2
+# VDD below this share of its highest value is a supply event, and a record that starts
+# below a tenth of it starts with a supply ramp.
+SUPPLY_LOW = 0.9
+RAMP_START = 0.1
+# A step is the rise of VC within this time. A settled ramp rises by about 2% of VREF in it,
+# a charge dumped by the charging source by tens of millivolts.
+STEP_WINDOW = 1e-6
+
+
+@dataclass
+class Event:
+    kind: str           # release, ramp, pulse or supply
+    start: float
+    end: float
+    must_restart: bool
+
+    def describe(self):
+        if self.kind == "pulse":
+            return f"PD pulse of {(self.end - self.start) * 1e9:.3g} ns at {self.start * 1e6:.1f} us"
+        if self.kind == "supply":
+            return f"supply event from {self.start * 1e6:.1f} to {self.end * 1e6:.1f} us"
+        if self.kind == "ramp":
+            return "supply ramp"
+        return f"release at {self.start * 1e6:.1f} us"
+
+
+# EVENTS
+def supply_events(time, vdd):
+    """Intervals with VDD below SUPPLY_LOW of its highest value, after it first got there."""
+    level = SUPPLY_LOW * np.max(vdd)
+    up = np.nonzero(vdd >= level)[0]
+    if len(up) == 0:
+        raise MeasureError("VDD never reaches its working level")
+    low = vdd < level
+    low[:up[0]] = False
+    events = []
+    index = up[0]
+    while True:
+        starts = np.nonzero(low[index:])[0]
+        if len(starts) == 0:
+            return events
+        start = index + starts[0]
+        ends = np.nonzero(~low[start:])[0]
+        if len(ends) == 0:
+            raise MeasureError(f"VDD does not come back after {time[start] * 1e6:.1f} us")
+        end = start + ends[0]
+        events.append(Event("supply", float(time[start]), float(time[end]), False))
+        index = end
+
+
+def find_events(wave):
+    time, vdd = wave["time"], wave["vdd"]
+    pd_rises = logic_edges(wave, "pd", "rising")
+    pd_falls = logic_edges(wave, "pd", "falling")
+
+    if vdd[0] < RAMP_START * np.max(vdd):
+        ramp_end = time[np.argmax(vdd >= SUPPLY_LOW * np.max(vdd))]
+        events = [Event("ramp", float(time[0]), float(ramp_end), True)]
+        since = time[0]
+    else:
+        if len(pd_falls) == 0:
+            raise MeasureError("PD is never released")
+        first = pd_falls[0]
+        if np.any(pd_rises < first) or wave["pd"][0] < wave["vdd"][0] / 2:
+            raise MeasureError("PD is not high from the start of the record")
+        events = [Event("release", float(first), float(first), True)]
+        since = first
+
+    rises = pd_rises[pd_rises > since]
+    falls = pd_falls[pd_falls > since]
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after) == 0:
+            raise MeasureError(f"PD rises at {rise * 1e6:.1f} us and is never released")
+        events.append(Event("pulse", float(rise), float(after[0]), False))
+    if len(falls) != len(rises):
+        raise MeasureError(f"{len(rises)} PD pulses but {len(falls)} releases after the first")
+
+    events += supply_events(time, vdd)
+    events.sort(key=lambda event: event.start)
+    for earlier, later in zip(events[:-1], events[1:]):
+        if later.start < earlier.end:
+            raise MeasureError(f"the {earlier.describe()} overlaps the {later.describe()}")
+    return events
+
+
+# JUDGEMENT
+def period_error(rises, index, settled):
+    return abs(rises[index + 1] - rises[index] - settled) / settled * 100
+
+
+def settled_period(clk_rises, not_before):
+    """Mean of the last SETTLED_PERIODS CLK periods, which must start after not_before."""
+    if len(clk_rises) < SETTLED_PERIODS + 1:
+        raise MeasureError(f"{max(len(clk_rises) - 1, 0)} CLK periods in the record, "
+                           f"{SETTLED_PERIODS} settled ones needed")
+    last = clk_rises[-SETTLED_PERIODS - 1:]
+    if last[0] < not_before:
+        raise MeasureError(f"the settled CLK periods start at {last[0] * 1e6:.1f} us, before the "
+                           f"checked ones end at {not_before * 1e6:.1f} us")
+    return (last[-1] - last[0]) / SETTLED_PERIODS, last
+
+
+def largest_step(time, vc, start, stop):
+    """Largest rise of VC within STEP_WINDOW, or between two samples further apart."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two VC samples from {start * 1e6:.1f} to {stop * 1e6:.1f} us")
+    t, v = time[inside], vc[inside]
+    step = 0.0
+    for index in range(1, len(t)):
+        first = min(np.searchsorted(t, t[index] - STEP_WINDOW), index - 1)
+        step = max(step, v[index] - np.min(v[first:index]))
+    return step
+
+
+def measure(path):
+    wave = read(path, COLUMNS)
+    time = wave["time"]
+    events = find_events(wave)
+
+    ready_rises = logic_edges(wave, "ready", "rising")
+    ready_falls = logic_edges(wave, "ready", "falling")
+    clk_rises = logic_edges(wave, "clk", "rising")
+    osc_rises = logic_edges(wave, "osc", "rising")
+    restart_falls = logic_edges(wave, "restart", "falling")
+
+    # OUTCOMES
+    wakes, held = [], []
+    checked_until = events[-1].end
+    for number, event in enumerate(events):
+        horizon = events[number + 1].start if number + 1 < len(events) else time[-1]
+        falls = ready_falls[(ready_falls >= event.start) & (ready_falls < horizon)]
+        rises = ready_rises[(ready_rises > event.start) & (ready_rises < horizon)]
+        if event.must_restart or len(falls) or len(rises):
+            if len(falls):
+                rises = rises[rises > falls[0]]
+            if len(rises) == 0:
+                raise MeasureError(f"no READY rising edge after the {event.describe()}")
+            ready = rises[0]
+            after = clk_rises[(clk_rises > ready) & (clk_rises < horizon)]
+            if len(after) < 2:
+                raise MeasureError(f"fewer than two CLK rising edges after READY at {ready * 1e6:.1f} us")
+            restarts = restart_falls[(restart_falls > event.start) & (restart_falls < ready)]
+            start = restarts[-1] if len(restarts) else event.end
+            wakes.append((event, start, ready, after))
+            checked_until = max(checked_until, after[1])
+        else:
+            before = ready_rises[ready_rises < event.start]
+            if len(before) == 0 or np.any(ready_falls[ready_falls > before[-1]] < event.start):
+                raise MeasureError(f"READY is not high before the {event.describe()}")
+            first = np.nonzero(clk_rises <= event.start)[0]
+            if len(first) == 0:
+                raise MeasureError(f"no CLK rising edge before the {event.describe()}")
+            index = first[-1]
+            stop = index + HELD_PERIODS + int(np.sum((clk_rises > event.start) & (clk_rises < event.end)))
+            if stop >= len(clk_rises) or clk_rises[stop] > horizon:
+                raise MeasureError(f"the record has too few CLK periods after the {event.describe()}")
+            held.append((event, index, stop))
+            checked_until = max(checked_until, clk_rises[stop])
+
+    settled, last = settled_period(clk_rises, checked_until)
+
+    # CHARGES
+    peak = settled_peak(time, wave["vc"], last[0], last[-1])
+    charges = full_charges(time, wave["vc"], peak, last[0], last[-1])
+
+    notes, counts, errors, steps, ready_times = [], [], [], [], []
+    wrong = 0
+    for event, start, ready, after in wakes:
+        owned = charges[(charges > start) & (charges <= ready)]
+        edges = osc_rises[(osc_rises > start) & (osc_rises <= ready)]
+        counts.append(len(owned))
+        if not (len(owned) == CHARGES_TO_READY and len(edges) == CHARGES_TO_READY and interleaved(owned, edges)):
+            wrong += 1
+            notes.append(f"modes: after the {event.describe()}, {len(owned)} full charges and {len(edges)} osc "
+                         f"edges come before READY where {CHARGES_TO_READY} of each, every edge after its "
+                         f"own charge, are needed")
+        error = period_error(after, 0, settled)
+        errors.append(error)
+        ready_times.append((ready - event.end) * 1e6)
+        if len(owned) == 0:
+            raise MeasureError(f"no full charge before READY after the {event.describe()}")
+        steps.append(largest_step(time, wave["vc"], event.start, owned[0]) * 1e3)
+        notes.append(f"modes: the {event.describe()} restarts the macro, READY {ready_times[-1]:.1f} us "
+                     f"after it ends, first CLK period {error:.3g}% off")
+
+    for event, index, stop in held:
+        error = max(period_error(clk_rises, number, settled) for number in range(index, stop))
+        errors.append(error)
+        notes.append(f"modes: the {event.describe()} leaves READY high, CLK periods at most {error:.3g}% off")
+
+    worst_count = max(counts, key=lambda count: abs(count - CHARGES_TO_READY))
+    figures = [
+        ("clk_khz", 1 / settled / 1e3),
+        ("restarts", len(wakes)),
+        ("charges_to_ready", worst_count),
+        ("wrong_wakes", wrong),
+        ("period_err_pct", max(errors)),
+        ("vc_step_mv", max(steps)),
+    ]
+    if wrong == 0:
+        figures.append(("ready_us", max(ready_times)))
+    return figures, notes
+
+
+def cli(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m sictock_measure.modes NAME, which reads NAME.dat", file=sys.stderr)
+        return 2
+    return main(lambda: measure(run_dir() / f"{argv[1]}.dat"), "sictock_measure.modes")
+
+
+if __name__ == "__main__":
+    sys.exit(cli(sys.argv))
