@@ -11,14 +11,11 @@ from .wave import MeasureError, logic_edges, main, read, run_dir
 COLUMNS = ["vdd", "pd", "clk", "ready", "osc", "vc", "restart"]
 CHARGES_TO_READY = 8
 SETTLED_PERIODS = 2
-HELD_PERIODS = 2
+HELD_PERIODS = 1
 # VDD below this share of its highest value is a supply event, and a record that starts
 # below a tenth of it starts with a supply ramp.
 SUPPLY_LOW = 0.9
 RAMP_START = 0.1
-# A step is the rise of VC within this time. A settled ramp rises by about 2% of VREF in it,
-# a charge dumped by the charging source by tens of millivolts.
-STEP_WINDOW = 1e-6
 
 
 @dataclass
@@ -68,7 +65,9 @@ def find_events(wave):
     pd_falls = logic_edges(wave, "pd", "falling")
 
     if vdd[0] < RAMP_START * np.max(vdd):
-        ramp_end = time[np.argmax(vdd >= SUPPLY_LOW * np.max(vdd))]
+        level = SUPPLY_LOW * np.max(vdd)
+        index = int(np.argmax(vdd >= level))
+        ramp_end = np.interp(level, vdd[index - 1:index + 1], time[index - 1:index + 1])
         events = [Event("ramp", float(time[0]), float(ramp_end), True)]
         since = time[0]
     else:
@@ -115,17 +114,21 @@ def settled_period(clk_rises, not_before):
     return (last[-1] - last[0]) / SETTLED_PERIODS, last
 
 
-def largest_step(time, vc, start, stop):
-    """Largest rise of VC within STEP_WINDOW, or between two samples further apart."""
-    inside = np.nonzero((time >= start) & (time <= stop))[0]
-    if len(inside) < 2:
-        raise MeasureError(f"fewer than two VC samples from {start * 1e6:.1f} to {stop * 1e6:.1f} us")
-    t, v = time[inside], vc[inside]
-    step = 0.0
-    for index in range(1, len(t)):
-        first = min(np.searchsorted(t, t[index] - STEP_WINDOW), index - 1)
-        step = max(step, v[index] - np.min(v[first:index]))
-    return step
+def released_charge(wave, start, release):
+    """Largest VC of either sign while the core runs between start and its last release, and
+    at that release.
+
+    C must be discharged whenever the core is released, so any charge on it then is a step
+    that the first ramp starts from. While the restart holds the core, C is clamped and
+    emptied again before the release, so a surge then is left out. A dump after the last
+    release makes the first ramp too fast to count as a full charge, and the charge count
+    catches it.
+    """
+    time, vc = wave["time"], wave["vc"]
+    if not time[0] <= start <= release <= time[-1]:
+        raise MeasureError(f"window {start * 1e6:.1f} to {release * 1e6:.1f} us is outside the record")
+    inside = (time > start) & (time < release) & (wave["restart"] < wave["vdd"] / 2)
+    return float(max(np.max(np.abs(vc[inside]), initial=0.0), abs(np.interp(release, time, vc))))
 
 
 def measure(path):
@@ -137,6 +140,7 @@ def measure(path):
     ready_falls = logic_edges(wave, "ready", "falling")
     clk_rises = logic_edges(wave, "clk", "rising")
     osc_rises = logic_edges(wave, "osc", "rising")
+    restart_rises = logic_edges(wave, "restart", "rising")
     restart_falls = logic_edges(wave, "restart", "falling")
 
     # OUTCOMES
@@ -167,8 +171,10 @@ def measure(path):
             if len(first) == 0:
                 raise MeasureError(f"no CLK rising edge before the {event.describe()}")
             index = first[-1]
-            stop = index + HELD_PERIODS + int(np.sum((clk_rises > event.start) & (clk_rises < event.end)))
-            if stop >= len(clk_rises) or clk_rises[stop] > horizon:
+            stop = index + 1 + HELD_PERIODS + int(np.sum((clk_rises > event.start) & (clk_rises < event.end)))
+            later = ready_falls[ready_falls > event.start]
+            limit = later[0] if len(later) else time[-1]
+            if stop >= len(clk_rises) or clk_rises[stop] > limit:
                 raise MeasureError(f"the record has too few CLK periods after the {event.describe()}")
             held.append((event, index, stop))
             checked_until = max(checked_until, clk_rises[stop])
@@ -193,9 +199,13 @@ def measure(path):
         error = period_error(after, 0, settled)
         errors.append(error)
         ready_times.append((ready - event.end) * 1e6)
-        if len(owned) == 0:
-            raise MeasureError(f"no full charge before READY after the {event.describe()}")
-        steps.append(largest_step(time, wave["vc"], event.start, owned[0]) * 1e3)
+        # a pulse reaches the core only once the filter passes it, and C ramps on until then
+        held_from = event.start
+        running = np.interp(event.start, time, wave["restart"]) < np.interp(event.start, time, wave["vdd"]) / 2
+        if running:
+            asserted = restart_rises[(restart_rises > event.start) & (restart_rises < start)]
+            held_from = asserted[0] if len(asserted) else start
+        steps.append(released_charge(wave, held_from, start) * 1e3)
         notes.append(f"modes: the {event.describe()} restarts the macro, READY {ready_times[-1]:.1f} us "
                      f"after it ends, first CLK period {error:.3g}% off")
 

@@ -240,6 +240,181 @@ def ramp_record(folder):
     write(folder, "ramp.dat", ["vdd", "ramp"], [vdd, ramp], dense(10e-6, 20e-6, 300))
 
 
+# MODES
+HOLD = 5e-6             # restart held after a release, a pulse or a supply event
+FILTER = 1e-6           # PD filter delay
+START = 5e-6            # first ramp begins this long after the restart falls
+SUPPLY_EDGE = 1e-6
+
+
+class ModesRecord:
+    """A modes record built in time order: releases, PD pulses and supply events."""
+
+    NAMES = ["vdd", "pd", "clk", "ready", "osc", "vc", "restart"]
+
+    def __init__(self, ramp=False):
+        self.waves = {name: Wave() for name in self.NAMES}
+        if ramp:
+            for name in ("vdd", "restart"):
+                self.waves[name].to(RAMP, VDD)
+        else:
+            for name in ("vdd", "pd", "restart"):
+                self.waves[name] = Wave(VDD)
+        self.ramp_start = 0.0
+        self.next_edge = None
+        self.summary = {"ready_us": [], "first_pct": [], "step_mv": [], "held_pct": []}
+
+    def __getattr__(self, name):
+        if name in self.NAMES:
+            return self.waves[name]
+        raise AttributeError(name)
+
+    def release(self, time, event_end, delay=START, first_error=0.0, stretch=None, step=0.0,
+                head=0.0, ready_edge=8):
+        """Release the core at time and run until stop() or the next event.
+
+        step is a charge dumped into C while the core runs for 0.3 us before hold catches up
+        and holds it for another HOLD, head a charge left on C at the last release.
+        """
+        if step:
+            glitch = time + FILTER
+            self.restart.step(glitch, 0.0)
+            self.vc.to(glitch, 0.0)
+            self.vc.to(glitch + 0.2e-6, step)
+            self.restart.step(glitch + 0.3e-6, VDD)
+            self.vc.to(glitch + 0.4e-6, 0.0)
+            time += HOLD
+        self.restart.step(time, 0.0)
+        self.vc.to(time, head)
+        self.summary["step_mv"].append(max(step, head) * 1e3)
+        self.event_end = event_end
+        self.ready_edge = ready_edge
+        self.stretch = stretch or {}
+        self.first_error = first_error
+        self.number = 0
+        self.ramp_start = time + delay
+        self.vc.to(self.ramp_start, head)
+        self.next_edge = self.ramp_start + SHORT
+        self.edges = []
+
+    def run(self, stop):
+        """Osc cycles until the next edge would come too close to stop."""
+        while self.next_edge + RESET + OSC_HIGH < stop:
+            edge = self.next_edge
+            self.number += 1
+            number = self.number
+            self.vc.to(edge - 50e-9, VC_PEAK)
+            self.vc.to(edge + RESET, 0.0)
+            self.osc.step(edge, VDD)
+            self.osc.step(edge + OSC_HIGH, 0.0)
+            if number == self.ready_edge:
+                self.ready.step(edge + DELAY, VDD)
+                self.summary["ready_us"].append((edge + DELAY - self.event_end) * 1e6)
+            if number > self.ready_edge:
+                self.clk.step(edge + DELAY, VDD if (number - self.ready_edge) % 2 == 1 else 0.0)
+            self.edges.append(edge)
+            period = SHORT if (number + 1) % 2 == 0 else LONG
+            if number + 1 in (self.ready_edge + 2, self.ready_edge + 3):
+                period *= 1 + self.first_error
+            period *= 1 + self.stretch.get(number + 1, 0.0)
+            self.ramp_start = edge + RESET
+            self.next_edge = edge + period
+            if number == self.ready_edge + 3:
+                first = self.edges[-1] - self.edges[-3]
+                self.summary["first_pct"].append(abs(first / (SHORT + LONG) - 1) * 100)
+        if stop >= self.next_edge - 50e-9:
+            raise ValueError(f"an event at {stop} comes too close to the osc edge at {self.next_edge}")
+        self.vc.to(stop, self.vc_at(stop))
+
+    def vc_at(self, time):
+        fraction = (time - self.ramp_start) / (self.next_edge - 50e-9 - self.ramp_start)
+        return self.vc.value(self.ramp_start) + (VC_PEAK - self.vc.value(self.ramp_start)) * min(max(fraction, 0.0), 1.0)
+
+    def held_pulse(self, time, width):
+        self.run(time)
+        self.pd.step(time, VDD)
+        self.pd.step(time + width, 0.0)
+
+    def restart_pulse(self, time, width, **wake):
+        """A PD pulse that the filter passes FILTER after its start, so C ramps on until then."""
+        self.pd.step(time, VDD)
+        self.pd.step(time + width, 0.0)
+        passed = time + FILTER
+        self.run(passed)
+        for name in ("ready", "clk"):
+            if self.waves[name].value(passed) > VDD / 2:
+                self.waves[name].step(passed + DELAY, 0.0)
+        self.restart.step(passed, VDD)
+        self.vc.step(passed, 0.0, 0.2e-6)
+        self.release(time + width + HOLD, time + width, **wake)
+
+    def supply_event(self, time, width, kept=False, level=0.0, **wake):
+        """VDD falls to level for width. kept: READY and the count survive, osc only pauses."""
+        self.run(time)
+        down, up = time + SUPPLY_EDGE, time + SUPPLY_EDGE + width
+        back = up + SUPPLY_EDGE
+        self.vdd.to(time, VDD)
+        self.vdd.to(down, level)
+        self.vdd.to(up, level)
+        self.vdd.to(back, VDD)
+        high = [name for name in ("clk", "ready") if self.waves[name].value(time) > VDD / 2]
+        for name in high:
+            self.waves[name].to(time, VDD)
+            self.waves[name].to(down, level)
+            self.waves[name].to(up, level)
+            self.waves[name].to(back, VDD if kept else level)
+        self.vc.to(down, 0.0)
+        if kept:
+            # the cycle in progress starts again from VSS once VDD is back
+            self.vc.to(back, 0.0)
+            self.ramp_start = back
+            delay = back - self.edges[-1]
+            self.next_edge += delay
+            self.summary["held_pct"].append(delay / (SHORT + LONG) * 100)
+            return
+        self.restart.to(up, level)
+        self.restart.to(back, VDD)
+        self.release(back + HOLD, back, **wake)
+
+    def end(self, stop, folder, columns=None):
+        self.run(stop)
+        for name in self.NAMES:
+            if name != "vc":
+                self.waves[name].to(stop, self.waves[name].points[-1][1])
+        chosen = columns or self.NAMES
+        write(folder, "modes.dat", chosen, [self.waves[name] for name in chosen], dense(0, stop, 400))
+        (HERE / folder / "expected.json").write_text(json.dumps(self.summary, indent=1) + "\n")
+
+
+def modes_pulses(folder, delays, errors, steps, held_stretch=0.0, columns=None, stop=2000e-6):
+    """Release, READY, held pulses of 3 ns and 300 ns, a 3 us pulse that restarts, READY."""
+    record = ModesRecord()
+    record.pd.step(10e-6, 0.0)
+    record.release(10e-6, 10e-6, delay=delays[0], first_error=errors[0], step=steps[0],
+                   stretch={13: held_stretch})
+    # the CLK period from edge 11 to 13 holds both short pulses
+    record.summary["held_pct"].append(held_stretch * LONG / (SHORT + LONG) * 100)
+    record.held_pulse(770e-6, 3e-9)
+    record.held_pulse(800e-6, 300e-9)
+    record.restart_pulse(1000e-6, 3e-6, delay=delays[1], first_error=errors[1], head=steps[1])
+    record.end(stop, folder, columns)
+    return record
+
+
+def modes_ramp(folder, ready_edge=8):
+    record = ModesRecord(ramp=True)
+    record.release(RAMP + 15e-6, RAMP, ready_edge=ready_edge)
+    record.end(RAMP + 1000e-6, folder)
+
+
+def modes_supply(folder, kept):
+    record = ModesRecord()
+    record.pd.step(10e-6, 0.0)
+    record.release(10e-6, 10e-6)
+    record.supply_event(770e-6, 10e-6, kept=kept, first_error=0.02)
+    record.end(1800e-6, folder)
+
+
 def main():
     square_record("wave_square", period=50e-6, duty=0.3, count=6)
     ramp_record("wave_ramp")
@@ -278,6 +453,23 @@ def main():
     # supply: running then power-down, and a record that ends too soon
     supply_record("supply_ok", running_na=40.0, pulse_fc=5.0, tail_us=800)
     supply_record("supply_short", running_na=40.0, pulse_fc=5.0, tail_us=400)
+
+    # modes: worse first period, step and READY time in either wake, in both orders
+    modes_pulses("modes_pulses_a", delays=(5e-6, 25e-6), errors=(0.01, 0.03), steps=(0.03, 0.02))
+    modes_pulses("modes_pulses_b", delays=(25e-6, 5e-6), errors=(0.03, 0.01), steps=(0.02, 0.03))
+    modes_pulses("modes_held_stretch", delays=(5e-6, 5e-6), errors=(0.01, 0.01), steps=(0.0, 0.0),
+                 held_stretch=0.1)
+    modes_ramp("modes_ramp_ok")
+    modes_ramp("modes_ramp_seven", ready_edge=7)
+    modes_supply("modes_cycle", kept=False)
+    modes_supply("modes_cycle_kept", kept=True)
+
+    # modes records that cannot be measured
+    modes_pulses("modes_no_restart", delays=(5e-6, 5e-6), errors=(0.0, 0.0), steps=(0.0, 0.0),
+                 columns=["vdd", "pd", "clk", "ready", "osc", "vc"])
+    modes_pulses("modes_garbled", delays=(5e-6, 5e-6), errors=(0.0, 0.0), steps=(0.0, 0.0))
+    garble("modes_garbled", "modes.dat", 60, " 2.0e-4  1.8  0.0  0.0  1.8  0.0  nan  0.0")
+    modes_pulses("modes_short", delays=(5e-6, 5e-6), errors=(0.0, 0.0), steps=(0.0, 0.0), stop=1700e-6)
 
 
 if __name__ == "__main__":
