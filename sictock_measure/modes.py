@@ -156,7 +156,9 @@ def measure(path):
             if len(rises) == 0:
                 raise MeasureError(f"no READY rising edge after the {event.describe()}")
             ready = rises[0]
-            after = clk_rises[(clk_rises > ready) & (clk_rises < horizon)]
+            # a later pulse that leaves READY high may fall inside the first CLK period
+            later = ready_falls[ready_falls > ready]
+            after = clk_rises[(clk_rises > ready) & (clk_rises < (later[0] if len(later) else time[-1]))]
             if len(after) < 2:
                 raise MeasureError(f"fewer than two CLK rising edges after READY at {ready * 1e6:.1f} us")
             restarts = restart_falls[(restart_falls > event.start) & (restart_falls < ready)]
