@@ -148,6 +148,155 @@ Level shifter and sequencer
   (wake work decks, tt). Neither gear with trtol=1 nor a 100 ns step cured it. Fix: the
   wake and supply benches run with reltol=1e-5, which counts correctly with 1 us steps.
 
+Power-down and modes
+--------------------
+
+Every block takes PD through one conditioning cell, sictock_pdfilt, placed in the macro top
+in place of the former PD inverter. The sequencer's reset follows through the core's run
+(run = NOR(hold, pdi)), so it is conditioned as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDD, VSS
+     - supply
+   * - PD
+     - the macro's PD pin
+   * - pdi
+     - conditioned power-down, high stops every block (PD input of each block)
+   * - pdib
+     - inverse of pdi (PDB input of the bias, core and regulator)
+
+The cell has four stages, with no static current in either state:
+
+- A filter node f, pulled up by a short pfet while PD is low and discharged through a stack
+  of four long nfets (W=0.5, L=20) into 0.4 pF while PD is high. An nfet stack was chosen
+  because its current moves less with the supply than a pfet's.
+- A Schmitt trigger on f, whose output q rises once PD has been high for the filter time.
+- A latch (AOI21 and the pdi driver) that sets pdi with q and holds it while a minimum-width
+  timer runs. The timer charges 0.8 pF through five long pfets from the rise of pdi, and is
+  emptied within nanoseconds once pdi falls.
+- Drivers for pdi (about 0.2 pF of clamp gates) and pdib (about 0.8 pF, mostly the core's
+  lift capacitors).
+
+A pulse shorter than the filter time therefore reaches no block, and a longer one holds
+every block in power-down for the longer of the pulse and the minimum width, counted from
+the rise of pdi. The release is delayed only by the filter node's pull-up. The modes_filter
+bench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - shortest PD pulse passed, 0.1 us steps
+     - 0.9 us
+     - 1.3 us
+     - 0.7 us
+   * - minimum power-down width
+     - 6.0 us
+     - 11.1 us
+     - 3.8 us
+   * - delay from PD rise to pdi rise
+     - 0.88 us
+     - 1.27 us
+     - 0.70 us
+   * - delay from PD fall to pdi fall
+     - 58 ns
+     - 104 ns
+     - 32 ns
+
+The minimum width is sized from the clamps. With PD high on a running macro, mem, vbn, vg,
+the pair gate, VG13, VC, kick_b and vdig are clamped within 0.3 us, and vbp, the slowest,
+is within 2 mV of VDD 3 us after PD rises at ss_cold and 1 us at tt (clamp work deck). The
+timer's pfet stack slows down with the clamps, so the width keeps a margin of three or more
+at every corner. The filter row holds the shortest passed pulse between 0.4 and 3 us, so 300 ns
+pulses are ignored and 3 us pulses restart at every corner, and the width row holds the
+minimum width at 3 us or more.
+
+The filter changes nothing in normal operation. At tt the wake bench gives CLK 8.336 kHz and
+READY 420.8 us after release (8.336 kHz and 420.7 us before), and the supply bench 71.7 nA
+running and 0.35 nA in power-down (71.7 and 0.32 nA before).
+
+Mode-change benches
+~~~~~~~~~~~~~~~~~~~
+
+Each modes bench runs the whole macro through one kind of mode change and is judged by
+sictock_measure.modes. The record starts from a defined state, either PD high at t=0 with a
+release at 10 us or a supply ramp from 0 V with PD low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Case
+     - Record
+     - CPU at tt
+   * - modes_ramp
+     - VDD ramp of 10 us, PD low
+     - 1.2 ms
+     - 124 s
+   * - modes_slow
+     - VDD ramp of 1 ms, PD low
+     - 1.8 ms
+     - 263 s
+   * - modes_pulse
+     - release, then PD pulses of 3, 30 and 300 ns with READY high, then one of 3 us
+     - 2.25 ms
+     - 224 s
+   * - modes_cycle
+     - release, then VDD to 0 V for 10 us with PD low
+     - 2.05 ms
+     - see below
+   * - modes_dip
+     - release, then VDD to 0.7 V for 1 ms with PD low
+     - 3.05 ms
+     - see below
+   * - modes_filter
+     - the filter cell alone, PD pulses of 0.2 to 3 us
+     - 0.66 ms
+     - 18 s
+
+The measurement finds the release or ramp, every PD pulse and every supply event in the
+record. Each must either leave READY high, with the CLK period that holds it and the next
+one within 5% of the settled period, or restart the macro. A restart must give READY on the
+eighth full charge of C after the last fall of the sequencer's reset, each charge followed
+by its own osc edge, and a first CLK period within 5%. The settled period is the mean of the
+last two CLK periods, which must come after every checked period. A release or ramp must
+restart. A record in which an event can be judged neither way gives no figures.
+
+vc_step_mv covers the review's tenth case. It is the largest VC of either sign while the core
+runs between the event and its last release (the last fall of the reset), and at that
+release. While the reset holds the core, C is clamped and emptied again before the release,
+so a surge then is not counted. A charge dumped after the release makes the first ramp too
+fast to count as a full charge, so the charge count catches it. The limit of 10 mV is a
+tenth of VREF and below the charge counter's discharged level (10% of a settled peak of
+135 to 168 mV at ss_cold, tt and fs_hot). A ramp that starts from 10 mV still counts as a full charge and still needs
+nine tenths of VREF before the comparator can trip, four times the margin that the review
+found.
+
+- **Step measured as a rise within 1 us.** The first definition took the largest rise of VC
+  within 1 us before the first full charge. It read 26 mV at tt (modes_ramp, tt) because the
+  first ramp after a start-up rises at about 12 mV/us while IB still overshoots, and the
+  samples are up to 2 us apart. Fix: the step is VC while the core runs before its last
+  release, as above. It reads 2.2 mV at tt and 1.4 mV at ss_cold.
+- **Kick surge on a held C.** With hold high, the start-up's surge still lifts VC to 21.9 mV
+  through the hold clamp (MN18K, W=0.42, L=4) about 14 us into a 10 us supply ramp
+  (modes_ramp, tt). The clamp empties C again within 5 us, long before the release, so no
+  figure moves. A wider clamp in the core would remove it.
+- **Filter stack without an operating point.** The first filter stack of W=0.42, L=20 nfets
+  gave no operating point at ss_cold (filter work deck), as the bias's kick stack did. Fix:
+  W=0.5.
+- **Event inside the first CLK period.** With the supply event at 700 us, the first CLK
+  period after READY (563.9 us at ss_cold) was cut by the event and could not be measured
+  (modes_cycle, ss_cold). Fix: supply events at 850 us, after the first CLK period at every
+  corner, and the 3 us pulse at 1100 us. The short pulses may fall inside the first CLK
+  period, which is then checked for both.
+
 Benches
 -------
 
