@@ -269,15 +269,15 @@ by its own osc edge, and a first CLK period within 5%. The settled period is the
 last two CLK periods, which must come after every checked period. A release or ramp must
 restart. A record in which an event can be judged neither way gives no figures.
 
-vc_step_mv covers the review's tenth case. It is the largest VC of either sign while the core
-runs between the event and its last release (the last fall of the reset), and at that
+vc_step_mv covers the review's tenth case. It is the largest VC of either sign while the
+core runs between the event and its last release (the last fall of the reset), and at that
 release. While the reset holds the core, C is clamped and emptied again before the release,
 so a surge then is not counted. A charge dumped after the release makes the first ramp too
 fast to count as a full charge, so the charge count catches it. The limit of 10 mV is a
-tenth of VREF and below the charge counter's discharged level (10% of a settled peak of
-135 to 168 mV at ss_cold, tt and fs_hot). A ramp that starts from 10 mV still counts as a full charge and still needs
-nine tenths of VREF before the comparator can trip, four times the margin that the review
-found.
+tenth of VREF and below the charge counter's discharged level (10% of a settled peak of 135
+to 168 mV at ss_cold, tt and fs_hot). A ramp that starts from 10 mV still counts as a full
+charge and still needs nine tenths of VREF before the comparator can trip, four times the
+margin that the review found.
 
 - **Step measured as a rise within 1 us.** The first definition took the largest rise of VC
   within 1 us before the first full charge. It read 26 mV at tt (modes_ramp, tt) because the
@@ -296,6 +296,16 @@ found.
   (modes_cycle, ss_cold). Fix: supply events at 850 us, after the first CLK period at every
   corner, and the 3 us pulse at 1100 us. The short pulses may fall inside the first CLK
   period, which is then checked for both.
+
+- **Supply events (review case PC3).** After VDD falls to 0 V for 10 us with PD low, the
+  macro restarts and READY comes on the eighth full charge at ss_cold and fs_hot, 554 and
+  450 us after the supply is back (modes_cycle). A dip to 0.7 V for 1 ms, below the supply
+  range, leaves READY high and the reset off at tt and ss_cold. The core stops during the
+  dip, and after it the bias regrows from leakage, so the next ramp takes more than 1 ms and
+  no restart comes (modes_dip, tt and ss_cold), as the review expected. At fs_hot the
+  start-up's memory leaks away during the dip, and the macro restarts with READY on the
+  eighth full charge (modes_dip, fs_hot). The dip rows stay pending until the start-up fires
+  after a supply event.
 
 Benches
 -------
