@@ -28,7 +28,7 @@ Cready ready 0 50f
 set num_threads=1
 option abstol=1e-15
 save v(vdd) v(pd) v(clk) v(ready) v(xdut.osc) v(xdut.xcore.vc) v(xdut.restart)
-tran 1u 1800u
+tran 1u 2000u
 let osc = v(xdut.osc)
 let vc = v(xdut.xcore.vc)
 let restart = v(xdut.restart)

@@ -242,24 +242,32 @@ release at 10 us or a supply ramp from 0 V with PD low.
      - 124 s
    * - modes_slow
      - VDD ramp of 1 ms, PD low
-     - 1.8 ms
-     - 263 s
+     - 2.0 ms
+     - 263 s for 1.8 ms
    * - modes_pulse
      - release, then PD pulses of 3, 30 and 300 ns with READY high, then one of 3 us
      - 2.25 ms
-     - 224 s
+     - 312 s
    * - modes_cycle
      - release, then VDD to 0 V for 10 us with PD low
      - 2.05 ms
-     - see below
+     - 249 s
    * - modes_dip
      - release, then VDD to 0.7 V for 1 ms with PD low
      - 3.05 ms
-     - see below
+     - 128 s
    * - modes_filter
      - the filter cell alone, PD pulses of 0.2 to 3 us
      - 0.66 ms
      - 18 s
+
+The CPU times are from single runs of ``signoff sim`` that shared the cores with up to three
+others. The power cases cost 192 and 226 s (modes_cycle) and 89 and 242 s (modes_dip) at
+ss_cold and fs_hot, and modes_ramp, modes_pulse and modes_slow 90, 180 and 83 s at ss_cold
+(the last for 1.8 ms). With the rows as written (ramps, pulses and the filter at five
+corners, the supply events at two) the modes benches come to roughly 75 CPU-minutes, above
+the 60 that CI can spare. Running modes_slow at tt, ss_cold and fs_hot only would bring
+them near 60.
 
 The measurement finds the release or ramp, every PD pulse and every supply event in the
 record. Each must either leave READY high, with the CLK period that holds it and the next
@@ -296,6 +304,9 @@ margin that the review found.
   (modes_cycle, ss_cold). Fix: supply events at 850 us, after the first CLK period at every
   corner, and the 3 us pulse at 1100 us. The short pulses may fall inside the first CLK
   period, which is then checked for both.
+- **Slow ramp record too short.** With a 1 ms ramp at ss_cold the reset falls at 760 us
+  (VDD at 1.2 V) and READY comes at 1342 us, so the two settled CLK periods did not fit in
+  1.8 ms (modes_slow, ss_cold). Fix: a record of 2.0 ms.
 
 - **Supply events (review case PC3).** After VDD falls to 0 V for 10 us with PD low, the
   macro restarts and READY comes on the eighth full charge at ss_cold and fs_hot, 554 and
