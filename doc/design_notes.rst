@@ -193,22 +193,32 @@ bench gives:
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
    * - shortest PD pulse passed, 0.1 us steps
      - 0.9 us
      - 1.3 us
      - 0.7 us
+     - 1.0 us
+     - 0.9 us
    * - minimum power-down width
      - 6.0 us
      - 11.1 us
      - 3.8 us
+     - 9.3 us
+     - 4.6 us
    * - delay from PD rise to pdi rise
      - 0.88 us
      - 1.27 us
      - 0.70 us
+     - 0.99 us
+     - 0.87 us
    * - delay from PD fall to pdi fall
      - 58 ns
      - 104 ns
      - 32 ns
+     - 96 ns
+     - 40 ns
 
 The minimum width is sized from the clamps. With PD high on a running macro, mem, vbn, vg,
 the pair gate, VG13, VC, kick_b and vdig are clamped within 0.3 us, and vbp, the slowest,
