@@ -273,11 +273,10 @@ release at 10 us or a supply ramp from 0 V with PD low.
 
 The CPU times are from single runs of ``signoff sim`` that shared the cores with up to three
 others. The power cases cost 192 and 226 s (modes_cycle) and 89 and 242 s (modes_dip) at
-ss_cold and fs_hot, and modes_ramp, modes_pulse and modes_slow 90, 180 and 83 s at ss_cold
-(the last for 1.8 ms). With the rows as written (ramps, pulses and the filter at five
-corners, the supply events at two) the modes benches come to roughly 75 CPU-minutes, above
-the 60 that CI can spare. Running modes_slow at tt, ss_cold and fs_hot only would bring
-them near 60.
+ss_cold and fs_hot, and modes_ramp, modes_pulse and modes_slow 90, 180 and 107 s at ss_cold.
+With the rows as written (ramps, pulses and the filter at five corners, the supply events at
+two) the modes benches come to roughly 75 CPU-minutes, above the 60 that CI can spare.
+Running modes_slow at tt, ss_cold and fs_hot only would bring them near 60.
 
 The measurement finds the release or ramp, every PD pulse and every supply event in the
 record. Each must either leave READY high, with the CLK period that holds it and the next
