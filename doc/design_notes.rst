@@ -253,7 +253,7 @@ release at 10 us or a supply ramp from 0 V with PD low.
    * - modes_slow
      - VDD ramp of 1 ms, PD low
      - 2.0 ms
-     - 263 s for 1.8 ms
+     - 321 s
    * - modes_pulse
      - release, then PD pulses of 3, 30 and 300 ns with READY high, then one of 3 us
      - 2.25 ms
