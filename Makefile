@@ -109,8 +109,23 @@ pytest: deps
 # every configuration in signoff/ except the included limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is printed whole
+# afterwards, so CI stays within its time on 8 cores. Any verdict but PASS or OPEN fails.
+SIGNOFF_LOGS := $(BUILD)/signoff-logs
+
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  status=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null || echo missing); \
+	  [ "$$status" = 0 ] || { echo "signoff run $$config exited with $$status"; failed=1; }; \
+	done; exit $$failed
 
 test: pytest signoff
 

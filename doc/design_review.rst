@@ -6,7 +6,8 @@ the plan, and each fault below was shown with a failing case. The plan was then 
 second review of the plan found two more cases (R1 and R2). The first cut changed the plan in
 five places, and a reviewer with no part in the design reviewed those changes by hand
 calculation against the specification and the plan (C1 to C5). The fix of C3 added a sixth
-change, the kick and run ports, which has not been reviewed. The table gives each case, its
+change, the kick and run ports. The landed first cut was then reviewed once more (FC1 to FC11),
+and the later changes to the plan once (PC1 to PC3). The table gives each case, its
 severity, the fix in the design or the reason for none, and the test or run that covers it.
 Where that test is not built yet, the table says so, and the item is on signoff/pending.
 
@@ -77,8 +78,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - Minimum-length clamps and CODE switches on bias nodes leak 10% of IB at ff and 70 C.
      - Every clamp and switch on a bias, reference or timing node is long-channel or
        stacked.
-     - Drift row at ff_hot. The run of the bias and core at ff_hot with the clamps in and
-       out is not built yet.
+     - Drift row at ff_hot. ``make leakage`` reads every off clamp and CODE switch while
+       the macro runs: 0.13% of IB at ff_hot and 0.03% at tt (schematics, design notes).
    * - DR9
      - medium
      - A first gate ratioed like the replica trips early when hot.
@@ -91,8 +92,9 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - A CODE step moves the frequency as well as the drift.
      - Only the nominal code is held to rows. The later trim must pair each loop-gain step
        with a step of C.
-     - The wake bench at the lowest and highest codes at tt, run once on commit 6041858
-       (schematics): 4.59 kHz at code 000 and 14.6 kHz at code 111, against 8.33 kHz at 100.
+     - ``make codes``, the core bench at the lowest and highest codes at tt with the drawn
+       bias and core extracted: core periods of 112.7 us at code 000 and 36.1 us at code 111,
+       so CLK is 4.44 and 13.8 kHz against 7.99 kHz at 100 (design notes, Code span).
    * - DR11
      - medium
      - The drift deck runs six temperatures in series from start-up and takes 5 to 21
@@ -149,3 +151,102 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - At twice the plan's IB the macro draws about 68 nA, over the 60 nA stretch row.
      - None. The 120 nA row binds and is met, and the stretch row is printed.
      - Supply bench at tt (idd_na).
+   * - FC1
+     - high
+     - With VDD ramping and PD held low, READY rose before any core cycle and the first CLK
+       period was 6.4% off.
+     - The sequencer is reset by ``restart``, the inverse of the core's run, so the start-up's
+       stretched kick resets it as PD does. hold is high through power-down.
+     - Benches modes_ramp (10 us ramp) and modes_slow (1 ms ramp) at every corner, rows
+       ramp_* and slow_* (charges to READY, wrong wakes, first CLK period, VC step).
+   * - FC2
+     - high
+     - A 3 ns PD pulse reset the logic but only part of the analog blocks, so READY came
+       after seven full charges and one partial one.
+     - PD passes the filter cell sictock_pdfilt before any block. A pulse shorter than its
+       filter time reaches no block, and a longer one holds every block in power-down for
+       at least the filter's minimum width. The shortest pulse that restarts is stated in
+       the README.
+     - Bench modes_pulse (3 ns, 30 ns, 300 ns and 3 us pulses with READY high) at every
+       corner, rows pulse_*. Bench modes_filter, rows filter_pass and filter_width.
+   * - FC3
+     - medium
+     - The clock-form generator has no RS latch.
+     - Not fixed yet. The RS latch comes with the model and is listed in signoff/pending.
+     - None yet.
+   * - FC4
+     - medium
+     - The N mirror's units were not the vbn diode's unit, so N was a ratio of two
+       geometries. A device work deck at tt showed the nominal N of 26 acting as about 19.
+     - The vbn diode is one W=3 L=12 unit and N is a count of the same unit (19 at code
+       100). Both are one common-centroid array with dummies in the drawn bias.
+     - Every row on the extracted bias, mismatch included. The code span (``make codes``).
+   * - FC5
+     - medium
+     - The drift row holds at each process corner, but only tt, ss and ff were run.
+     - The locked corners include sf_cold and fs_hot.
+     - Every row of signoff/sictock.toml at five corners.
+   * - FC6
+     - medium
+     - The startup bench left kick unloaded, and the kit cells were simulated from SPICE
+       with no junction areas.
+     - The startup bench loads each kick with a copy of the core's stretch stage. The kit
+       cells of the sequencer, the top and the benches are simulated from the kit's layout,
+       extracted (``parasitics = "c"`` in signoff/sictock.toml).
+     - Startup bench at every corner. The wake bench at tt gave the same figures with the
+       extracted kit cells (8.336 kHz, READY 420.7 us).
+   * - FC7
+     - medium
+     - CLK at tt was 8.39 kHz, 1.6 sigma of mismatch from the band's edge.
+     - The timing capacitor units are 15.73 um a side, sized on the extracted core.
+     - clk_typical on the extracted bias and core.
+   * - FC8
+     - low
+     - A 32 x 32 um MIM capacitor exceeds the 30 um limit of Magic's generator.
+     - The schematic and the layout draw C as four equal units.
+     - LVS of sictock_core (signoff/core.toml).
+   * - FC9
+     - low
+     - Figures in the documents that no committed run makes.
+     - Every figure names its bench or make target. The code span is rerun by ``make codes``,
+       DR7's capacitor is 252 um2, and the stale memory figure is gone with the new start-up.
+     - This table and the design notes.
+   * - FC10
+     - medium
+     - At every release run rose before hold, and the charging source stepped VC by 31 to
+       57 mV before the first ramp.
+     - hold is held high through power-down (MN30P, with MP30F cutting the stretch stack so
+       that nothing flows), so run cannot rise before it.
+     - Rows ramp_vc_step, slow_vc_step, pulse_vc_step, cycle_vc_step and dip_vc_step, at
+       most 10 mV, a tenth of VREF.
+   * - FC11
+     - low
+     - With the kit's binned ngspice library the macro does not pass the first nanosecond
+       from a 0 V supply.
+     - None in the design yet. The README states which model set the figures come from.
+     - ``make binned``: it stalls, at 6.6 ps after 1000 steps (design notes).
+   * - PC1
+     - high
+     - A model latch without hysteresis never latches.
+     - For the model, which is not built yet.
+     - None yet (signoff/pending).
+   * - PC2
+     - high
+     - A model period of C VREF / IB plus delays misses the comparator's overhead.
+     - For the model, which is not built yet.
+     - None yet (signoff/pending).
+   * - PC3
+     - medium
+     - With PD low, the start-up memory kept its charge through a short power loss, so no
+       kick fired when VDD returned.
+     - The memory node idle has its capacitor to VDD and is pulled to VSS by an N unit only
+       while the loop runs, so every supply rise with a dead loop ends in a kick.
+     - Bench modes_cycle (0 V for 10 us) and modes_dip (0.7 V for 1 ms) at ss_cold and
+       fs_hot, rows cycle_* and dip_*.
+   * - kick and run
+     - none
+     - The kick and run ports, added after the review of the first cut's changes, had not
+       been reviewed.
+     - The review of the first cut read the landed netlists, these ports included, and its
+       cases FC1, FC2 and FC10 bear on them. Each is fixed above.
+     - The modes benches above.
