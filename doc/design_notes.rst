@@ -1,15 +1,18 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the first cut, with its cause and
-the fix, and the CPU times that size the benches. Figures name the run that made them, and
-every one is from the schematics, since nothing is drawn and there is no model yet.
-"Work deck" means a deck outside the repository that was run once while designing.
+These notes keep each design failure met while building Sictock, with its cause and the
+fix, and the CPU times that size the benches. Figures name the run that made them and say
+whether the bias and core were simulated from their schematics or their extracted layouts.
+The regulator, clock-form generator, level shifter and PD filter are schematics everywhere,
+and there is no model yet. "Work deck" means a deck outside the repository that was run once
+while designing.
 
 Changes to the plan
 -------------------
 
-The first cut departs from the plan in six places. Each follows from a failure below.
+The design departs from the plan in the places below. Each follows from a failure in these
+notes.
 
 - The first gate on vcomp sits in the core, as a small nfet to VSS loaded by about 2 IB
   from vbp. Its output trip_b goes to the clock-form generator. The core's ports are
@@ -19,7 +22,11 @@ The first cut departs from the plan in six places. Each follows from a failure b
 - The bias brings out its start-up kick (port kick). The core stretches it to hold its ramp
   at release, and gives run, which keeps the level shifter (ports VDD VSS PD run in in_b out)
   quiet until the logic rail is up.
-- IB is about 5.5 nA at tt, 27 C, twice the plan's, and C is 2.1 pF.
+- IB is about 5.4 nA at tt, 27 C, twice the plan's. C is four MIM units of 15.73 um a side,
+  1.98 pF drawn, with about 0.11 pF more between the plates in Magic's extraction.
+- The start-up memory (idle) has its capacitor to VDD, so a supply event with PD low ends in
+  a kick, and the sequencer is reset by the inverse of the core's run.
+- PD reaches every block through the filter cell sictock_pdfilt.
 - Every copy of IB outside the bias is a 36 um2 unit (W=3, L=12) in place of 100 um2.
 - The comparator's overhead is 22 to 34% of the period, not 3 to 10%, and C is sized with it.
 
@@ -499,12 +506,13 @@ margin that the review found.
 - **Supply events (review case PC3).** After VDD falls to 0 V for 10 us with PD low, the
   macro restarts and READY comes on the eighth full charge at ss_cold and fs_hot, 554 and
   450 us after the supply is back (modes_cycle). A dip to 0.7 V for 1 ms, below the supply
-  range, leaves READY high and the reset off at tt and ss_cold. The core stops during the
-  dip, and after it the bias regrows from leakage, so the next ramp takes more than 1 ms and
-  no restart comes (modes_dip, tt and ss_cold), as the review expected. At fs_hot the
-  start-up's memory leaks away during the dip, and the macro restarts with READY on the
-  eighth full charge (modes_dip, fs_hot). The dip rows stay pending until the start-up fires
-  after a supply event.
+  range, left READY high and the reset off at tt and ss_cold with the first cut's start-up.
+  The core stopped during the dip, and after it the bias regrew from leakage, so no restart
+  came (modes_dip, tt and ss_cold, before the start-up memory moved to VDD). With the memory
+  node idle on its capacitor to VDD, the dip ends in a kick and a full restart: READY on the
+  eighth full charge, 564.6 us after the supply is back at ss_cold and 462.1 us at tt, the
+  first CLK period 0.045% and 0.061% off (modes_dip, ss_cold and tt, extracted bias and
+  core). The dip rows are held at ss_cold and fs_hot.
 
 Benches
 -------
@@ -570,8 +578,123 @@ at ss_cold and 36 s at ff_hot, and the regulator and jitter runs 2 s or less.
 Code span
 ---------
 
-The wake bench ran once at the lowest and highest codes at tt on commit 6041858 (copies of
-the wake bench with the code inverters changed): CLK is 4.59 kHz at code 000 and 14.6 kHz at
-code 111, against 8.33 kHz at the nominal code 100. A code step therefore moves the frequency far outside
-8 kHz +-10%, as the review's tenth case expected, and a later trim must pair each loop-gain
-step with a step of C.
+``make codes`` runs the core bench with a longer record at the lowest and highest codes at
+tt, with the drawn bias and core extracted. The core period is 112.7 us at code 000 and
+36.1 us at code 111, so CLK is 4.44 and 13.8 kHz, against 62.55 us and 7.99 kHz at the
+nominal code 100 (core bench, tt). The first cut's figures (4.59 and 14.6 kHz, from copies of
+the wake bench on an older circuit) are superseded. A code step therefore moves the
+frequency far outside 8 kHz +-10%, as the review's tenth case expected, and a later trim
+must pair each loop-gain step with a step of C.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at the crossings of the ranges that
+the five corners do not cover, with the drawn bias and core extracted: the startup, core
+and regulator benches at nine crossings, and the whole wake bench at ss and ff, 1.6 V, 70 C.
+Every figure met its row, and no block stopped working.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - start_us
+     - static_na
+     - core period, us
+     - trip above VREF, mV
+     - VC at ramp start, mV
+     - phase margin, deg
+   * - ss, 1.8 V, 70 C
+     - 256.7
+     - 0.0057
+     - 69.44
+     - 447
+     - 0.49
+     - 85.2
+   * - ss, 1.6 V, 70 C
+     - 273.1
+     - 0.0044
+     - 69.48
+     - 449
+     - 0.43
+     - 85.2
+   * - ff, 1.6 V, 70 C
+     - 232.6
+     - 0.0052
+     - 57.61
+     - 387
+     - 0.53
+     - 84.9
+   * - ff, 2.0 V, 70 C, res and cap high
+     - 192.5
+     - 0.0083
+     - 62.36
+     - 388
+     - 0.56
+     - 84.9
+   * - ss, 1.6 V, 0 C, res and cap low
+     - 328.1
+     - 0.0035
+     - 65.70
+     - 531
+     - 1.23
+     - 85.0
+   * - sf, 1.8 V, 0 C
+     - 288.8
+     - 0.0046
+     - 64.02
+     - 442
+     - 1.24
+     - 84.9
+   * - sf, 1.8 V, 70 C
+     - 240.7
+     - 0.0081
+     - 62.56
+     - 351
+     - 0.75
+     - 85.1
+   * - fs, 1.8 V, 0 C
+     - 280.7
+     - 0.0046
+     - 64.90
+     - 563
+     - 0.94
+     - 84.7
+   * - fs, 1.8 V, 70 C
+     - 231.8
+     - 0.0050
+     - 63.53
+     - 481
+     - 0.61
+     - 84.9
+
+The rows hold start_us to 500 us, static_na to 0.05 nA, the trip to at least 236 mV above
+VREF, VC at the ramp start to 2.5 mV and the phase margin to at least 60 degrees.
+
+The wake bench gave CLK of 7.19 kHz, READY 518.5 us after the later release, the first CLK
+period 0.033% off and a VDIG dip of 2.7% at ss, 1.6 V, 70 C, and 8.68 kHz, 424.7 us,
+0.043% and 2.8% at ff, 1.6 V, 70 C. READY came on the eighth full charge with one osc edge
+per charge in both.
+
+Leakage of clamps and switches
+------------------------------
+
+``make leakage`` runs the macro from its operating point and reads the drain current of
+every clamp and CODE switch that is off while it runs (the vbp, vbn and vg clamps, the four
+open CODE gate switches, the 19 N units that code 100 turns off, the core's clamps on VC,
+vcomp, the pair gate and VG13, and the reset switch 20 us into a ramp). It runs on the
+schematics, because the probes need the schematic's device names. Together they take
+8.98 pA, 0.13% of IB, at ff_hot and 1.79 pA, 0.03% of IB, at tt. The largest part is the
+reset switch (1.85 pA at ff_hot). This is well under the 0.5% of IB that the drift budget
+allows, so no run with the clamps taken out was needed to bound their effect.
+
+Binned model library
+--------------------
+
+Every figure of the project comes from the kit's continuous models (libs.tech/combined),
+which signoff loads. ``make binned`` runs the macro's power-on (VDD from 0 V in 10 us, PD
+low) with the kit's binned library (libs.tech/ngspice/sky130.lib.spice), as an integrator's
+first testbench would. It stalls: after its first 1000 steps it had reached only 6.6 ps, and
+the target stops there with a failure. The cause has not been found, so it is listed in
+signoff/pending. The first cut's review saw the macro run from a steady 1.8 V with that
+library, 1.6% above the continuous models' frequency, which was not rerun here.
