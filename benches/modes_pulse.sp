@@ -4,7 +4,7 @@ Sictock modes: PD pulses of 3 ns, 30 ns, 300 ns and 3 us with READY high
 * SUPPLY AND INPUTS
 * PD is high from the start and released at trel. Once READY is high, PD is pulsed for
 * 3, 30 and 300 ns within about one CLK period and for 3 us later on.
-.param trel=10u tp1=650u tp2=680u tp3=710u tp4=1100u
+.param trel=10u tp1=720u tp2=750u tp3=780u tp4=1100u
 Vdd vdd 0 {vdd}
 Vpd pdsrc 0 PWL(0 0 {trel} 0 {trel+2n} {vdd}
 + {tp1} {vdd} {tp1+2n} 0 {tp1+5n} 0 {tp1+7n} {vdd}

@@ -19,6 +19,9 @@ Xc0inv code0_n 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 * MACRO
 Xdut vdd 0 pd code0 code1 code2 clk ready sictock
 .ic v(xdut.xcore.vc)=0
+* A self-biased reference also has a dead operating point, from which nothing would start
+* with the supply steady, so the bias nodes are given guesses near their running levels.
+.nodeset v(xdut.vbp)={vdd-0.92} v(xdut.vbn)=0.45
 
 * LOADS
 Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1

@@ -477,7 +477,7 @@ pinstub run XMP32B R
 # TIMING CAPACITOR
 # four equal units in a 2 x 2, the left column flipped so that both bottom-plate
 # strips face outwards and the top plates meet in the middle on metal4
-set cw 15.73
+set cw 15.58
 set ch [expr {$cw / 2.0}]
 load scratch
 box 0 0 0 0

@@ -40,10 +40,10 @@ XMN14 vcomp vg13 vc VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; unit, carries IB
 XMN17 trip_b vcomp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; smallest gate for Cx, W/L puts the trip at least 8 Ut above VREF at ff and 70 C
 XMP17 trip_b vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ; about 2 IB pull-up, flows only while vcomp is high
 * TIMING CAPACITOR
-XC1A vc VSS sky130_fd_pr__cap_mim_m3_1 W=15.73 L=15.73 ; one of four units, 1.98 pF in all, sized for a 62.5 us period on the extracted core, at most 30 um a side for the generator
-XC1B vc VSS sky130_fd_pr__cap_mim_m3_1 W=15.73 L=15.73 ; one of four units, 1.98 pF in all, sized for a 62.5 us period on the extracted core, at most 30 um a side for the generator
-XC1C vc VSS sky130_fd_pr__cap_mim_m3_1 W=15.73 L=15.73 ; one of four units, 1.98 pF in all, sized for a 62.5 us period on the extracted core, at most 30 um a side for the generator
-XC1D vc VSS sky130_fd_pr__cap_mim_m3_1 W=15.73 L=15.73 ; one of four units, 1.98 pF in all, sized for a 62.5 us period on the extracted core, at most 30 um a side for the generator
+XC1A vc VSS sky130_fd_pr__cap_mim_m3_1 W=15.58 L=15.58 ; one of four units, 1.94 pF in all, sized for CLK at 8.0 kHz in the wake bench on the extracted core, at most 30 um a side for the generator
+XC1B vc VSS sky130_fd_pr__cap_mim_m3_1 W=15.58 L=15.58 ; one of four units, 1.94 pF in all, sized for CLK at 8.0 kHz in the wake bench on the extracted core, at most 30 um a side for the generator
+XC1C vc VSS sky130_fd_pr__cap_mim_m3_1 W=15.58 L=15.58 ; one of four units, 1.94 pF in all, sized for CLK at 8.0 kHz in the wake bench on the extracted core, at most 30 um a side for the generator
+XC1D vc VSS sky130_fd_pr__cap_mim_m3_1 W=15.58 L=15.58 ; one of four units, 1.94 pF in all, sized for CLK at 8.0 kHz in the wake bench on the extracted core, at most 30 um a side for the generator
 * RESET SWITCH
 XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; stacked, discharges C in a few ns, leaks little when hot
 XMN16B rs rst VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; stacked, discharges C in a few ns, leaks little when hot

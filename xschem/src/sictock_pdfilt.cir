@@ -18,11 +18,15 @@ XMNs3 n1 q VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; feedback, raises th
 
 * LATCH
 XMPa1 pa q VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; AOI21, x low while q is high or the timer runs
-XMPa2 x pdi pa VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; AOI21, x low while q is high or the timer runs
+XMPa2 x hold pa VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; AOI21, x low while q is high or the timer runs
 XMPa3 x timing pa VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; AOI21, x low while q is high or the timer runs
 XMNa1 x q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; AOI21, x low while q is high or the timer runs
-XMNa2 x pdi na VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; AOI21, x low while q is high or the timer runs
+XMNa2 x hold na VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; AOI21, x low while q is high or the timer runs
 XMNa3 na timing VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; AOI21, x low while q is high or the timer runs
+* The latch holds on a local copy of pdi, because a glitch coupled onto the long pdi net
+* once set it while PD was low (drift bench, ss_cold, 55 C).
+XMPh hold x VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; local copy of pdi for the latch
+XMNh hold x VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; local copy of pdi for the latch
 
 * MINIMUM-WIDTH TIMER
 XMPt1 s pdib t1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five, charges s in about 6 us at tt from the rise of pdi

@@ -9,8 +9,11 @@ mobility and a PTAT ratio rather than on a resistor. The oscillator follows U. D
 "Analysis and Design of an Ultralow-Power CMOS Relaxation Oscillator", IEEE Transactions on
 Circuits and Systems I, August 2010, sections II and III.
 
-This is the first cut: every block is at transistor level, and the whole macro runs in
-ngspice at the three corners. Nothing is drawn yet.
+Every block is at transistor level. The reference (sictock_bias) and the oscillator core
+(sictock_core) are drawn in Magic, checked with netgen and simulated from their extracted
+layouts. The regulator, clock-form generator, level shifter and PD filter are simulated from
+their schematics, and the sequencer from its Yosys netlist on the kit's cells, whose layouts
+are extracted. There is no Verilog-A model yet.
 
 ## Block diagram
 
@@ -18,7 +21,7 @@ ngspice at the three corners. Nothing is drawn yet.
  VDD ──┬───────────────┬────────────────┬───────────────┬──────────────┐
        │               │                │               │              │
  CODE ─▶ sictock_bias  ├─ vbp, kick ───▶│ sictock_core  │              │
- PD ───▶ IB, J N       │                │ ref pair,     │              │
+ PD ─▶ sictock_pdfilt ─▶ pdi, pdib to every block      │              │
        │               └─ vbp, vbn ─┐   │ comparator,   │              │
        │                            ▼   │ first gate,   │              │
        │                 sictock_vreg   │ MIM, reset    │              │
@@ -41,48 +44,48 @@ ngspice at the three corners. Nothing is drawn yet.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.6 to 2.0 V |
-| PD | input | high stops every block; must be high while VDD ramps |
+| PD | input | high stops every block, through a filter (see Power-down and supply events) |
 | CODE2..CODE0 | input | loop-gain code, static, nominal 100 |
 | CLK | output | 8 kHz, 50% duty, low until READY |
-| READY | output | rises on the eighth osc edge after PD falls |
+| READY | output | rises on the eighth osc edge after a release or a supply ramp with PD low |
 
 ## Results
 
-Every figure below is from the schematics, simulated in ngspice 45 by `signoff run
-signoff/sictock.toml` on commit 9075d3e (the full sign-off run of 2026-12-24), at the corner
-named. None is from an extracted layout or from the model, which do not exist yet.
+RESULTS_TABLE
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| CLK frequency | 7.2 to 8.8 kHz at tt | 8.39 kHz | 6.53 kHz | 10.57 kHz | wake |
-| CLK duty | 45 to 55% | 50.0% | 50.0% | 50.0% | wake |
-| READY after release, later of two releases | at most 1000 us | 417 us | 547 us | 327 us | wake |
-| First CLK period against settled | at most 5% | 0.033% | 0.028% | 0.029% | wake |
-| Drift over 0 to 70 C, box method | at most 1000 ppm/C (stretch 500) | 286 | 380 | 75 | drift |
-| Line sensitivity, steeper 0.2 V segment | at most 5 %/V | 1.11 | 1.55 | 2.01 | line |
-| Mismatch sigma over mean, 30 samples | at most 10% | 3.1% | | | mismatch |
-| Supply current running | at most 120 nA (stretch 60) | 71.7 nA | | | supply |
-| Supply current in power-down | at most 3 nA | 0.32 nA | | | supply |
-| Regulator phase margin | at least 60 deg | 85.3 | 85.4 | 85.2 | regulator |
-| Bias start-up to 2% | at most 500 us | 218 us | 277 us | 171 us | startup |
-| Start-up circuit current once running | at most 0.05 nA | 0.0019 | 0.0016 | 0.0039 | startup |
-| Period jitter, an estimate from .noise | none (stretch) | 1472 ppm | | | jitter |
-| Osc edges per full charge | exactly 1 | 1 | 1 | 1 | wake |
-| Full charges from release to READY | exactly 8 | 8 | 8 | 8 | wake |
-| VDIG dip in a settled cycle | at most 5% | 2.7% | 2.4% | 3.2% | wake |
-| Reset pulses per core cycle | exactly 1 | 1 | 1 | 1 | core |
-| VC at the start of a ramp | at most 2.5 mV | 0.65 mV | 0.71 mV | 0.85 mV | core |
-| First gate's trip above VREF | at least 236 mV | 481 mV | 533 mV | 408 mV | core |
+## Power-down and supply events
 
-The last six rows are the project's own (design review, DR1, DR5, DR7 and DR9). The rows of
-the model, the sequencer's bench and its flow have no bench yet and are open, as are the
-layout, the planted faults and the crossing runs (signoff/pending). The supply current
-misses the 60 nA stretch row because IB runs at twice the plan's current so that the bias
-settles in time (doc/design_notes.rst).
+PD passes the filter cell sictock_pdfilt before any block. A PD pulse shorter than 0.7 us is
+ignored at every corner: READY stays high and no CLK period moves. A pulse of 1.3 us or more
+restarts the macro at every corner. Between the two the outcome depends on the corner, but it
+is always one of the two. A restart holds every block in power-down for at least 3.8 to
+11.1 us (ff_hot to ss_cold), and READY then comes on the eighth full charge of the timing
+capacitor (modes_filter and modes_pulse benches).
 
-The whole sign-off run took 7 min 18 s on 8 cores (38 min 49 s of CPU). Within it, one wake
-run of 3.3 ms took 335 s at tt, 304 s at ss_cold and 436 s at ff_hot, and one mismatch sample
-of 0.6 ms took about 12 s.
+A supply ramp with PD held low restarts the macro as a release does (modes_ramp, 10 us, and
+modes_slow, 1 ms). After a power cycle to 0 V for 10 us, and after a dip to 0.7 V for 1 ms,
+both with PD low, the start-up fires and READY again comes on the eighth full charge
+(modes_cycle and modes_dip, at ss_cold and fs_hot). The dip is below the supply range, so
+this is behaviour we record and hold by rows, not a limit of the specification.
+
+## Model set
+
+Every figure comes from the kit's continuous models (libs.tech/combined), which `signoff`
+loads. With the kit's binned ngspice library (libs.tech/ngspice/sky130.lib.spice), which an
+integrator's xschem testbench includes by default, the macro stalls within its first
+picoseconds when powered up from 0 V (`make binned`, recorded in doc/design_notes.rst). An
+integrator should simulate the macro with the continuous models until that is resolved.
+
+## Drawn cells
+
+| Cell | Size | Area | Picture |
+|---|---|---|---|
+| sictock_bias | 247.0 x 144.3 um | 35,642 um2 | doc/sictock_bias.png |
+| sictock_core | 150.0 x 71.2 um | 10,683 um2 | doc/sictock_core.png |
+
+Both pass Magic's and the kit's KLayout DRC with no error and match in netgen
+(signoff/bias.toml and signoff/core.toml). Their PMOS arrays face each other on the north
+edge of each cell. The pictures are written by `make plots` (scripts/layout_png.py).
 
 ## Use
 
@@ -97,24 +100,35 @@ configuration in signoff/:
     make test
 
 Both install the Python packages they import (numpy, pytest) from PyPI. They need the chip
-machine's tools on PATH: ngspice 45, xschem, Yosys, and `signoff`, with sky130A under
-PDK_ROOT.
+machine's tools on PATH: ngspice 45, xschem, Yosys, Magic, netgen and `signoff`, with sky130A
+under PDK_ROOT.
+
+Runs kept outside CI, with their results in doc/design_notes.rst:
+
+| Target | What it runs |
+|---|---|
+| make crossings | each block's shortest bench at the crossings of the ranges, and the wake bench at ss and ff, 1.6 V, 70 C |
+| make codes | the core bench at codes 000 and 111, tt |
+| make leakage | the current of every off clamp and CODE switch against IB, tt and ff_hot |
+| make binned | the power-on case with the kit's binned ngspice library |
+| make plots | the pictures of the drawn cells (needs KLayout's Python module, PYTHON_EXE) |
 
 `signoff` is the project's sign-off command and a tool this project needs. Its last line is
-its verdict, and only SIGNOFF PASS is signed off. This first cut ends SIGNOFF OPEN: what is
-not met or not built yet is listed in signoff/pending, which CI prints.
+its verdict, and only SIGNOFF PASS is signed off. Sictock ends SIGNOFF OPEN: what is not met
+or not built yet is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| xschem/src/*.cir | device lists of the five leaf cells, with the reason for each size |
+| xschem/src/*.cir | device lists of the six leaf cells, with the reason for each size |
 | xschem/*.sch | the leaf cells as xschem schematics, typed out from xschem/src by scripts/spice2sch.py |
 | spice/sictock.spice | the macro top, hand-written |
 | rtl/sictock_seq.sv | the wake-up sequencer |
 | synth/, scripts/seq2spice.py | Yosys mapping to sky130_fd_sc_hd and the SPICE netlist of the sequencer |
-| benches/ | ngspice testbenches, one for each bench of the plan |
-| sictock_measure/ | period, duty, READY, drift, line, supply, core and jitter measurements run as post scripts |
-| tests/ | tests of the measurements and of the sequencer netlister; tests/cases holds their inputs |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | ngspice testbenches |
+| layout/ | Magic scripts of the drawn bias and core |
+| sictock_measure/ | period, duty, READY, drift, line, supply, core, modes and jitter measurements run as post scripts, and the start-up bench's command |
+| tests/ | tests of the measurements and of the sequencer netlister; tests/cases holds their inputs, tests/faults the planted faults |
+| signoff/ | the configurations, the locked limits and the pending list; signoff/once the runs kept outside CI |
 | doc/ | the design review and the design notes |
