@@ -526,6 +526,11 @@ Benches
 CPU time
 --------
 
+The full run of ``make test`` on a clean clone of commit d1fa639, with the bias and core
+drawn, took 19 minutes on 8 cores, with signoff/bias.toml, signoff/core.toml and
+signoff/sictock.toml run side by side. The spec check of signoff/sictock.toml alone took
+1121 s. The figures below are the first cut's and were not measured again.
+
 The cost of one simulated millisecond of the wake bench at ss_cold was measured before the
 bench lengths were fixed: 85 s of CPU for 1 ms (first-cut bias, gear, trtol=1, reltol=1e-5,
 ``signoff sim`` of a 1 ms copy of the wake bench). The full sign-off run on commit 9075d3e

@@ -198,7 +198,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
    * - FC7
      - medium
      - CLK at tt was 8.39 kHz, 1.6 sigma of mismatch from the band's edge.
-     - The timing capacitor units are 15.73 um a side, sized on the extracted core.
+     - The timing capacitor units are 15.58 um a side, sized on the wake bench with the bias
+       and core extracted (7.96 kHz at tt, design notes, Full sign-off run).
      - clk_typical on the extracted bias and core.
    * - FC8
      - low
