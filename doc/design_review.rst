@@ -46,7 +46,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
    * - DR4
      - high
      - A start-up disarmed by a stored level restarts from leakage after a second release.
-     - PD clamps the start-up's memory node, so every release re-arms it.
+     - PD sets the start-up's memory node (idle) to "not running" through a pfet, so every
+       release re-arms it.
      - Startup bench with two releases. Wake bench, whose READY time is the later of the
        two releases.
    * - DR5
