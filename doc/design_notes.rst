@@ -614,7 +614,8 @@ Code span
 ---------
 
 ``make codes`` runs the core bench with a longer record at the lowest and highest codes at
-tt, with the drawn bias and core extracted. The core period is 112.7 us at code 000 and
+tt, with the drawn bias and core extracted. It ran on commit ce8eb2d, before the PD filter
+and the last change of the timing capacitor (15.73 um units then), and was not rerun. The core period is 112.7 us at code 000 and
 36.1 us at code 111, so CLK is 4.44 and 13.8 kHz, against 62.55 us and 7.99 kHz at the
 nominal code 100 (core bench, tt). The first cut's figures (4.59 and 14.6 kHz, from copies of
 the wake bench on an older circuit) are superseded. A code step therefore moves the
@@ -625,7 +626,8 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench once at the crossings of the ranges that
-the five corners do not cover, with the drawn bias and core extracted: the startup, core
+the five corners do not cover, on commit fabf79f (the PD filter in, before its latch fix and
+the last change of the timing capacitor), with the drawn bias and core extracted: the startup, core
 and regulator benches at nine crossings, and the whole wake bench at ss and ff, 1.6 V, 70 C.
 Every figure met its row, and no block stopped working.
 
@@ -718,7 +720,8 @@ Leakage of clamps and switches
 every clamp and CODE switch that is off while it runs (the vbp, vbn and vg clamps, the four
 open CODE gate switches, the 19 N units that code 100 turns off, the core's clamps on VC,
 vcomp, the pair gate and VG13, and the reset switch 20 us into a ramp). It runs on the
-schematics, because the probes need the schematic's device names. Together they take
+schematics, because the probes need the schematic's device names, and it ran on commit
+ce8eb2d, before the PD filter. Together they take
 8.98 pA, 0.13% of IB, at ff_hot and 1.79 pA, 0.03% of IB, at tt. The largest part is the
 reset switch (1.85 pA at ff_hot). This is well under the 0.5% of IB that the drift budget
 allows, so no run with the clamps taken out was needed to bound their effect.
