@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all deps schematics retyped netlists seq layout plots crossings codes leakage binned run test pytest signoff clean
+.PHONY: all deps schematics retyped netlists seq layout plots datasheet crossings codes leakage binned run test pytest signoff clean
 
 all: netlists seq retyped layout
 
@@ -48,6 +48,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 plots: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
+# the datasheet's plots and characteristics table, from the bench output of the last
+# `make signoff` (build/signoff/sictock/spec), committed
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-doc.txt
+	$(PYTHON) scripts/datasheet.py $(BUILD)/signoff/sictock/spec doc
+
 # SEQUENCER
 # the Yosys script writes into build/, so BUILD must stay build
 seq: $(BUILD)/spice/sictock_seq.spice
@@ -75,10 +81,18 @@ crossings: all
 	signoff sim $(ONCE) startup core regulator --corner $(CROSSINGS) --out $(BUILD)/signoff/crossings_blocks
 	signoff sim $(ONCE) wake --corner ss_1v6_hot,ff_1v6_hot --out $(BUILD)/signoff/crossings_wake
 
-# the core period at the lowest and highest loop-gain codes, at tt
-codes: all
-	signoff sim $(ONCE) codes --corner tt --at code2=0 --out $(BUILD)/signoff/code000
-	signoff sim $(ONCE) codes --corner tt --at code0=1 --at code1=1 --out $(BUILD)/signoff/code111
+# the core period at every loop-gain code, at tt; each code is its own target, so make -j runs
+# them side by side
+CODES := 000 001 010 011 100 101 110 111
+
+bit = $(word $(1),$(shell echo $(2) | sed 's/./& /g'))
+
+.PHONY: $(CODES:%=code_%)
+codes: $(CODES:%=code_%)
+
+$(CODES:%=code_%): code_%: all
+	signoff sim $(ONCE) codes --corner tt --at code2=$(call bit,1,$*) --at code1=$(call bit,2,$*) \
+	  --at code0=$(call bit,3,$*) --out $(BUILD)/signoff/code$*
 
 # what the off clamps and CODE switches take from IB while the macro runs, hot and typical
 leakage: all

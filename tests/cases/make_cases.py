@@ -415,6 +415,29 @@ def modes_supply(folder, kept):
     record.end(1800e-6, folder)
 
 
+def datasheet_values(folder):
+    """values.csv of a sign-off run, with the tt figure neither the least nor the greatest."""
+    corners = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+    spread = [5.0, 3.0, 9.0, 4.0, 7.0]
+    lines = ["row,where,value,unit,netlist"]
+    macro = [("clk_corners", "kHz"), ("clk_every_corner", "%"), ("ready_time", "us"), ("first_period", "%"),
+             ("drift", "ppm/C"), ("line_sensitivity", "%/V"), ("jitter", "ppm"), ("regulator_phase_margin", "deg"),
+             ("filter_width", "us")]
+    for index, (row, unit) in enumerate(macro):
+        lines += [f"{row},{corner},{factor * (index + 1)},{unit},schematic" for corner, factor in zip(corners, spread)]
+    lines.append('mismatch_sigma,"tt, sigma/mean of 30 samples",0.0375,,schematic')
+    lines.append("supply_current,tt,72.5,nA,schematic")
+    lines.append("powerdown_current,tt,0.35,nA,schematic")
+    for corner, start, static, error in zip(corners, [260, 330, 190, 300, 185], [0.004, 0.003, 0.008, 0.0035, 0.0075],
+                                            [1.5, 0.5, 2.5, 1.0, 2.0]):
+        lines.append(f"bias_startup,{corner},{start},us,configured")
+        lines.append(f"startup_static,{corner},{static},nA,configured")
+        lines.append(f"model_agreement,{corner},{error},%,configured")
+    path = HERE / folder / "values.csv"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     square_record("wave_square", period=50e-6, duty=0.3, count=6)
     ramp_record("wave_ramp")
@@ -470,6 +493,9 @@ def main():
     modes_pulses("modes_garbled", delays=(5e-6, 5e-6), errors=(0.0, 0.0), steps=(0.0, 0.0))
     garble("modes_garbled", "modes.dat", 60, " 2.0e-4  1.8  0.0  0.0  1.8  0.0  nan  0.0")
     modes_pulses("modes_short", delays=(5e-6, 5e-6), errors=(0.0, 0.0), steps=(0.0, 0.0), stop=1700e-6)
+
+    # datasheet table: five corners, tt in the middle, single figures at tt
+    datasheet_values("datasheet_values")
 
 
 if __name__ == "__main__":
