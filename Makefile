@@ -101,6 +101,13 @@ binned: all
 	cd $(BUILD)/binned && ngspice -b run.sp > run.log 2>&1; status=$$?; \
 	  grep -E '^binned:|rror|too small' run.log; exit $$status
 
+# SEQUENCER FLOW
+# The stock ORFS flow of the sequencer into build/flow, timed again at the slow and fast corners.
+# The flow bench runs the same script.
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # TESTS
 pytest: deps
 	$(PYTHON) -m pytest -q tests

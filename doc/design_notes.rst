@@ -736,3 +736,158 @@ first testbench would. It stalls: after its first 1000 steps it had reached only
 the target stops there with a failure. The cause has not been found, so it is listed in
 signoff/pending. The first cut's review saw the macro run from a steady 1.8 V with that
 library, 1.6% above the continuous models' frequency, which was not rerun here.
+
+Sequencer bench and flow
+------------------------
+
+The sequencer's RTL (rtl/sictock_seq.sv) is checked by one command bench, ``logic``, and laid
+out by a second, ``flow``. Neither depends on a process corner, so both run once.
+
+Logic bench
+~~~~~~~~~~~
+
+The bench runs the RTL in Icarus inside ngspice's d_cosim, clocked by the oscillator's
+Verilog-A model at its default parameters (benches/seq_cosim.sp). The wrapper
+benches/seq_cosim.sv drives PD, which the deck takes to both the model and the sequencer, and
+checks the outputs 100 ns after every osc edge and at every change:
+
+- READY is high from exactly the eighth osc edge after each release, and changes once.
+- CLK is low and steady until READY, then changes on every osc edge and on nothing else, so
+  its first period runs from the ninth to the eleventh edge.
+- Every output change falls on an osc edge or on the PD rise, and both outputs are low while
+  PD is high.
+
+The schedule has six releases: the first from power-up, then after a PD pulse between two edges
+with READY high, a pulse between edges while the count runs, and pulses in the same time step
+as an osc edge with READY high, at the eighth edge and at the ninth. Each release must give a
+new count of eight. A log without its closing summary, or with a failure count that does not
+match the listed failures, stops the command with an error, so a cut run is never a pass.
+
+The reset test (benches/seq_reset.sv) starts the flops unknown, raises PD with osc low, high
+and at an osc edge, runs twelve edges after each release and samples both outputs after every
+event. It runs on the RTL and on the Yosys netlist (build/sictock_seq.v) with the kit's
+functional cell models and unit delays. A copy of the RTL without the reset on the CLK flop
+gives 42 unknown outputs in 42 samples, so the test does see a missing reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Value
+   * - failures
+     - logic_bench
+     - 0 of 250 checks
+   * - unknown_outputs
+     - logic_reset
+     - 0 of 84 samples (42 RTL, 42 netlist)
+   * - first_edge_us
+     - none
+     - 57.0 to 57.2
+   * - period_min_us, period_max_us
+     - none
+     - 57.84, 57.90
+
+The figures come from ``signoff sim signoff/sictock.toml logic --out build/signoff/logic`` with
+the oscillator model's first cut, compiled by openvaf into build/model. The run takes 2 s. The
+planted fault tests/faults/seq_ready_seventh.patch sets READY one edge early. On a patched
+copy, rebuilt with ``make all``, the same command gave failures = 40 (of 257 checks), and the
+reset figure stayed at 0.
+
+Failures met while building the bench:
+
+- **No reset edge at time zero.** With PD high from the first instant, the RTL's flops saw no
+  PD edge and stayed unknown until the first osc edge. Fix: the wrapper raises PD 1 ns after
+  the start, as the restart rises with the supply.
+- **Checks after the schedule.** The model runs on after the last check, and the edge monitor
+  kept logging failures after the summary, so the counts disagreed on the first faulted run.
+  Fix: checks stop once the summary is written.
+- **Operating point with PD low.** Every d_cosim output reads 0 at the operating point, so
+  the model saw PD low there. Its width node then had no DC path (singular matrix at
+  nosc#width) and the transient's operating point failed with too many analog and
+  event-driven alternations. Fix: the wrapper drives run, which the deck inverts into PD with
+  a d_inverter, so PD is high at the operating point. run stays low until the flops have seen
+  their first PD edge.
+
+Flow
+~~~~
+
+flow/run_flow.py runs the platform's stock ORFS flow on sky130hd (flow/config.mk,
+flow/constraint.sdc) into build/flow, then times the final layout again in OpenROAD
+(flow/report.tcl) with the flow's SPEF and one Liberty corner in each session, so no corner's
+latency mixes with the other's. It prints the worst slacks of both corners and the route
+violations, which are the detailed router's DRC entries (checked against its last violation
+count) plus the antenna violations of check_antennas on the final layout. A missing report or
+an unparsed line stops it with an error. ``make flow`` runs the same script alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - CORNERS
+     - slow (ss, 100 C, 1.60 V), fast (ff, -40 C, 1.95 V)
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+   * - Derates
+     - 0.95 early, 1.05 late, in the SDC and again in the report
+   * - osc clock
+     - 25 us, high for 0.5 us, uncertainty 1 ns setup and 0.05 ns hold
+   * - osc input transition
+     - 2 ns
+   * - pd
+     - asynchronous, 1 us bound on the release path, no removal check
+   * - Outputs
+     - 10 us to the chip, 10 fF, no hold check
+   * - Die
+     - 50 um by 50 um, core 38.6 um by 38.1 um
+
+We constrained osc at 25 us because the transistor wake bench at tt gives a settled period of
+62.8 us but a first period of 48.9 us after the release, about a fifth shorter. At ff_hot (52
+us settled) and three sigma of mismatch (11%) the shortest period is then about 36 us. osc is
+high only for the core's reset pulse, 0.77 to 1.05 us at tt, and rises in 0.6 ns. The first osc
+edge came 43.5 us after PD fell at tt, so the release of pd has tens of microseconds before any
+edge and the flops need no synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - slow
+     - fast
+     - Worst
+   * - route_violations
+     - flow_violations
+     -
+     -
+     - 0
+   * - setup_slack_ns
+     - setup_slack
+     - 999.77
+     - 999.87
+     - 999.77
+   * - hold_slack_ns
+     - hold_slack
+     - 0.845
+     - 0.227
+     - 0.227
+
+The worst setup slack is the 1 us bound on the pd release. The worst osc path is READY to its
+port, with 15.0 us left of the 25 us period after the chip's 10 us. The worst hold path is the
+CLK flop's own feedback through its xor2 at the fast corner. The figures come from ``signoff
+sim signoff/sictock.toml flow --out build/signoff/flow``. The flow took 66 s of wall time and
+76 s of CPU on two cores, and the whole command 68 s.
+
+The flow synthesises the RTL with its own Yosys script, so its layout (20 cells, among them 5
+dfrtp_1, 2 ha_1, 2 mux2_2 and 3 clkbuf_8 in the clock tree) is not the netlist of
+synth/sictock_seq.tcl that the transistor benches simulate. Its cells leak about 0.13 nW at tt
+from the Liberty tables.
+
+Failures met in the flow:
+
+- **Hold buffers on the outputs.** The first constraint gave the outputs a hold check at 0 ns
+  and the clock 1 ns of uncertainty for hold as well as setup. The flow then put two
+  dlygate4sd3 hold cells in series on each of CLK and READY. osc never leaves the macro, so
+  nothing on the chip samples the outputs on its edges. Fix: the outputs have only a setup
+  budget, and the hold uncertainty is 0.05 ns. No delay cells are placed now.
