@@ -783,16 +783,17 @@ gives 42 unknown outputs in 42 samples, so the test does see a missing reset.
      - 0 of 84 samples (42 RTL, 42 netlist)
    * - first_edge_us
      - none
-     - 57.0 to 57.2
+     - 59.09 to 59.20
    * - period_min_us, period_max_us
      - none
-     - 57.84, 57.90
+     - 55.57, 55.89
 
 The figures come from ``signoff sim signoff/sictock.toml logic --out build/signoff/logic`` with
-the oscillator model's first cut, compiled by openvaf into build/model. The run takes 2 s. The
-planted fault tests/faults/seq_ready_seventh.patch sets READY one edge early. On a patched
-copy, rebuilt with ``make all``, the same command gave failures = 40 (of 257 checks), and the
-reset figure stayed at 0.
+the oscillator model's first cut, compiled by openvaf into build/model. The osc figures follow
+that model and are not judged. The run takes 2 to 3 s. The planted fault
+tests/faults/seq_ready_seventh.patch sets READY one edge early. On a patched copy, rebuilt with
+``make all``, the same command gave failures = 40 (of 257 checks), and the reset figure stayed
+at 0.
 
 Failures met while building the bench:
 
@@ -876,8 +877,9 @@ edge and the flops need no synchroniser.
 The worst setup slack is the 1 us bound on the pd release. The worst osc path is READY to its
 port, with 15.0 us left of the 25 us period after the chip's 10 us. The worst hold path is the
 CLK flop's own feedback through its xor2 at the fast corner. The figures come from ``signoff
-sim signoff/sictock.toml flow --out build/signoff/flow``. The flow took 66 s of wall time and
-76 s of CPU on two cores, and the whole command 68 s.
+sim signoff/sictock.toml flow --out build/signoff/flow``, run twice with the same figures. The
+flow took 66 and 68 s of wall time and 76 and 79 s of CPU on two cores, and the whole command
+68 and 71 s.
 
 The flow synthesises the RTL with its own Yosys script, so its layout (20 cells, among them 5
 dfrtp_1, 2 ha_1, 2 mux2_2 and 3 clkbuf_8 in the clock tree) is not the netlist of
