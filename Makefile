@@ -6,9 +6,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all deps schematics retyped netlists seq layout plots crossings codes leakage binned run test pytest signoff clean
+.PHONY: all deps schematics retyped netlists seq layout model model_drift plots crossings codes leakage binned run test pytest signoff clean
 
-all: netlists seq retyped layout
+all: netlists seq retyped layout model
 
 # PYTHON PACKAGES
 deps:
@@ -59,6 +59,14 @@ $(BUILD)/sictock_seq.json: rtl/sictock_seq.sv synth/sictock_seq.tcl
 $(BUILD)/spice/sictock_seq.spice: $(BUILD)/sictock_seq.json scripts/seq2spice.py
 	$(PYTHON) scripts/seq2spice.py $< $@
 
+# MODEL
+# the oscillator's Verilog-A model, compiled for ngspice
+model: $(BUILD)/model/sictock_osc.osdi
+
+$(BUILD)/model/sictock_osc.osdi: model/sictock_osc.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
 # MAIN JOB
 # the wake and supply benches at tt: CLK, READY time and supply current
 run: deps all
@@ -79,6 +87,10 @@ crossings: all
 codes: all
 	signoff sim $(ONCE) codes --corner tt --at code2=0 --out $(BUILD)/signoff/code000
 	signoff sim $(ONCE) codes --corner tt --at code0=1 --at code1=1 --out $(BUILD)/signoff/code111
+
+# the model's CLK from 0 to 70 C at every code at tt, the basis of a two-temperature trim
+model_drift: all
+	signoff sim $(ONCE) model_drift --corner tt --out $(BUILD)/signoff/model_drift
 
 # what the off clamps and CODE switches take from IB while the macro runs, hot and typical
 leakage: all

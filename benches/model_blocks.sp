@@ -1,0 +1,44 @@
+Sictock model bench: bias and core as blocks, IB and VREF at three temperatures
+* The bias runs its real loads, the core and the regulator, and the core's reset is held off
+* by a kit inverter. IB is read through a copy of the charging source (two series pairs of
+* the unit) on vbp, with its drain in the middle of VC's ramp, and the current of one unit,
+* which feeds the pair and the comparator's diode, through a copy with its drain near
+* theirs. The command fills in the code and one operating point for each temperature, which
+* prints "block TEMP IB IBU VREF".
+
+* SUPPLY AND INPUTS
+Vdd vdd 0 {vdd}
+Vpdin pdin 0 {vdd}
+.param @CODE@
+Vc2 code2_n 0 {vdd*(1-code2)}
+Vc1 code1_n 0 {vdd*(1-code1)}
+Vc0 code0_n 0 {vdd*(1-code0)}
+Xpdinv pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
+Xpdbinv pd 0 0 vdd vdd pdb sky130_fd_sc_hd__inv_2
+Xc2inv code2_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
+Xc1inv code1_n 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
+Xc0inv code0_n 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
+Xrstinv vdd 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
+
+* BLOCKS
+Xbias vdd 0 pd pdb code0 code1 code2 vbp vbn kick sictock_bias
+Xcore vdd 0 pd pdb vbp rst trip_b kick run sictock_core
+Xvreg vdd 0 pd pdb vbp vbn vdig vdig sictock_vreg
+.nodeset v(vbp)={vdd-0.92} v(vbn)=0.45
+
+* IB COPY
+Xsa sa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsb sa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsc sd vbp sa vdd sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsd sd vbp sa vdd sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vib sd ramp 0
+Vramp ramp 0 0.06
+Xunit su vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vibu su diode 0
+Vdiode diode 0 0.55
+
+.control
+set num_threads=1
+@POINTS@
+.endc
+.end

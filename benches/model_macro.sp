@@ -1,0 +1,27 @@
+Sictock model bench: the transistor macro from its operating point
+* The core's nodes and osc are written for the command, which takes the trip, the reset
+* width and the discharge from the core's nets and the settled period from osc.
+.include benches/running.inc
+
+* reltol as in the wake bench, whose CLK figure this run must reproduce
+.option reltol=1e-5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(xdut.osc) v(xdut.xcore.vc) v(xdut.xcore.vcomp) v(xdut.trip_b) v(xdut.rst) v(xdut.vbp) v(xdut.xcore.cs) v(xdut.xcore.vg13) v(xdut.xcore.g) v(xdut.xcore.vref)
+tran 1u 900u
+let osc = v(xdut.osc)
+let vc = v(xdut.xcore.vc)
+let vcomp = v(xdut.xcore.vcomp)
+let trip_b = v(xdut.trip_b)
+let rst = v(xdut.rst)
+let vbp = v(xdut.vbp)
+let cs = v(xdut.xcore.cs)
+let vg13 = v(xdut.xcore.vg13)
+let g = v(xdut.xcore.g)
+let vref = v(xdut.xcore.vref)
+wrdata macro.dat vdd osc vc vcomp trip_b rst vbp cs vg13 g vref
+.endc
+.end

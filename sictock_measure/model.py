@@ -1,0 +1,516 @@
+"""Model bench: the Verilog-A oscillator against the transistor macro at one corner.
+
+The model's parameters come from the netlist that sign-off simulates: IB and VREF from the
+bias and core as blocks at three temperatures, every capacitance from the core's devices,
+n from the reference pair, and the trip, the discharge and the reset width from the core's
+nets in the transistor run.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .startup import subcircuit
+from .wave import MeasureError, crossings, logic_edges, read
+
+BENCHES = Path("benches")
+OSDI = Path("build/model/sictock_osc.osdi")
+CELLS = ["sictock_bias", "sictock_core", "sictock_vreg", "sictock_clkgen", "sictock_lshift",
+         "sictock_pdfilt", "sictock_seq"]
+
+BOLTZMANN_EV = 8.617333262e-5
+CELSIUS = 273.15
+SPAN_C = 10
+NOMINAL_CODE = (1, 0, 0)
+# MN11 carries 2 IB in one unit and MN12 IB in 24, so VREF is Ut ln 48 in weak inversion.
+PAIR_RATIO = 48
+CODES = [(code >> 2 & 1, code >> 1 & 1, code & 1) for code in range(8)]
+FIT_TEMPERATURES = [0, 35, 70]
+DRIFT_TEMPERATURES = [0, 10, 20, 27, 40, 50, 60, 70]
+SETTLING_PERIODS = 2
+MEASURED_PERIODS = 8
+AC_HZ = 1e6
+# vcomp sits a few millivolts above VC while MN14 passes IB
+FOLLOW_V = 5e-3
+# MN14's drain-source voltages for vcomp's capacitance, and where MN14 counts as saturated
+CHANNEL_SWEEP_V = [0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2]
+SATURATED_V = 0.3
+RAMP_POINTS = 5
+
+# levels of the core's logic and supply nets while it charges C
+LOGIC_LEVELS = {"PD": 0.0, "PDB": "vdd", "hold": 0.0, "kick": 0.0, "kick_b": "vdd",
+                "run": "vdd", "trip_b": "vdd", "rst": 0.0, "rs": 0.0, "VDD": "vdd"}
+RUNNING_NETS = ["vbp", "cs", "vg13", "g", "vref"]
+BLOCK_LINE = re.compile(r"^block\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+CAP_LINE = re.compile(r"^cap\s+(\S+)\s+(\S+)\s*$")
+
+
+# DECKS
+def expand(text, root, depth=0):
+    """Inline every relative .include under root, so a deck runs from its own folder."""
+    if depth > 4:
+        raise MeasureError("includes nested too deep")
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
+            path = root / words[1]
+            if not path.is_file():
+                raise MeasureError(f"the deck includes {words[1]}, which does not exist")
+            out.append(expand(path.read_text(), root, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def write_deck(template, includes, fills, root):
+    """The deck's title, then the includes, then its body with every @KEY@ filled."""
+    lines = template.splitlines()
+    if not lines:
+        raise MeasureError("empty deck")
+    body = "\n".join(lines[1:])
+    for key, value in fills.items():
+        body = body.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", body)
+    if left:
+        raise MeasureError(f"unfilled {', '.join(sorted(set(left)))} in the deck")
+    head = "".join(f".include {path}\n" for path in includes)
+    return f"{lines[0]}\n{head}{expand(body, root)}\n"
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode} on {name}, see {folder / name}.log")
+    for failure in ("simulation(s) aborted", "Timestep too small", "run simulation(s) aborted",
+                    "no such vector", "Error: The operating point could not be simulated"):
+        if failure in log:
+            raise MeasureError(f"{name}: ngspice says '{failure}', see {folder / name}.log")
+    return log
+
+
+def number(word, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise MeasureError(f"{what} is not a number: {word}")
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} is not finite: {word}")
+    return value
+
+
+# BLOCKS
+def block_points(log, temperatures):
+    """[(temperature, IB, unit IB, VREF)] from the block run's lines, one for each temperature."""
+    points = []
+    for line in log.splitlines():
+        match = BLOCK_LINE.match(line.strip())
+        if match:
+            points.append(tuple(number(word, "a block figure") for word in match.groups()))
+    found = [point[0] for point in points]
+    if len(points) != len(temperatures) or any(abs(a - b) > 1e-6 for a, b in zip(found, temperatures)):
+        raise MeasureError(f"the block run printed temperatures {found}, expected {list(temperatures)}")
+    for temperature, ib, unit, vref in points:
+        if not (1e-10 < ib < 1e-6 and 1e-10 < unit < 1e-6):
+            raise MeasureError(f"IB of {ib:.4g} A and {unit:.4g} A at {temperature:g} C is no bias current")
+        if not 0.02 < vref < 0.5:
+            raise MeasureError(f"VREF of {vref:.4g} V at {temperature:g} C is no reference")
+    return points
+
+
+def power_fit(temperatures, values, nominal):
+    """Value at nominal (C) and exponent of a power law in absolute temperature, least squares."""
+    if len(temperatures) < 2 or len(set(temperatures)) != len(temperatures):
+        raise MeasureError("a temperature fit needs two or more distinct temperatures")
+    x = np.log((np.asarray(temperatures, float) + CELSIUS) / (nominal + CELSIUS))
+    y = np.log(np.asarray(values, float))
+    exponent, intercept = np.polyfit(x, y, 1)
+    return float(math.exp(intercept)), float(exponent)
+
+
+def slope_factor(vref, temperature):
+    """n of the pair: VREF over its weak-inversion value Ut ln 48."""
+    return vref / (BOLTZMANN_EV * (temperature + CELSIUS) * math.log(PAIR_RATIO))
+
+
+# CAPACITANCE
+def nodes_of(line):
+    """Nets of one device or capacitor line of an extracted or schematic netlist."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind == "c":
+        return words[1:3]
+    if kind == "x":
+        for index, word in enumerate(words[1:], 1):
+            if word.startswith("sky130_fd_pr__"):
+                return words[1:index]
+    return []
+
+
+def net_lines(lines, net):
+    chosen = [line for line in lines if net in nodes_of(line)]
+    if not chosen:
+        raise MeasureError(f"no device or capacitor of the core touches {net}")
+    return chosen
+
+
+def cap_fills(lines, net, levels, points, driven=()):
+    """Fills of the capacitance deck: the net's lines and a DC source on every other net.
+
+    Each point maps nets to their DC levels, the measured net under the key "net". With
+    driven nets, the AC source is on those, moving together, and the figure is the
+    capacitance between them and the net, read from the current into the net's own source.
+    """
+    ports = sorted({node for line in lines for node in nodes_of(line)})
+    for name in driven:
+        if name not in ports:
+            raise MeasureError(f"no device or capacitor joins {name} to {net}")
+    nodes, sources = [], []
+    for port in ports:
+        if port == net:
+            nodes.append("net")
+        elif port == "VSS":
+            nodes.append("0")
+        elif port in levels:
+            nodes.append(f"n_{port}")
+            drive = " ac 1" if port in driven else ""
+            sources.append(f"V_{port} n_{port} 0 dc {levels[port]:.6g}{drive}")
+        else:
+            raise MeasureError(f"no running level for net {port} beside {net}")
+    sign = "" if driven else "-"
+    control = []
+    for point in points:
+        for name, level in point.items():
+            source = "vnet" if name == "net" else f"v_{name}"
+            if name != "net" and name not in ports:
+                continue
+            control.append(f"alter {source} dc = {level:.6g}")
+        control += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                    f"let cnet = {sign}imag(i(vnet)) / (2 * pi * {AC_HZ:g})",
+                    f'echo "cap {point["net"]:.6g} $&cnet"']
+    return {"PORTS": " ".join(ports), "LINES": "\n".join(lines), "SOURCES": "\n".join(sources),
+            "NODES": " ".join(nodes), "NET_AC": "ac 0" if driven else "ac 1",
+            "POINTS": "\n".join(control)}
+
+
+def cap_values(log, count, signed=False):
+    """The capacitance at each level, in the order printed, positive unless signed."""
+    values = []
+    for line in log.splitlines():
+        match = CAP_LINE.match(line.strip())
+        if match:
+            values.append(number(match.group(2), "a capacitance"))
+    if len(values) != count:
+        raise MeasureError(f"the capacitance run printed {len(values)} values, {count} expected")
+    if not signed and any(value <= 0 for value in values):
+        raise MeasureError(f"a capacitance is not positive: {values}")
+    return values
+
+
+def channel_fit(swing, values, saturated):
+    """cx, cch, vch and vchw of vcomp's capacitance against MN14's drain-source voltage.
+
+    Above saturated the capacitance is cx. Below it MN14's channel adds cch, which falls
+    as a logistic step centred on vch, its width read from the 75% and 25% points.
+    """
+    swing, values = np.asarray(swing, float), np.asarray(values, float)
+    flat = values[swing >= saturated]
+    if len(flat) < 2 or len(flat) == len(values):
+        raise MeasureError("the capacitance sweep of vcomp does not reach both sides of saturation")
+    cx = float(np.mean(flat))
+    channel = values[swing < saturated] - cx
+    drain = swing[swing < saturated]
+    cch = float(np.max(channel))
+    if cch <= 0:
+        raise MeasureError("MN14's channel adds no capacitance to vcomp")
+    share = channel / cch
+    start = int(np.argmax(channel))
+    points = []
+    for level in (0.75, 0.5, 0.25):
+        below = np.nonzero(share[start:] < level)[0]
+        if len(below) == 0:
+            raise MeasureError(f"vcomp's capacitance does not fall below {level:.0%} of MN14's channel")
+        index = start + below[0]
+        x0, x1, y0, y1 = drain[index - 1], drain[index], share[index - 1], share[index]
+        points.append(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+    return cx, cch, points[1], (points[2] - points[0]) / (2 * math.log(3))
+
+
+# PERIODS AND THE CORE'S CYCLE
+def settled_edges(time, wave, name="osc"):
+    """The rising edges of the last measured periods, after at least two settling ones."""
+    rises = logic_edges({"time": time, **wave}, name, "rising")
+    needed = SETTLING_PERIODS + MEASURED_PERIODS + 1
+    if len(rises) < needed:
+        raise MeasureError(f"{len(rises)} {name} rising edges, {needed} needed")
+    return rises[-MEASURED_PERIODS - 1:]
+
+
+def clk_khz(edges):
+    """CLK is osc divided by two, so its frequency is half the mean osc frequency."""
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if period <= 0:
+        raise MeasureError("the osc edges do not advance")
+    return 1 / (2 * period) / 1e3
+
+
+def core_cycle(time, wave, edges, capacitance):
+    """Trip, reset width and discharge conductance, each the mean over the settled cycles.
+
+    The trip is vcomp where rst rises, so that the first gate's and the generator's delay
+    are in it, as the model's latch has none. The width is rst's time above half its swing,
+    and the discharge's time constant is read from VC falling from 75% to 25% of its value
+    at the rise.
+    """
+    rst, vc, vcomp = wave["rst"], wave["vc"], wave["vcomp"]
+    swing = np.max(rst) - np.min(rst)
+    if swing < 0.5:
+        raise MeasureError(f"rst swings only {swing:.3g} V")
+    half = np.min(rst) + swing / 2
+    rises = crossings(time, rst, half, "rising", 0.1 * swing)
+    falls = crossings(time, rst, half, "falling", 0.1 * swing)
+    trips, widths, constants = [], [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = rises[(rises > start - (stop - start) / 2) & (rises <= stop - (stop - start) / 2)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} rst rises in the cycle from {start * 1e6:.1f} us")
+        rise = inside[0]
+        after = falls[falls > rise]
+        if len(after) == 0:
+            raise MeasureError(f"rst does not fall after {rise * 1e6:.1f} us")
+        trips.append(float(np.interp(rise, time, vcomp)))
+        widths.append(after[0] - rise)
+        start_vc = float(np.interp(rise, time, vc))
+        window = (time >= rise) & (time <= after[0])
+        high = crossings(time[window], vc[window], 0.75 * start_vc, "falling", 0)
+        low = crossings(time[window], vc[window], 0.25 * start_vc, "falling", 0)
+        if len(high) < 1 or len(low) < 1 or low[0] <= high[0]:
+            raise MeasureError(f"VC does not discharge in the reset from {rise * 1e6:.1f} us")
+        constants.append((low[0] - high[0]) / math.log(3))
+    tau = float(np.mean(constants))
+    return float(np.mean(trips)), float(np.mean(widths)), capacitance / tau
+
+
+def running_levels(time, wave, edges):
+    window = (time >= edges[0]) & (time <= edges[-1])
+    return {net: float(np.mean(wave[net][window])) for net in RUNNING_NETS}
+
+
+# RUNS
+class Corner:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.temperature = number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+            self.vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+        except KeyError as missing:
+            raise MeasureError(f"{missing.args[0]} is not set")
+        self.root = Path.cwd()
+        self.text = self.netlist.read_text()
+        for cell in CELLS:
+            subcircuit(self.text, cell)
+        # the sequencer's kit cells come with the netlist when the bench lists every block
+        if ".subckt sky130_fd_sc_hd__inv_2 " not in self.text:
+            raise MeasureError("the netlist holds no kit inverter; the bench must list the kit cells")
+
+    def run(self, name, template, fills=None, extra=()):
+        text = write_deck((self.root / template).read_text(), [self.header, self.netlist, *extra],
+                          fills or {}, self.root)
+        return simulate(self.folder, name, text)
+
+    def blocks(self, name, temperatures, code=NOMINAL_CODE):
+        control = []
+        for temperature in temperatures:
+            control += [f"option temp={temperature:g}", "op", "let ib = i(vib)", "let unit = i(vibu)",
+                        "let vref = v(xcore.vref)", f'echo "block {temperature:g} $&ib $&unit $&vref"']
+        fills = {"CODE": "code2={} code1={} code0={}".format(*code), "POINTS": "\n".join(control)}
+        log = self.run(name, BENCHES / "model_blocks.sp", fills)
+        return block_points(log, temperatures)
+
+    def capacitance(self, net, levels, points, driven=(), signed=False, tag=""):
+        lines = net_lines(subcircuit(self.text, "sictock_core"), net)
+        fills = cap_fills(lines, net, levels, points, driven)
+        name = "_".join(["caps", net, *driven]) + tag
+        return cap_values(self.run(name, BENCHES / "model_caps.sp", fills), len(points), signed)
+
+    def macro(self):
+        self.run("macro", BENCHES / "model_macro.sp")
+        columns = ["vdd", "osc", "vc", "vcomp", "trip_b", "rst", *RUNNING_NETS]
+        wave = read(self.folder / "macro.dat", columns)
+        time = wave.pop("time")
+        return time, wave
+
+    def model(self, name, parameters, temperature=None):
+        osdi = self.root / OSDI
+        if not osdi.is_file():
+            raise MeasureError(f"{OSDI} is not built (make model)")
+        # the comparator's overhead and the reset add at most 80% to C VREF / IB
+        period = 1.8 * parameters["c"] * parameters["vref"] / parameters["ib"]
+        stop = (SETTLING_PERIODS + MEASURED_PERIODS + 2) * period
+        fills = {"OSDI": str(osdi), "STOP": f"{stop * 1e6:.0f}u",
+                 "PARAMS": " ".join(f"{key}={value:.6g}" for key, value in parameters.items())}
+        text = write_deck((self.root / BENCHES / "model_osc.sp").read_text(), [self.header], fills, self.root)
+        if temperature is not None:
+            text = text.replace("\ntran ", f"\noption temp={temperature:g}\ntran ", 1)
+        text = text.replace("wrdata osc.dat", f"wrdata {name}.dat")
+        simulate(self.folder, name, text)
+        wave = read(self.folder / f"{name}.dat", ["vdd", "osc"])
+        time = wave.pop("time")
+        return clk_khz(settled_edges(time, wave))
+
+
+def parameters(corner):
+    """Model parameters at the corner and the transistor macro's CLK."""
+    temperature = corner.temperature
+    temperatures = [temperature - SPAN_C, temperature, temperature + SPAN_C]
+    points = corner.blocks("blocks", temperatures)
+    ib, ib_exp = power_fit([p[0] for p in points], [p[1] for p in points], temperature)
+    unit, _ = power_fit([p[0] for p in points], [p[2] for p in points], temperature)
+    vref, vref_exp = power_fit([p[0] for p in points], [p[3] for p in points], temperature)
+
+    time, wave = corner.macro()
+    edges = settled_edges(time, wave)
+    transistor = clk_khz(edges)
+    levels = {**{net: (corner.vdd if level == "vdd" else level) for net, level in LOGIC_LEVELS.items()},
+              **running_levels(time, wave, edges)}
+
+    # Every capacitance is averaged over VC's ramp, vcomp following VC, so that each stands
+    # for the charge it takes in a cycle.
+    ramp = np.linspace(0, vref, RAMP_POINTS)
+    base = {**levels, "vc": vref / 2, "vcomp": vref / 2 + FOLLOW_V}
+
+    def along(net, driven=(), vcomp=None, signed=False):
+        points = []
+        for v in ramp:
+            point = {"vc": v, "vcomp": v + FOLLOW_V if vcomp is None else vcomp}
+            points.append({**point, "net": point.get(net, levels.get(net))})
+        tag = "" if vcomp is None else "_saturated"
+        return float(np.mean(corner.capacitance(net, base, points, driven, signed, tag)))
+
+    capacitance = along("vc")
+    trip, width, conductance = core_cycle(time, wave, edges, capacitance)
+    cref = along("vref")
+    cpair = along("g")
+    cgr = (along("vg13", ("vref",)) + along("vref", ("vg13",))) / 2
+    crp = (along("vref", ("g",)) + along("g", ("vref",))) / 2
+
+    # MN14's transcapacitances, with vcomp following VC and with MN14 saturated at the trip
+    terminals = {"g": "vg13", "s": "vc", "d": "vcomp"}
+    mos = {"cgg": along("vg13"), "cggs": along("vg13", vcomp=trip)}
+    for to, net in terminals.items():
+        for source, other in terminals.items():
+            if to != source:
+                mos[f"c{to}{source}"] = along(net, (other,), signed=True)
+                mos[f"c{to}{source}s"] = along(net, (other,), vcomp=trip, signed=True)
+
+    # vcomp from VC to the trip
+    swing = [*CHANNEL_SWEEP_V, *np.linspace(SATURATED_V, trip - vref, 3)]
+    points = [{"net": v + x, "vc": v} for v in ramp for x in swing]
+    caps = corner.capacitance("vcomp", base, points, tag="_sweep")
+    caps = np.reshape(caps, (len(ramp), len(swing)))
+    cx, cch, vch, vchw = channel_fit(swing, np.mean(caps, axis=0), SATURATED_V)
+
+    values = {"tnom": temperature, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref,
+              "vref_exp": vref_exp, "c": capacitance, "cx": cx, "cch": cch, "vch": vch, "vchw": vchw,
+              **mos, "cref": cref, "cpair": cpair, "cgr": cgr, "crp": crp,
+              "n": slope_factor(vref, temperature), "vtrip": trip, "gr": conductance, "twidth": width}
+    return values, transistor
+
+
+FIGURES = [("ib", "ib_na", 1e9), ("ib_exp", "ib_exp", 1), ("ibu", "ibu_na", 1e9),
+           ("vref", "vref_mv", 1e3), ("vref_exp", "vref_exp", 1), ("n", "n", 1),
+           ("c", "c_pf", 1e12), ("cx", "cx_ff", 1e15), ("cch", "cch_ff", 1e15), ("vch", "vch_mv", 1e3),
+           ("vchw", "vchw_mv", 1e3), ("cgg", "cgg_pf", 1e12), ("cggs", "cggs_pf", 1e12),
+           ("cref", "cref_pf", 1e12), ("cpair", "cpair_pf", 1e12), ("cgr", "cgr_ff", 1e15),
+           ("crp", "crp_ff", 1e15), ("vtrip", "vtrip_mv", 1e3), ("gr", "gr_us", 1e6),
+           ("twidth", "twidth_us", 1e6)]
+
+
+def figures(values, model, transistor):
+    """The bench's figures; MN14's transcapacitances, which may be negative, are in the log."""
+    return [("clk_khz", model), ("transistor_clk_khz", transistor),
+            ("error_pct", abs(model - transistor) / transistor * 100),
+            *((name, values[key] * scale) for key, name, scale in FIGURES)]
+
+
+def run():
+    corner = Corner()
+    values, transistor = parameters(corner)
+    model = corner.model("osc", values)
+    return figures(values, model, transistor), []
+
+
+# DRIFT AGAINST TEMPERATURE AT EVERY CODE
+def code_label(code):
+    return "".join(str(bit) for bit in code)
+
+
+def drift_figures(table, nominal):
+    """Per code, the end-point drift from 0 to 70 C over the frequency at nominal, in ppm/C."""
+    figures = []
+    for code, row in table.items():
+        low, high = row[DRIFT_TEMPERATURES[0]], row[DRIFT_TEMPERATURES[-1]]
+        span = DRIFT_TEMPERATURES[-1] - DRIFT_TEMPERATURES[0]
+        figures.append((f"drift_{code_label(code)}_ppm_c", (high - low) / (row[nominal] * span) * 1e6))
+    return figures
+
+
+def drift_table(table):
+    lines = ["code" + "".join(f"{t:>7g} C" for t in DRIFT_TEMPERATURES)]
+    for code, row in table.items():
+        lines.append(code_label(code) + " " + "".join(f"{row[t]:9.4f}" for t in DRIFT_TEMPERATURES))
+    return lines
+
+
+def drift():
+    """The model's CLK from 0 to 70 C at every code, IB and VREF fitted for each code."""
+    corner = Corner()
+    values, _ = parameters(corner)
+    table = {}
+    for code in CODES:
+        points = corner.blocks(f"blocks_{code_label(code)}", FIT_TEMPERATURES, code)
+        temperatures = [point[0] for point in points]
+        ib, ib_exp = power_fit(temperatures, [point[1] for point in points], corner.temperature)
+        unit, _ = power_fit(temperatures, [point[2] for point in points], corner.temperature)
+        vref, vref_exp = power_fit(temperatures, [point[3] for point in points], corner.temperature)
+        coded = {**values, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref, "vref_exp": vref_exp,
+                 "n": slope_factor(vref, corner.temperature)}
+        table[code] = {temperature: corner.model(f"osc_{code_label(code)}_{temperature:g}", coded, temperature)
+                       for temperature in DRIFT_TEMPERATURES}
+    nominal = min(DRIFT_TEMPERATURES, key=lambda t: abs(t - corner.temperature))
+    return drift_figures(table, nominal), ["model CLK in kHz", *drift_table(table)]
+
+
+def main(argv):
+    program = "sictock_measure.model"
+    try:
+        if argv[1:] == ["drift"]:
+            values, notes = drift()
+        elif argv[1:]:
+            raise MeasureError(f"unknown arguments {' '.join(argv[1:])}")
+        else:
+            values, notes = run()
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        print(f"{program}: no figures", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in values:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

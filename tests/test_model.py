@@ -1,0 +1,273 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sictock_measure.model import (
+    BOLTZMANN_EV,
+    CELSIUS,
+    DRIFT_TEMPERATURES,
+    PAIR_RATIO,
+    block_points,
+    cap_fills,
+    cap_values,
+    channel_fit,
+    clk_khz,
+    core_cycle,
+    drift_figures,
+    drift_table,
+    expand,
+    figures,
+    net_lines,
+    nodes_of,
+    power_fit,
+    settled_edges,
+    slope_factor,
+    write_deck,
+)
+from sictock_measure.wave import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+PERIOD = 62.5e-6      # osc period, so CLK is 8 kHz
+WIDTH = 1.2e-6        # rst high time
+TRIP = 0.6            # vcomp where rst rises
+TAU = 30e-9           # VC's discharge time constant
+C = 2.0e-12
+VC_PEAK = 0.15
+
+
+# SYNTHETIC CORE
+def square(periods=12, period=PERIOD, high=WIDTH, step=5e-9):
+    """osc and rst high for WIDTH at the start of every period, with 5 ns edges."""
+    points = [(0.0, 0.0)]
+    for index in range(periods):
+        start = 1e-6 + index * period
+        points += [(start, 0.0), (start + step, 1.0), (start + high, 1.0), (start + high + step, 0.0)]
+    points.append((1e-6 + periods * period, 0.0))
+    time = np.array([point[0] for point in points])
+    level = np.array([point[1] for point in points])
+    return time, level
+
+
+def core_record(periods=12):
+    """A core cycle: from each rst mid-rise VC falls from VC_PEAK with TAU and vcomp from TRIP,
+    then VC ramps to VC_PEAK and vcomp rises to TRIP in the last 2 us of the period."""
+    edges_time, level = square(periods)
+    starts = edges_time[1:-1].reshape(periods, 4)[:, 0] + 2.5e-9
+    fine = np.concatenate([np.linspace(start, start + WIDTH + 10e-9, 400) for start in starts])
+    time = np.unique(np.concatenate([np.linspace(0, edges_time[-1], 20000), fine, edges_time, starts]))
+    rst = np.interp(time, edges_time, level)
+    since = np.full_like(time, np.inf)
+    for start in starts:
+        since = np.where(time >= start, time - start, since)
+    decay = np.exp(-np.where(np.isinf(since), 0, since) / TAU)
+    ramp = np.clip((since - WIDTH) / (PERIOD - WIDTH), 0, 1) * VC_PEAK
+    late = np.clip((since - (PERIOD - 2e-6)) / 2e-6, 0, 1) * (TRIP - VC_PEAK)
+    resetting = since < WIDTH
+    vc = np.where(resetting, VC_PEAK * decay, ramp)
+    vcomp = np.where(resetting, vc + (TRIP - VC_PEAK) * decay, ramp + late)
+    vc = np.where(np.isinf(since), 0.0, vc)
+    vcomp = np.where(np.isinf(since), 0.0, vcomp)
+    wave = {"vdd": np.full_like(time, VDD), "osc": VDD * rst, "rst": 1.1 * rst, "vc": vc, "vcomp": vcomp}
+    return time, wave
+
+
+def test_clk_is_half_the_osc_frequency():
+    time, level = square()
+    edges = settled_edges(time, {"vdd": np.full_like(time, VDD), "osc": VDD * level})
+    assert len(edges) == 9
+    assert clk_khz(edges) == pytest.approx(1 / (2 * PERIOD) / 1e3, rel=1e-6)
+    assert clk_khz(edges) == pytest.approx(8.0, rel=1e-6)
+
+
+def test_settled_edges_are_the_last_eight_periods():
+    time, level = square(periods=14, period=PERIOD)
+    edges = settled_edges(time, {"vdd": np.full_like(time, VDD), "osc": VDD * level})
+    assert edges[-1] == pytest.approx(1e-6 + 13 * PERIOD + 2.5e-9, abs=1e-10)
+    assert edges[0] == pytest.approx(1e-6 + 5 * PERIOD + 2.5e-9, abs=1e-10)
+
+
+def test_too_few_edges_fail():
+    time, level = square(periods=10)
+    with pytest.raises(MeasureError, match="10 osc rising edges, 11 needed"):
+        settled_edges(time, {"vdd": np.full_like(time, VDD), "osc": VDD * level})
+
+
+def test_core_cycle_reads_trip_width_and_discharge():
+    time, wave = core_record()
+    edges = settled_edges(time, wave)
+    trip, width, conductance = core_cycle(time, wave, edges, C)
+    assert trip == pytest.approx(TRIP, abs=2e-3)
+    assert width == pytest.approx(WIDTH, rel=1e-3)
+    assert conductance == pytest.approx(C / TAU, rel=0.02)
+
+
+def test_inverted_reset_fails():
+    # rst low while it should be high puts the rises at the ends of the pulses
+    time, wave = core_record()
+    edges = settled_edges(time, wave)
+    wave["rst"] = 1.1 - wave["rst"]
+    with pytest.raises(MeasureError, match="VC does not discharge"):
+        core_cycle(time, wave, edges, C)
+
+
+def test_flat_reset_fails():
+    time, wave = core_record()
+    edges = settled_edges(time, wave)
+    wave["rst"] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="rst swings only"):
+        core_cycle(time, wave, edges, C)
+
+
+# BLOCK RUN
+def test_block_points_read_every_temperature():
+    points = block_points((CASES / "model_blocks" / "ok.log").read_text(), [17, 27, 37])
+    assert points[1] == (27.0, 6.44804e-09, 5.38827e-09, 0.124509)
+
+
+def test_garbled_block_value_fails():
+    with pytest.raises(MeasureError, match="not a number: 6.4480\\?E-09"):
+        block_points((CASES / "model_blocks" / "garbled.log").read_text(), [17, 27, 37])
+
+
+def test_missing_block_temperature_fails():
+    with pytest.raises(MeasureError, match="printed temperatures \\[17.0, 27.0\\]"):
+        block_points((CASES / "model_blocks" / "short.log").read_text(), [17, 27, 37])
+
+
+def test_block_nan_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        block_points((CASES / "model_blocks" / "nan.log").read_text(), [17, 27, 37])
+
+
+def test_power_fit_returns_value_and_exponent():
+    temperatures = [17, 27, 37]
+    values = [5e-9 * ((t + CELSIUS) / (27 + CELSIUS)) ** 1.5 for t in temperatures]
+    value, exponent = power_fit(temperatures, values, 27)
+    assert value == pytest.approx(5e-9, rel=1e-9)
+    assert exponent == pytest.approx(1.5, rel=1e-9)
+
+
+def test_power_fit_needs_distinct_temperatures():
+    with pytest.raises(MeasureError, match="distinct"):
+        power_fit([27, 27], [1.0, 1.0], 27)
+
+
+def test_slope_factor_of_a_weak_inversion_pair_is_one():
+    vref = BOLTZMANN_EV * (27 + CELSIUS) * math.log(PAIR_RATIO)
+    assert slope_factor(vref, 27) == pytest.approx(1.0)
+    assert slope_factor(1.2 * vref, 27) == pytest.approx(1.2)
+
+
+# CAPACITANCE
+LINES = [
+    "X84 vcomp vg13 vc VSS sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=20",
+    "X45 vc VSS sky130_fd_pr__cap_mim_m3_1 l=15.58 w=15.58",
+    "Cw120 vc vcomp 5.7213e-16",
+    "X92 trip_b vcomp VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5",
+]
+
+
+def test_nodes_of_devices_and_wires():
+    assert nodes_of(LINES[0]) == ["vcomp", "vg13", "vc", "VSS"]
+    assert nodes_of(LINES[1]) == ["vc", "VSS"]
+    assert nodes_of(LINES[2]) == ["vc", "vcomp"]
+
+
+def test_net_lines_take_only_the_net():
+    assert net_lines(LINES, "vc") == LINES[:3]
+    with pytest.raises(MeasureError, match="touches rst"):
+        net_lines(LINES, "rst")
+
+
+def test_cap_deck_holds_every_other_net():
+    fills = cap_fills(net_lines(LINES, "vc"), "vc", {"vcomp": 0.07, "vg13": 0.57},
+                      [{"net": 0.06, "vcomp": 0.065}])
+    assert fills["NODES"] == "0 net n_vcomp n_vg13"
+    assert "V_vcomp n_vcomp 0 dc 0.07" in fills["SOURCES"]
+    assert fills["NET_AC"] == "ac 1"
+    assert "alter vnet dc = 0.06" in fills["POINTS"] and "alter v_vcomp dc = 0.065" in fills["POINTS"]
+    assert "-imag(i(vnet))" in fills["POINTS"]
+
+
+def test_cap_deck_between_two_nets_drives_the_other():
+    fills = cap_fills(net_lines(LINES, "vg13"), "vg13", {"vc": 0.06, "vcomp": 0.07}, [{"net": 0.57}],
+                      driven=("vc",))
+    assert "V_vc n_vc 0 dc 0.06 ac 1" in fills["SOURCES"]
+    assert fills["NET_AC"] == "ac 0"
+    assert "= imag(i(vnet))" in fills["POINTS"]
+
+
+def test_cap_deck_without_a_level_fails():
+    with pytest.raises(MeasureError, match="no running level for net vg13"):
+        cap_fills(net_lines(LINES, "vc"), "vc", {"vcomp": 0.07}, [{"net": 0.06}])
+
+
+def test_cap_values_count_and_sign():
+    log = (CASES / "model_caps.log").read_text()
+    assert cap_values(log, 3) == [2.27104e-12, 2.27381e-12, 2.27612e-12]
+    with pytest.raises(MeasureError, match="printed 3 values, 4 expected"):
+        cap_values(log, 4)
+    negative = log.replace("2.27381E-12", "-2.27381E-12")
+    with pytest.raises(MeasureError, match="not positive"):
+        cap_values(negative, 3)
+    assert cap_values(negative, 3, signed=True)[1] == -2.27381e-12
+    with pytest.raises(MeasureError, match="not a number"):
+        cap_values(log.replace("2.27381E-12", "2.27381E-1x"), 3)
+
+
+def test_channel_fit_recovers_a_logistic_step():
+    swing = np.array([0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2,
+                      0.3, 0.4, 0.5])
+    values = 17e-15 + 290e-15 / (1 + np.exp((swing - 0.08) / 0.012))
+    cx, cch, vch, vchw = channel_fit(swing, values, 0.3)
+    assert cx == pytest.approx(17e-15, rel=0.01)
+    assert cch == pytest.approx(290e-15, rel=0.01)
+    assert vch == pytest.approx(0.08, abs=3e-3)
+    assert vchw == pytest.approx(0.012, rel=0.25)
+
+
+def test_channel_fit_needs_saturation():
+    with pytest.raises(MeasureError, match="both sides of saturation"):
+        channel_fit([0.01, 0.02], [1e-13, 5e-14], 0.3)
+
+
+# DECKS
+def test_deck_fills_and_includes(tmp_path):
+    (tmp_path / "inner.inc").write_text("R1 a 0 1k")
+    deck = write_deck("Title\n.include inner.inc\n.param @CODE@\n", ["/h.spice"], {"CODE": "code2=1"}, tmp_path)
+    assert deck.splitlines() == ["Title", ".include /h.spice", "R1 a 0 1k", ".param code2=1"]
+
+
+def test_unfilled_mark_fails(tmp_path):
+    with pytest.raises(MeasureError, match="unfilled @POINTS@"):
+        write_deck("Title\n@POINTS@\n", [], {}, tmp_path)
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(MeasureError, match="includes nowhere.inc"):
+        expand(".include nowhere.inc", tmp_path)
+
+
+# FIGURES
+def test_error_is_against_the_transistors():
+    values = {key: 1.0 for key in ("ib", "ib_exp", "ibu", "vref", "vref_exp", "n", "c", "cx", "cch", "vch",
+                                   "vchw", "cgg", "cggs", "cref", "cpair", "cgr", "crp", "vtrip", "gr",
+                                   "twidth")}
+    printed = dict(figures(values, 8.2, 8.0))
+    assert printed["clk_khz"] == 8.2 and printed["transistor_clk_khz"] == 8.0
+    assert printed["error_pct"] == pytest.approx(2.5)
+    assert dict(figures(values, 7.8, 8.0))["error_pct"] == pytest.approx(2.5)
+
+
+def test_drift_is_end_points_over_the_nominal_frequency():
+    table = {(1, 0, 0): {t: 8.0 * (1 + 100e-6 * (t - 27)) for t in DRIFT_TEMPERATURES},
+             (0, 0, 0): {t: 4.0 for t in DRIFT_TEMPERATURES}}
+    printed = dict(drift_figures(table, 27))
+    assert printed["drift_100_ppm_c"] == pytest.approx(100)
+    assert printed["drift_000_ppm_c"] == 0
+    lines = drift_table(table)
+    assert lines[0].split()[:3] == ["code", "0", "C"]
+    assert lines[1].split()[:3] == ["100", "7.9784", "7.9864"]
