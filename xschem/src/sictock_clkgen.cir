@@ -1,27 +1,41 @@
 .subckt sictock_clkgen vdig VSS PD trip_b rst pulse pulse_b
-* STARVED RECEIVER
-XMP1 a trip_b pr vdig sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b rises on IB alone, so crowbar is limited
-XMP2 pr trip_b vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b rises on IB alone, so crowbar is limited
-XMN1 a trip_b nr VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b rises on IB alone, so crowbar is limited
-XMN2 nr trip_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b rises on IB alone, so crowbar is limited
-XMN3 a PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; no reset request while powered down
-* MINIMUM WIDTH
-XMP4 a_b a vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
-XMN4 a_b a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
-XMP5 s a_b vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; s rises at once when the comparator trips
-XMN5 s a_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ; weak, s falls late and holds the reset on, small gate for the vdig dip
-* RESET NOR
-XMP6 rn a vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; series pull-up, twice the width
-XMP7 rst_b s rn vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; series pull-up, twice the width
-XMN6 rst_b a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; minimum
-XMN7 rst_b s VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; minimum
+* TRIP RECEIVER
+XMP1 tripped trip_b pr vdig sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b moves on IB alone, so crowbar is limited
+XMP2 pr trip_b vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b moves on IB alone, so crowbar is limited
+XMN1 tripped trip_b nr VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b moves on IB alone, so crowbar is limited
+XMN2 nr trip_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, trip_b moves on IB alone, so crowbar is limited
+XMN3 tripped PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; no set while powered down
+XMP4 released tripped vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
+XMN4 released tripped VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; minimum inverter
+
+* LATCH, SET SIDE
+XMP5 sn tripped vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; NOR of tripped and rst, series pull-up at twice the width
+XMP6 rst_b rst sn vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; NOR of tripped and rst, series pull-up at twice the width
+XMN5 rst_b tripped VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; set input
+XMN6 rst_b rst VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; holds the set
+* LATCH, RESET SIDE
+XMP7 r1 PD vdig vdig sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 nf=1 ; three in series, three times the width, rises rst in a few ns
+XMP8 r2 width r1 vdig sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 nf=1 ; three in series, three times the width
+XMP9 r2 released r1 vdig sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 nf=1 ; three in series, three times the width
+XMP10 rst rst_b r2 vdig sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 nf=1 ; three in series, three times the width
+XMN7 rst PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; PD holds the latch in reset
+XMN8 rst width rc VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; reset once the minimum width has passed
+XMN9 rc released VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; and trip_b reports vcomp low again
+XMN10 rst rst_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; holds the reset
+
 * OUTPUT BUFFERS
-XMP8 rst rst_b vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; drives the reset switch gates
-XMN8 rst rst_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; drives the reset switch gates
-XMP9 pulse rst_b vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; drives the level shifter
-XMN9 pulse rst_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; drives the level shifter
-XMP10 pulse_b pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; drives the level shifter
-XMN10 pulse_b pulse VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; drives the level shifter
+XMP13 pulse rst_b vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; drives the level shifter
+XMN13 pulse rst_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; drives the level shifter
+XMP14 pulse_b pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; drives the level shifter
+XMN14 pulse_b pulse VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; drives the level shifter
+
+* MINIMUM WIDTH
+XMP15 strobe pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; drives the timing capacitor, falls after the clamp is off
+XMN15 strobe pulse VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ; drives the timing capacitor
+XC4 width strobe sky130_fd_pr__cap_mim_m3_1 W=4 L=4 ; carries width down near VSS when the latch sets
+XMP11 width pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; clamp, holds width at vdig while the latch is reset
+XMP12 width VSS vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; always on, recharges width in about 1.6 times the time MN16A/B need to empty C to 0.1 mV
+
 * WIRE LOADS
 Cw_rst rst VSS 3f ; wire estimate, removed once drawn
 Cw_pulse pulse VSS 2f ; wire estimate, removed once drawn
