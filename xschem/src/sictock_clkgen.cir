@@ -14,10 +14,10 @@ XMP6 rst_b rst sn vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; NOR of trippe
 XMN5 rst_b tripped VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; set input
 XMN6 rst_b rst VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; holds the set
 * LATCH, RESET SIDE
-XMP7 r1 PD vdig vdig sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 nf=1 ; three in series, three times the width, rises rst in a few ns
-XMP8 r2 width r1 vdig sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 nf=1 ; three in series, three times the width
-XMP9 r2 released r1 vdig sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 nf=1 ; three in series, three times the width
-XMP10 rst rst_b r2 vdig sky130_fd_pr__pfet_01v8 W=1.26 L=0.5 nf=1 ; three in series, three times the width
+XMP7 r1 PD vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width, small gate on width
+XMP8 r2 width r1 vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width
+XMP9 r2 released r1 vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width
+XMP10 rst rst_b r2 vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width
 XMN7 rst PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; PD holds the latch in reset
 XMN8 rst width rc VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; reset once the minimum width has passed
 XMN9 rc released VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; and trip_b reports vcomp low again
@@ -30,11 +30,13 @@ XMP14 pulse_b pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; drives
 XMN14 pulse_b pulse VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; drives the level shifter
 
 * MINIMUM WIDTH
-XMP15 strobe pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; drives the timing capacitor, falls after the clamp is off
-XMN15 strobe pulse VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ; drives the timing capacitor
-XC4 width strobe sky130_fd_pr__cap_mim_m3_1 W=4 L=4 ; carries width down near VSS when the latch sets
+XMP15 strobe pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ; weak, strobe rises slowly at the end of the reset, so the clamp returns the charge as it comes
+XMN15 strobe pulse VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ; strong, strobe falls after the clamp is off and carries width down at once
+XC4 width strobe sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about three times the rest of width, carries it down near VSS when the latch sets
 XMP11 width pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; clamp, holds width at vdig while the latch is reset
-XMP12 width VSS vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; always on, recharges width in about 1.6 times the time MN16A/B need to empty C to 0.1 mV
+XMP12A width VSS tw1 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; always on, stack of three recharges width in about 1.3 times the time MN16A/B need to empty C to 0.1 mV
+XMP12B tw1 VSS tw2 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; stack of three, L=10 units track the reset switch better than L=20
+XMP12C tw2 VSS vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; stack of three, its gates switch no charge
 
 * WIRE LOADS
 Cw_rst rst VSS 3f ; wire estimate, removed once drawn
