@@ -89,6 +89,158 @@ Core and clock-form generator
   1.35 nA from vdig (core work deck, tt). The slow rise of trip_b already holds the reset for
   about 1.5 us, far longer than the discharge of C, so the load was removed (0.94 nA).
 
+RS latch
+~~~~~~~~
+
+The clock-form generator sictock_clkgen is an RS latch on vdig. Its output rst drives the
+reset switch MN16A/B, and pulse and pulse_b are buffered from its other side for the level
+shifter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Function
+   * - tripped
+     - set input, high while trip_b is below the receiver's threshold, that is while vcomp
+       is above the trip of the first gate MN17
+   * - released
+     - inverse of tripped, high once trip_b reports vcomp low again
+   * - width
+     - minimum-width node, at vdig while the latch is reset, carried near VSS when it sets
+       and recharged over the minimum width
+   * - rst, rst_b
+     - the latch (Q and its inverse)
+
+The latch is two gates, rst_b = NOR(tripped, rst) and rst = NOR(PD, released AND width,
+rst_b). A trip sets it: tripped rises, released falls, rst_b falls and rst rises. pulse
+follows rst_b through one inverter and strobe through a second, so strobe falls after the
+clamp MP11 has turned off and carries width down to about 0.23 V through the 3 x 3 um MIM
+capacitor C4. A stack of three always-on pfets (MP12A to MP12C, W=0.42, L=10) then
+recharges width. The latch resets once width has passed the reset term's threshold and
+released is high, so the reset lasts the longer of the minimum width and the return of
+trip_b. PD holds rst low.
+
+While C charges, released and width are both high, so the reset term holds the latch and it
+has one stable state. Its memory is used only within the reset: when trip_b returns before
+the minimum width has passed, the latch keeps rst high until width is up. No gate draws static
+current in either state, and the stack conducts only while width is below vdig. For the
+model, the latch sets when vcomp passes the first gate's trip (VREF plus the core bench's
+trip_minus_vref_mv) and resets when trip_b has returned and the minimum width has passed.
+
+The minimum width was sized on a work deck that holds vdig at its running level at each
+corner (1.12, 1.235 and 0.953 V), loads rst with the core's reset switch and 1.94 pF charged
+to 170 mV with 5 nA into it, and pulls trip_b low for 120 ns (200 ns at ff_hot), so the
+reset lasts exactly the minimum width. The timer's pfets and the reset switch both take
+their drive from vdig, so the two move together across the corners, and the minimum width
+stays about 1.25 times the time the switch needs to bring VC to 0.1 mV. The reset in the
+running core is set by the return of trip_b and is unchanged by the latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - minimum width (work deck)
+     - 192 ns
+     - 157 ns
+     - 315 ns
+   * - VC from 170 mV to 0.1 mV through MN16A/B (work deck)
+     - 155 ns
+     - 122 ns
+     - 252 ns
+   * - VC when the minimum width ends (work deck)
+     - -0.10 mV
+     - -0.22 mV
+     - +0.10 mV
+   * - reset width in the core bench, mean of the settled cycles
+     - 1.06 us
+     - 1.25 us
+     - 0.86 us
+   * - charge drawn from vdig per cycle (work deck)
+     - 70 fC
+     - 83 fC
+     - 55 fC
+
+On the same work deck the former generator (a receiver, a stretcher and a NOR) held the
+reset for only 56, 88 and 33 ns and left VC at 13.8, 0.17 and 85 mV, which is the review's
+case FC3. It drew 57, 64 and 44 fC per cycle, so the latch costs 11 to 19 fC more, about
+0.2 nA at tt. The supply bench reads 0.6 nA more (below).
+
+The latch changes little in the running macro. The former generator's core figures were run
+on the commit before the latch, and its other figures are those of the full run of d1fa639.
+The latch's figures in the table below are from single runs of ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Former generator
+     - RS latch
+     - Run
+   * - core period, tt, ss_cold, ff_hot
+     - 62.96, 76.46, 51.92 us
+     - 62.90, 76.45, 51.89 us
+     - ``signoff sim signoff/sictock.toml core --corner CORNER``
+   * - VC at the ramp start, tt, ss_cold, ff_hot
+     - 0.94, 1.10, 0.52 mV
+     - 0.71, 1.10, 0.76 mV
+     - same
+   * - CLK at tt
+     - 7.961 kHz
+     - 7.965 kHz
+     - ``signoff sim signoff/sictock.toml wake --corner tt``
+   * - READY at tt
+     - 455.7 us
+     - 455.5 us
+     - wake bench, tt
+   * - CLK at ss_cold and fs_hot
+     - 6.541 and 7.993 kHz
+     - 6.544 and 8.000 kHz
+     - wake bench, ss_cold and fs_hot
+   * - vdig dip, tt, ss_cold and fs_hot
+     - 2.77, 2.51 and 3.19%
+     - 3.60, 3.54 and 3.95%
+     - wake bench
+   * - regulator phase margin, tt
+     - 84.91 deg
+     - 85.17 deg
+     - ``signoff sim signoff/sictock.toml regulator --corner tt``
+   * - supply current, tt
+     - 72.89 nA
+     - 73.47 nA
+     - ``signoff sim signoff/sictock.toml supply --corner tt``
+   * - PD pulses at tt, first CLK period and VC step
+     - 0.062% and 2.21 mV
+     - 0.062% and 2.21 mV
+     - ``signoff sim signoff/sictock.toml modes_pulse --corner tt``
+
+Failures met while building it:
+
+- **Latch flipped within one time step.** In the first cut width rested low and rose after
+  rst, so the reset term was off through the ramp and the latch was bistable there. The core
+  bench at ss_cold gave no figures (``signoff sim signoff/sictock.toml core --corner
+  ss_cold``): in one 71 ns step across a trip the solution moved the latch to its set state
+  before tripped had risen, rst rose and fell, rose again 140 ns later, and the osc edge fell
+  in the same step as the trip. The same deck with a 20 ns maximum step gave one reset per
+  cycle, so the flip was numerical. The benches on benches/running.inc keep ngspice's
+  default charge tolerance of 10 fC, more than the latch's nodes hold, so such a step is
+  accepted. Fix: width rests at vdig and the latch sets it low, so the reset term holds the
+  latch through the whole ramp and only the reset state is stable there.
+- **Minimum width near the return of trip_b.** With one W=0.42, L=20 pfet and a 4 x 4 um C4
+  the minimum width was 377, 296 and 664 ns at tt, ss_cold and ff_hot (work deck), and at
+  ff_hot width and released rose together 0.88 us after the set (core work deck), so the
+  timer was about to add to the period there, probably because the long device's threshold
+  moves more with the corner than vdig does. Fix: L=10 units, 241, 190 and 418 ns.
+- **vdig dip.** Recharging width took about 36 fC from vdig in each reset, and strobe's fast
+  rise at the reset's end took another step before the clamp returned it, so the dip rose
+  from 2.77 to 4.39% at tt and from 3.19 to 4.86% at fs_hot (wake bench). Fix: C4 of 3 x 3 um,
+  the reset NOR's pfets at W=0.84 so less gate hangs on width, the timer as three L=10 pfets
+  in series, and a weak strobe pull-up (W=0.42, L=2). The dip is 3.60% at tt, 3.54% at
+  ss_cold and 3.95% at fs_hot (wake bench).
+
 Core layout
 ~~~~~~~~~~~
 

@@ -14,8 +14,8 @@ XMP6 rst_b rst sn vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; NOR of trippe
 XMN5 rst_b tripped VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; set input
 XMN6 rst_b rst VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; holds the set
 * LATCH, RESET SIDE
-XMP7 r1 PD vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width, small gate on width
-XMP8 r2 width r1 vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width
+XMP7 r1 PD vdig vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width
+XMP8 r2 width r1 vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width, small gate on width
 XMP9 r2 released r1 vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width
 XMP10 rst rst_b r2 vdig sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; three in series, twice the width
 XMN7 rst PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; PD holds the latch in reset
@@ -34,7 +34,7 @@ XMP15 strobe pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ; weak, str
 XMN15 strobe pulse VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ; strong, strobe falls after the clamp is off and carries width down at once
 XC4 width strobe sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about three times the rest of width, carries it down near VSS when the latch sets
 XMP11 width pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; clamp, holds width at vdig while the latch is reset
-XMP12A width VSS tw1 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; always on, stack of three recharges width in about 1.3 times the time MN16A/B need to empty C to 0.1 mV
+XMP12A width VSS tw1 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; always on, stack of three recharges width in about 1.25 times the time MN16A/B need to empty C to 0.1 mV
 XMP12B tw1 VSS tw2 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; stack of three, L=10 units track the reset switch better than L=20
 XMP12C tw2 VSS vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; stack of three, its gates switch no charge
 
