@@ -17,7 +17,7 @@ module sictock_osc(vdd, vss, pd, osc);
     parameter real ibu = 5.388e-9 from (0:inf);     // one unit, into the pair and MN13
     parameter real vref = 0.12452 from (0:inf);
     parameter real vref_exp = 0.9135;
-    parameter real n = 1.2436 from (0:inf);         // slope factor of the comparator
+    parameter real n = 1.2436 from (0:inf);         // slope factor, VREF over Ut ln 48
 
     // TIMING NODES
     // Each self capacitance is the net's own with every other net held. The rest are MN14's
@@ -113,8 +113,10 @@ module sictock_osc(vdd, vss, pd, osc);
         // from their DC levels. Each reset pulls the comparator gate down through MN14's
         // channel and each ramp lifts it again, and the pair, whose gate is slow, carries
         // part of that into vref, so the comparator's reference moves through the cycle.
-        i13 = ibu_t * capexp((v_gate - v_ref) / (n * ut), 10.0);
-        i12 = ibu_t * capexp((v_pair - v_ref) / (n * ut), 10.0);
+        // Every nfet has its bulk on VSS, so a gate moves its current as exp(VG / (n Ut)) and
+        // a source as exp(-VS / Ut).
+        i13 = ibu_t * capexp(v_gate / (n * ut) - v_ref / ut, 10.0);
+        i12 = ibu_t * capexp(v_pair / (n * ut) - v_ref / ut, 10.0);
         i11 = 2.0 * ibu_t * capexp(v_pair / (n * ut), 10.0);
 
         I(gate, vss) <+ (cggs + (cgg - cggs) * triode) * ddt(v_gate) - cgr * ddt(v_ref);
@@ -127,10 +129,11 @@ module sictock_osc(vdd, vss, pd, osc);
         I(pair, vss) <+ i12 - ibu_t + gr * powerdown * v_pair;
 
         // COMPARATOR AND CHARGE
-        // MN14 passes MN13's current times exp((VREF - VC) / (n Ut)) while saturated and
-        // leaves saturation as vcomp falls to VC. That makes I14 the smooth minimum of the
-        // saturated current and IB, and holds vcomp at VC while VC is below the reference.
-        isat = i13 * capexp((vref_t + v_ref - v_c) / (n * ut), 10.0);
+        // MN14 passes MN13's current times exp((VREF - VC) / Ut) while saturated and leaves
+        // saturation as vcomp falls to VC. That makes I14 the smooth minimum of the saturated
+        // current and IB, and holds vcomp at VC while VC is below the reference. The two share
+        // their gate and their bulk, so only the sources differ and n drops out.
+        isat = i13 * capexp((vref_t + v_ref - v_c) / ut, 10.0);
         i14 = isat * (1.0 - capexp((v_c - v_comp) / ut, 0.0));
         isource = ib_t * (1.0 - powerdown) * (1.0 - capexp((v_comp - supply) / ut, 0.0));
 
