@@ -24,9 +24,10 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - high
      - A reset set by gate delays alone leaves charge on vcomp, which lands on C as a
        pedestal and can set the latch again, so one charge gives two osc edges.
-     - The reset in sictock_clkgen holds until the first gate reports vcomp low again
-       (trip_b high), and a weak pull-up on the minimum-width node holds it for some
-       hundred nanoseconds more. There is no latch state that can survive a charge.
+     - The RS latch in sictock_clkgen holds the reset until the first gate reports vcomp
+       low again (trip_b high) and its minimum width has passed. The latch keeps a state
+       only inside the reset: through the ramp its reset input is held, so no state of a
+       cycle can survive into the next charge.
      - Core bench: rst_per_cycle and vc_start_mv at every corner. Wake bench:
        osc_per_charge. Line row.
    * - DR2
@@ -53,9 +54,9 @@ Where that test is not built yet, the table says so, and the item is on signoff/
    * - DR5
      - high
      - An osc edge before the first full charge makes READY come after seven charges.
-     - PD discharges VC, clamps vcomp and the level shifter's latch node, and the reset
-       path has no stored state. After release the level shifter stays quiet until the
-       logic rail is up (the core's run).
+     - PD discharges VC, clamps vcomp and the level shifter's latch node, and holds the
+       clock-form generator's latch in reset. After release the level shifter stays quiet
+       until the logic rail is up (the core's run).
      - Wake bench: ready_us is printed only if READY comes on the eighth full charge after
        each release, every osc edge after its own charge.
    * - DR6
@@ -172,9 +173,14 @@ Where that test is not built yet, the table says so, and the item is on signoff/
        corner, rows pulse_*. Bench modes_filter, rows filter_pass and filter_width.
    * - FC3
      - medium
-     - The clock-form generator has no RS latch.
-     - Not fixed yet. The RS latch comes with the model and is listed in signoff/pending.
-     - None yet.
+     - The clock-form generator has no RS latch, so the reset width rested on an RC delay.
+       With a short trip it left 13.8 mV on C at tt and 85 mV at ff_hot (generator work
+       deck, design notes).
+     - sictock_clkgen is an RS latch set by the first gate's trip and reset once trip_b
+       reports vcomp low and a minimum width (192 ns at tt, 1.25 times the discharge time)
+       has passed. PD holds it in reset.
+     - Core bench rows reset_per_cycle, ramp_start and trip_margin, the wake bench
+       (osc_per_charge, charges_to_ready, vdig_dip) and the modes benches, at every corner.
    * - FC4
      - medium
      - The N mirror's units were not the vbn diode's unit, so N was a ratio of two
@@ -230,13 +236,19 @@ Where that test is not built yet, the table says so, and the item is on signoff/
    * - PC1
      - high
      - A model latch without hysteresis never latches.
-     - For the model, which is not built yet.
-     - None yet (signoff/pending).
+     - The model's latch is bistable, with hysteresis h = 0.5 above the step width
+       w = 0.02, and the discharge switches on a steep step of q.
+     - Model bench at every corner (model_agreement, model_clk_typical) and the logic
+       bench, which counts one osc edge a charge on the model.
    * - PC2
      - high
      - A model period of C VREF / IB plus delays misses the comparator's overhead.
-     - For the model, which is not built yet.
-     - None yet (signoff/pending).
+     - The model has its own vcomp node with its capacitances, the comparator current
+       I14 with MN14 leaving saturation, the trip voltage, the reset conductance and a
+       minimum width as its own state, each taken from block runs at the corner. It also
+       carries the comparator gate, vref and the pair gate as states, because the three
+       states of the plan ran 19.6% fast (design notes, Model).
+     - Model bench at every corner (model_agreement).
    * - PC3
      - medium
      - With PD low, the start-up memory kept its charge through a short power loss, so no
