@@ -920,247 +920,6 @@ event. It runs on the RTL and on the Yosys netlist (build/sictock_seq.v) with th
 functional cell models and unit delays. A copy of the RTL without the reset on the CLK flop
 gives 42 unknown outputs in 42 samples, so the test does see a missing reset.
 
-Model
------
-
-The oscillator's model is the Verilog-A module sictock_osc (model/sictock_osc.va), compiled
-by ``make model`` with OpenVAF into build/model/sictock_osc.osdi. It is continuous and has no
-events, so ngspice integrates it like any device. The model bench
-(``python3 -m sictock_measure.model``, bench model in signoff/sictock.toml) takes its
-parameters from the netlist that sign-off simulates, runs it, and compares its CLK with the
-transistor macro's at each corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Function
-   * - vdd, vss
-     - supply; osc swings between them
-   * - pd
-     - logic input; while high, C, vcomp and the reference nodes are discharged and the
-       latch is held reset
-   * - osc
-     - follows the reset state Q, one pulse a charge of C
-
-Equations as built
-~~~~~~~~~~~~~~~~~~
-
-- Comparator and charge. C dVC/dt = I14 - VC gr Q and Cx dvcomp/dt = IB - I14, with
-  I14 = I13 exp((VREF - VC) / (n Ut)) (1 - exp(-(vcomp - VC) / Ut)). The second factor is
-  MN14 leaving saturation as vcomp falls to VC, which makes I14 the smooth minimum of IB and
-  the saturated current and holds vcomp between VC and VDD (the source's own factor holds it
-  below VDD). As VC falls in the reset, I14 grows and pulls vcomp down.
-- Reference nodes. The comparator gate, vref and the pair's gate are states, each as its
-  departure from its DC level, with MN13, MN12 and MN11 as exponential devices at one unit's
-  current. MN14's 100 um2 gate couples the comparator gate to VC and vcomp, so each reset
-  pulls it down by about 55 mV and each ramp lifts it again, and the pair carries part of that
-  into vref. The reference the comparator sees therefore moves through the cycle.
-- Capacitances. VC, vcomp and the three reference nodes each have their own capacitance with
-  every other net held. Between VC, vcomp and the comparator gate the model has MN14's six
-  transcapacitances, which differ each way in the kit's charge model (the one from vcomp into
-  VC is about -145 fF), each blended from its value with vcomp following VC to its saturated
-  value by a logistic step in MN14's drain-source voltage. vcomp gains cch (about 290 fF) as
-  MN14 leaves saturation.
-- Latch. t_q dq/dt = S((sd - r + h (2q - 1)) / w) - q with S a logistic step, h = 0.5 and
-  w = 0.02, so q stays set or reset on its own. sd = S((vcomp - vtrip) / 5 mV). r rises once
-  VC is below 10 mV and a width state, which ramps from 0 to 1 in twidth while Q is high and
-  clears in 20 ns once it is low, has reached 1. PD adds 2 to r.
-- Output. Q = S((q - 0.5) / w) switches gr, and osc = VDD Q.
-
-With the latch of review case PC1 (t_q dq/dt = sd (1 - q) - r q) the discharge would cancel
-IB before q reached one half. The hysteresis removes that, and the minimum width is its own
-state, apart from gr, as review case PC2 asks.
-
-Parameters
-~~~~~~~~~~
-
-The defaults are the tt figures below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Taken from
-   * - ib, ib_exp
-     - benches/model_blocks.sp: the bias with its real loads (core and regulator) at the
-       corner's temperature and 10 C either side, IB through a copy of the charging source
-       on vbp with its drain at 60 mV; a power law in absolute temperature, least squares
-   * - ibu
-     - the same run, through one unit with its drain at 0.55 V
-   * - vref, vref_exp
-     - the same run, vref of the core
-   * - n
-     - the pair: VREF over Ut ln 48, since MN11 carries 2 IB in one unit and MN12 IB in 24
-   * - c, cx, cch, vch, vchw, cgg, cggs, the MN14 transcapacitances, cref, cpair, cgr, crp
-     - benches/model_caps.sp: the core's devices and wiring capacitors on each net, copied
-       from the netlist, the other nets held at their mean levels in the transistor run, a
-       1 MHz AC source on the net or on the other net, averaged over five VC levels from 0
-       to VREF with vcomp 5 mV above VC (and with vcomp at the trip for the saturated
-       values). vcomp's sweep of 16 drain-source voltages gives cx above 0.3 V and the
-       logistic cch, vch, vchw below it.
-   * - vtrip
-     - vcomp where rst rises through half its swing, in the transistor run, so the first
-       gate's and the generator's delay are in it
-   * - twidth
-     - rst's time above half its swing, in the transistor run
-   * - gr
-     - C over the time constant of VC falling from 75% to 25% of its value as rst rises
-
-The transistor run (benches/model_macro.sp) is the macro from its operating point as
-benches/running.inc sets it, with reltol=1e-5 as in the wake bench, for 900 us. CLK is half
-the osc frequency over the last eight osc periods, at least two coming before them, for both
-the transistors and the model. The transistor figures agree within 1 Hz with the wake
-bench's CLK in the full run of d1fa639 at every corner. The model runs from a PD release at
-1 us for twelve periods of 1.8 C VREF / IB.
-
-Figures
-~~~~~~~
-
-``signoff sim signoff/sictock.toml model --corner CORNER --out build/signoff/model_CORNER``,
-one corner at a time, with the bias and core extracted. The CPU time is the user time of the
-whole command, transistor run included.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-   * - model CLK (clk_khz), kHz
-     - 7.686
-     - 6.339
-     - 9.260
-     - 7.642
-     - 7.712
-   * - transistor CLK, kHz
-     - 7.961
-     - 6.541
-     - 9.614
-     - 7.902
-     - 7.994
-   * - error_pct
-     - 3.46
-     - 3.08
-     - 3.69
-     - 3.30
-     - 3.53
-   * - IB, nA
-     - 6.446
-     - 5.343
-     - 7.978
-     - 5.916
-     - 7.262
-   * - VREF, mV
-     - 124.5
-     - 114.2
-     - 141.1
-     - 114.3
-     - 141.1
-   * - n
-     - 1.244
-     - 1.253
-     - 1.233
-     - 1.254
-     - 1.232
-   * - C, pF
-     - 2.272
-     - 2.529
-     - 2.030
-     - 2.276
-     - 2.269
-   * - vtrip, mV
-     - 625
-     - 666
-     - 594
-     - 576
-     - 671
-   * - twidth, us
-     - 1.050
-     - 1.264
-     - 0.878
-     - 1.157
-     - 0.982
-   * - CPU, s
-     - 86
-     - 59
-     - 86
-     - 74
-     - 60
-
-The model misses the 3% of model_agreement at every corner. It runs slow by 3.1 to 3.7%.
-Against the transistor run at tt, VC reaches 0.10, 0.13 and 0.14 V within 0.4 us of the
-transistors' times after the reset, and the comparator gate and vref follow the transistors'
-within 6 mV and 1 mV. The whole difference lies after VC passes 0.14 V: vcomp takes 8.0 us
-to reach the trip where the transistors take 5.6 us, and VC trips at 152 mV against 150 mV.
-The saturated transcapacitances of MN14 into vcomp account for about 1.3 points of it (the
-model with cdss set to zero runs 2.2% slow, work deck).
-
-Failures met
-~~~~~~~~~~~~
-
-- **Operating point not a number.** The PD step was scaled by the supply, which is 0 V at
-  Newton's first guess. Fix: a fixed width of 5 mV.
-- **Timestep too small at the trip.** With steps of several microseconds, Newton diverged
-  where the latch switched (trouble with node vc), through exp((VREF - VC) / (n Ut)) and the
-  triode factor at trial voltages far from the solution. Fix: exp() is continued by its
-  tangent above a bound, which leaves the solution unchanged.
-- **Period set by the time step.** With ngspice's own steps the model's period moved by 2%
-  with reltol and integration method (53.5 to 54.6 us at tt, first model). Fix: the model
-  deck holds the step to 20 ns. 10 and 5 ns change the period by less than 0.01%.
-- **Marks in comments.** A deck's comment named its fill marks, which the command filled,
-  turning the comment into deck lines. Fix: comments name no mark.
-- **option temp in a loop.** ``option temp=$temp`` in a control loop prints "bad type given
-  for option temp" although the temperature is taken. Fix: the command writes one operating
-  point for each temperature.
-- **Top included twice.** running.inc includes the macro top, and the command included it
-  again, which ngspice reported as a redefinition. Fix: the command includes only the header
-  and the netlist.
-- **Model deck too short at code 000.** The first model_drift run stopped with seven osc
-  edges in 900 us. Fix: the model's record is twelve periods estimated from C VREF / IB.
-- **Decks run outside sign-off.** sign-off runs ngspice with its own .spiceinit
-  (ngbehavior=hsa, ng_nomodcheck). A block deck run by hand without it stops at ss_cold on a
-  BSIM4 parameter check (Pclm not positive), so work decks must set SPICE_USERINIT_DIR.
-
-Model attempts
-~~~~~~~~~~~~~~
-
-Each was run with the model bench at tt on a working copy of the model, and the third at
-every corner.
-
-1. **Three states, as planned.** VC, vcomp and q, with IB and VREF from the block run and a
-   constant Cx of 23.6 fF. CLK 9.519 against 7.961 kHz, 19.6%. A transistor run with device
-   probes showed why: the charging source gives 6.44 nA but MN14 passes 5.9 nA during the
-   ramp, the rest charging MN14's channel on vcomp, and the comparator gate falls 55 to
-   69 mV at every reset and recovers through the ramp, while vref moves from 110 to 129 mV.
-2. **MN14's channel on vcomp and one gate state.** With vcomp gaining 263 fF while MN14 is
-   out of saturation, CLK was 9.243 kHz (16.1%), and VC still tripped 11 mV lower and 9 us
-   earlier than in the transistors. With the comparator gate as a state restored by MN13 as
-   well, 15.2% with the gate coupled to VC alone (186 fF) and 20.8% with the whole channel
-   (496 fF).
-3. **Reference nodes with reciprocal capacitances.** The comparator gate, vref and the pair's
-   gate as states, with the unit current. 9.0% with vcomp's capacitance at VC = VREF, 3.1% at
-   tt with every capacitance averaged over the ramp: +3.08, +3.25, +2.83, +3.61 and +2.40% at
-   tt, ss_cold, ff_hot, sf_cold and fs_hot. The ramp ran about 6% fast, because MN14 takes
-   charge from VC as vcomp rises (its transcapacitance from vcomp into VC is negative), and
-   the end of the ramp compensated.
-4. **MN14's six transcapacitances, each way.** The model as built, -3.1 to -3.7% above.
-
-The next step is MN14's charge in saturation: the time vcomp takes from 0.2 V to the trip.
-
-Model drift
-~~~~~~~~~~~
-
-``make model_drift`` runs signoff/once/sictock_once.toml bench model_drift at tt. It takes
-every parameter from the nominal code at tt as above, fits IB, the unit's current and VREF
-for each code from the block run at 0, 35 and 70 C, takes n from each code's VREF at 27 C,
-and runs the model from 0 to 70 C. The trip, the reset width and the capacitances stay at
-the nominal code's 27 C values, so the table holds only what IB and VREF do. It ran on the
-model as built, in 134 s of CPU:
-
 .. list-table::
    :header-rows: 1
 
@@ -1175,14 +934,15 @@ model as built, in 134 s of CPU:
      - 0 of 84 samples (42 RTL, 42 netlist)
    * - first_edge_us
      - none
-     - 59.09 to 59.20
+     - 67.53
    * - period_min_us, period_max_us
      - none
-     - 55.57, 55.89
+     - 63.84, 64.10
 
 The figures come from ``signoff sim signoff/sictock.toml logic --out build/signoff/logic`` with
-the oscillator model's first cut, compiled by openvaf into build/model. The osc figures follow
-that model and are not judged. The run takes 2 to 3 s. The planted fault
+the oscillator model as built (Model, below), compiled by openvaf into build/model. The osc
+figures follow the model's typical parameters and are not judged. The planted fault was run
+with an earlier model, whose period was 55.6 us. The run takes 2 to 3 s. The planted fault
 tests/faults/seq_ready_seventh.patch sets READY one edge early. On a patched copy, rebuilt with
 ``make all``, the same command gave failures = 40 (of 257 checks), and the reset figure stayed
 at 0.
@@ -1285,6 +1045,249 @@ Failures met in the flow:
   dlygate4sd3 hold cells in series on each of CLK and READY. osc never leaves the macro, so
   nothing on the chip samples the outputs on its edges. Fix: the outputs have only a setup
   budget, and the hold uncertainty is 0.05 ns. No delay cells are placed now.
+
+Model
+-----
+
+The oscillator's model is the Verilog-A module sictock_osc (model/sictock_osc.va), compiled
+by ``make model`` with OpenVAF into build/model/sictock_osc.osdi. It is continuous and has no
+events, so ngspice integrates it like any device. The model bench
+(``python3 -m sictock_measure.model``, bench model in signoff/sictock.toml) takes its
+parameters from the netlist that sign-off simulates, runs it, and compares its CLK with the
+transistor macro's at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vdd, vss
+     - supply; osc swings between them
+   * - pd
+     - logic input; while high, C, vcomp and the reference nodes are discharged and the
+       latch is held reset
+   * - osc
+     - follows the reset state Q, one pulse a charge of C
+
+Equations as built
+~~~~~~~~~~~~~~~~~~
+
+- Comparator and charge. C dVC/dt = I14 - VC gr Q and Cx dvcomp/dt = IB - I14, with
+  I14 = I13 exp((VREF - VC) / Ut) (1 - exp(-(vcomp - VC) / Ut)). The second factor is
+  MN14 leaving saturation as vcomp falls to VC, which makes I14 the smooth minimum of IB and
+  the saturated current and holds vcomp between VC and VDD (the source's own factor holds it
+  below VDD). As VC falls in the reset, I14 grows and pulls vcomp down.
+- Reference nodes. The comparator gate, vref and the pair's gate are states, each as its
+  departure from its DC level, with MN13, MN12 and MN11 as exponential devices at one unit's
+  current. MN14's 100 um2 gate couples the comparator gate to VC and vcomp, so each reset
+  pulls it down by about 55 mV and each ramp lifts it again, and the pair carries part of that
+  into vref. The reference the comparator sees therefore moves through the cycle.
+- Capacitances. VC, vcomp and the three reference nodes each have their own capacitance with
+  every other net held. Between VC, vcomp and the comparator gate the model has MN14's six
+  transcapacitances, which differ each way in the kit's charge model (the one from vcomp into
+  VC is about -145 fF), each blended from its value with vcomp following VC to its saturated
+  value by a logistic step in MN14's drain-source voltage. vcomp gains cch (about 290 fF) as
+  MN14 leaves saturation.
+- Latch. t_q dq/dt = S((sd - r + h (2q - 1)) / w) - q with S a logistic step, h = 0.5 and
+  w = 0.02, so q stays set or reset on its own. sd = S((vcomp - vtrip) / 5 mV). r rises once
+  VC is below 10 mV and a width state, which ramps from 0 to 1 in twidth while Q is high and
+  clears in 20 ns once it is low, has reached 1. PD adds 2 to r.
+- Output. Q = S((q - 0.5) / w) switches gr, and osc = VDD Q.
+
+With the latch of review case PC1 (t_q dq/dt = sd (1 - q) - r q) the discharge would cancel
+IB before q reached one half. The hysteresis removes that, and the minimum width is its own
+state, apart from gr, as review case PC2 asks.
+
+Parameters
+~~~~~~~~~~
+
+The defaults are the tt figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Taken from
+   * - ib, ib_exp
+     - benches/model_blocks.sp: the bias with its real loads (core and regulator) at the
+       corner's temperature and 10 C either side, IB through a copy of the charging source
+       on vbp with its drain at 60 mV; a power law in absolute temperature, least squares
+   * - ibu
+     - the same run, through one unit with its drain at 0.55 V
+   * - vref, vref_exp
+     - the same run, vref of the core
+   * - n
+     - the pair: VREF over Ut ln 48, since MN11 carries 2 IB in one unit and MN12 IB in 24
+   * - c, cx, cch, vch, vchw, cgg, cggs, the MN14 transcapacitances, cref, cpair, cgr, crp
+     - benches/model_caps.sp: the core's devices and wiring capacitors on each net, copied
+       from the netlist, the other nets held at their mean levels in the transistor run, a
+       1 MHz AC source on the net or on the other net, averaged over five VC levels from 0
+       to VREF with vcomp 5 mV above VC (and with vcomp at the trip for the saturated
+       values). vcomp's sweep of 16 drain-source voltages gives cx above 0.3 V and the
+       logistic cch, vch, vchw below it.
+   * - vtrip
+     - vcomp where rst rises through half its swing, in the transistor run, so the first
+       gate's and the generator's delay are in it
+   * - twidth
+     - rst's time above half its swing, in the transistor run
+   * - gr
+     - C over the time constant of VC falling from 75% to 25% of its value as rst rises
+
+The transistor run (benches/model_macro.sp) is the macro from its operating point as
+benches/running.inc sets it, with reltol=1e-5 as in the wake bench, for 900 us. CLK is half
+the osc frequency over the last eight osc periods, at least two coming before them, for both
+the transistors and the model. The transistor figures agree within 1 Hz with the wake
+bench's CLK in the full run of d1fa639 at every corner. The model runs from a PD release at
+1 us for twelve periods of 1.8 C VREF / IB.
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/sictock.toml model --corner CORNER --out build/signoff/model_CORNER``,
+on the RS-latch generator, with the bias and core extracted. Each took 60 to 90 s of CPU,
+the transistor run included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - model CLK (clk_khz), kHz
+     - 7.799
+     - 6.448
+     - 9.340
+     - 7.793
+     - 7.774
+   * - transistor CLK, kHz
+     - 7.965
+     - 6.544
+     - 9.623
+     - 7.905
+     - 8.001
+   * - error_pct
+     - 2.08
+     - 1.46
+     - 2.94
+     - 1.42
+     - 2.83
+   * - IB, nA
+     - 6.446
+     - 5.343
+     - 7.978
+     - 5.916
+     - 7.262
+   * - VREF, mV
+     - 124.5
+     - 114.2
+     - 141.1
+     - 114.3
+     - 141.1
+   * - n
+     - 1.244
+     - 1.253
+     - 1.233
+     - 1.254
+     - 1.232
+   * - C, pF
+     - 2.272
+     - 2.529
+     - 2.030
+     - 2.275
+     - 2.269
+   * - vtrip, mV
+     - 627
+     - 666
+     - 597
+     - 578
+     - 673
+   * - twidth, us
+     - 1.046
+     - 1.258
+     - 0.880
+     - 1.153
+     - 0.982
+
+The model meets the 3% of model_agreement at every corner, and runs slow at each. The
+margin is small at the hot corners (2.94% at ff_hot). At tt the model's VC follows the
+transistors' to 0.14 V within 0.4 us, and the comparator gate and vref follow within 6 mV
+and 1 mV. What is left lies after VC passes 0.14 V, where vcomp takes longer to reach the
+trip than in the transistors. MN14's saturated transcapacitances into vcomp account for part
+of it (before the fifth attempt below, the model with cdss set to zero ran 2.2% slow where it
+ran 3.5% slow with it, work deck).
+
+Failures met
+~~~~~~~~~~~~
+
+- **Operating point not a number.** The PD step was scaled by the supply, which is 0 V at
+  Newton's first guess. Fix: a fixed width of 5 mV.
+- **Timestep too small at the trip.** With steps of several microseconds, Newton diverged
+  where the latch switched (trouble with node vc), through exp((VREF - VC) / (n Ut)) and the
+  triode factor at trial voltages far from the solution. Fix: exp() is continued by its
+  tangent above a bound, which leaves the solution unchanged.
+- **Period set by the time step.** With ngspice's own steps the model's period moved by 2%
+  with reltol and integration method (53.5 to 54.6 us at tt, first model). Fix: the model
+  deck holds the step to 20 ns. 10 and 5 ns change the period by less than 0.01%.
+- **Marks in comments.** A deck's comment named its fill marks, which the command filled,
+  turning the comment into deck lines. Fix: comments name no mark.
+- **option temp in a loop.** ``option temp=$temp`` in a control loop prints "bad type given
+  for option temp" although the temperature is taken. Fix: the command writes one operating
+  point for each temperature.
+- **Top included twice.** running.inc includes the macro top, and the command included it
+  again, which ngspice reported as a redefinition. Fix: the command includes only the header
+  and the netlist.
+- **Model deck too short at code 000.** The first model_drift run stopped with seven osc
+  edges in 900 us. Fix: the model's record is twelve periods estimated from C VREF / IB.
+- **Decks run outside sign-off.** sign-off runs ngspice with its own .spiceinit
+  (ngbehavior=hsa, ng_nomodcheck). A block deck run by hand without it stops at ss_cold on a
+  BSIM4 parameter check (Pclm not positive), so work decks must set SPICE_USERINIT_DIR.
+
+Model attempts
+~~~~~~~~~~~~~~
+
+Each was run with the model bench at tt on a working copy of the model, and the third,
+fourth and fifth at every corner.
+
+1. **Three states, as planned.** VC, vcomp and q, with IB and VREF from the block run and a
+   constant Cx of 23.6 fF. CLK 9.519 against 7.961 kHz, 19.6%. A transistor run with device
+   probes showed why: the charging source gives 6.44 nA but MN14 passes 5.9 nA during the
+   ramp, the rest charging MN14's channel on vcomp, and the comparator gate falls 55 to
+   69 mV at every reset and recovers through the ramp, while vref moves from 110 to 129 mV.
+2. **MN14's channel on vcomp and one gate state.** With vcomp gaining 263 fF while MN14 is
+   out of saturation, CLK was 9.243 kHz (16.1%), and VC still tripped 11 mV lower and 9 us
+   earlier than in the transistors. With the comparator gate as a state restored by MN13 as
+   well, 15.2% with the gate coupled to VC alone (186 fF) and 20.8% with the whole channel
+   (496 fF).
+3. **Reference nodes with reciprocal capacitances.** The comparator gate, vref and the pair's
+   gate as states, with the unit current. 9.0% with vcomp's capacitance at VC = VREF, 3.1% at
+   tt with every capacitance averaged over the ramp: +3.08, +3.25, +2.83, +3.61 and +2.40% at
+   tt, ss_cold, ff_hot, sf_cold and fs_hot. The ramp ran about 6% fast, because MN14 takes
+   charge from VC as vcomp rises (its transcapacitance from vcomp into VC is negative), and
+   the end of the ramp compensated.
+4. **MN14's six transcapacitances, each way.** -3.46, -3.08, -3.69, -3.30 and -3.53% at
+   the five corners. The error was the same sign everywhere and lay at the end of the ramp.
+5. **Sources by Ut.** Every nfet of the core has its bulk on VSS, so in weak inversion a
+   source moves the current as exp(-VS / Ut) and only a gate as exp(VG / (n Ut)). MN13 and
+   MN14 share their gate, so I14 / I13 is exp((VREF - VC) / Ut), without the n of the plan's
+   equation, and MN13 and MN12 take their sources on vref by Ut as well. The current then
+   falls off faster as VC passes VREF, and vcomp rises sooner. This is the model as built:
+   -2.08, -1.46, -2.94, -1.42 and -2.83% (figures above).
+
+Model drift
+~~~~~~~~~~~
+
+``make model_drift`` runs signoff/once/sictock_once.toml bench model_drift at tt. It takes
+every parameter from the nominal code at tt as above, fits IB, the unit's current and VREF
+for each code from the block run at 0, 35 and 70 C, takes n from each code's VREF at 27 C,
+and runs the model from 0 to 70 C. The trip, the reset width and the capacitances stay at
+the nominal code's 27 C values, so the table holds only what IB and VREF do. It ran on the
+model as built, in 134 s of CPU:
+
+.. list-table::
+   :header-rows: 1
 
    * - Code
      - 0 C
