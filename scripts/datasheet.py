@@ -1,14 +1,17 @@
 """Datasheet plots and characteristics table from the output of a sign-off run.
 
 usage: python3 scripts/datasheet.py SPEC_FOLDER DOC_FOLDER
+       python3 scripts/datasheet.py --results SPEC_FOLDER
 
 SPEC_FOLDER is build/signoff/sictock/spec after `make signoff`: each bench's run folders
-(with the waveforms the decks wrote) and values.csv. Every plot and the table are rewritten.
+(with the waveforms the decks wrote), values.csv and table.md. Every plot and the table are
+rewritten. With --results, the README's results table (every row at every corner) is printed.
 """
 
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -147,7 +150,47 @@ def mismatch_plot(spec, out):
     plt.close(figure)
 
 
+def limits(configs):
+    """{row: 'limit unit'} from the [[spec]] rows of the configuration and its locked limits."""
+    found = {}
+    for config in configs:
+        with open(config, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                bounds = []
+                if "min" in spec and "max" in spec and spec["min"] == spec["max"]:
+                    bounds.append(f"exactly {spec['min']:g}")
+                else:
+                    bounds += [f"at least {spec['min']:g}"] if "min" in spec else []
+                    bounds += [f"at most {spec['max']:g}"] if "max" in spec else []
+                text = " and ".join(bounds) or "none"
+                if spec.get("stretch"):
+                    text += " (stretch)"
+                found[spec["name"]] = f"{text} {spec.get('unit', '')}".strip()
+    return found
+
+
+def results(spec, configs=("signoff/sictock.limits.toml", "signoff/sictock.toml")):
+    """Markdown table of every row of values.csv, one column a corner."""
+    bounds = limits(configs)
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for row, records in values(spec).items():
+        by_corner = {}
+        for record in records:
+            corner = record["where"].split(",")[0].strip()
+            by_corner[corner] = f"{float(record['value']):.4g}" if record["value"] else "not measured"
+        cells = [by_corner.get(corner, "") for corner in CORNERS]
+        lines.append(f"| {row} | {bounds.get(row, 'not found')} | " + " | ".join(cells) + " |")
+    print("\n".join(lines))
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--results":
+        try:
+            results(Path(argv[2]))
+        except (OSError, KeyError, ValueError) as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 3:
         print(__doc__.splitlines()[2], file=sys.stderr)
         return 2

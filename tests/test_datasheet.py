@@ -59,3 +59,16 @@ def test_table_fails_on_the_wrong_netlist(tmp_path):
 def test_table_fails_without_values(tmp_path):
     with pytest.raises(OSError):
         load().table(tmp_path, tmp_path)
+
+
+def test_results_put_each_corner_in_its_column(capsys):
+    load().results(CASES / "datasheet_values", [CASES / "datasheet_values" / "limits.toml"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |"
+    clk = next(line for line in lines if line.startswith("| clk_corners "))
+    assert clk == "| clk_corners | at least 7.2 and at most 8.8 kHz | 5 | 3 | 9 | 4 | 7 |"
+    static = next(line for line in lines if line.startswith("| startup_static "))
+    assert static == "| startup_static | at most 0.05 nA | 0.004 | 0.003 | 0.008 | 0.0035 | 0.0075 |"
+    assert next(line for line in lines if line.startswith("| ready_time ")).split("|")[2].strip() == "exactly 8"
+    supply = next(line for line in lines if line.startswith("| supply_current "))
+    assert supply == "| supply_current | not found | 72.5 |  |  |  |  |"
