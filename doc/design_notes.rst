@@ -764,14 +764,55 @@ were checked with one bench at the corner that failed.
 Code span
 ---------
 
-``make codes`` runs the core bench with a longer record at the lowest and highest codes at
-tt, with the drawn bias and core extracted. It ran on commit ce8eb2d, before the PD filter
-and the last change of the timing capacitor (15.73 um units then), and was not rerun. The core period is 112.7 us at code 000 and
-36.1 us at code 111, so CLK is 4.44 and 13.8 kHz, against 62.55 us and 7.99 kHz at the
-nominal code 100 (core bench, tt). The first cut's figures (4.59 and 14.6 kHz, from copies of
-the wake bench on an older circuit) are superseded. A code step therefore moves the
-frequency far outside 8 kHz +-10%, as the review's tenth case expected, and a later trim
-must pair each loop-gain step with a step of C.
+``make codes`` runs the core bench with a longer record at every code at tt, with the drawn
+bias and core extracted. It ran with ``make -j4 codes`` on commit d4793ce (RS-latch
+generator), eight runs side by side. The model column is the model's CLK at 27 C from
+``make model_drift`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Core period, us
+     - CLK, kHz
+     - Model CLK, kHz
+   * - 000
+     - 111.20
+     - 4.496
+     - 4.333
+   * - 001
+     - 99.07
+     - 5.047
+     - 4.888
+   * - 010
+     - 75.87
+     - 6.590
+     - 6.431
+   * - 011
+     - 70.75
+     - 7.067
+     - 6.899
+   * - 100
+     - 62.86
+     - 7.954
+     - 7.790
+   * - 101
+     - 50.54
+     - 9.892
+     - 9.734
+   * - 110
+     - 39.28
+     - 12.728
+     - 12.548
+   * - 111
+     - 35.60
+     - 14.047
+     - 13.841
+
+Every code gave one reset a cycle. A code step therefore moves the frequency far outside
+8 kHz +-10%, as the review's tenth case expected, and a later trim must pair each loop-gain
+step with a step of C. The model runs 2 to 4% slow across the codes, with its trip, width and
+capacitances held at the nominal code's.
 
 Crossings
 ---------
@@ -1284,7 +1325,7 @@ every parameter from the nominal code at tt as above, fits IB, the unit's curren
 for each code from the block run at 0, 35 and 70 C, takes n from each code's VREF at 27 C,
 and runs the model from 0 to 70 C. The trip, the reset width and the capacitances stay at
 the nominal code's 27 C values, so the table holds only what IB and VREF do. It ran on the
-model as built, in 134 s of CPU:
+model as built (commit d4793ce, with the RS-latch generator), in about 140 s of CPU. CLK in kHz:
 
 .. list-table::
    :header-rows: 1
@@ -1295,49 +1336,48 @@ model as built, in 134 s of CPU:
      - 70 C
      - Drift, ppm/C
    * - 000
-     - 4.280
-     - 4.415
-     - 4.621
-     - 1105
+     - 4.170
+     - 4.333
+     - 4.575
+     - 1337
    * - 001
-     - 4.805
-     - 4.935
-     - 5.133
-     - 951
+     - 4.730
+     - 4.888
+     - 5.121
+     - 1142
    * - 010
-     - 6.264
-     - 6.381
-     - 6.561
-     - 665
+     - 6.294
+     - 6.431
+     - 6.628
+     - 741
    * - 011
-     - 6.712
-     - 6.825
-     - 6.996
-     - 594
+     - 6.771
+     - 6.899
+     - 7.082
+     - 644
    * - 100
-     - 7.574
-     - 7.676
-     - 7.827
-     - 470
+     - 7.681
+     - 7.790
+     - 7.945
+     - 484
    * - 101
-     - 9.486
-     - 9.554
-     - 9.651
-     - 247
+     - 9.669
+     - 9.734
+     - 9.822
+     - 224
    * - 110
-     - 12.293
-     - 12.293
-     - 12.290
-     - -3
+     - 12.559
+     - 12.548
+     - 12.528
+     - -36
    * - 111
-     - 13.590
-     - 13.553
-     - 13.498
-     - -97
+     - 13.892
+     - 13.841
+     - 13.765
+     - -130
 
-The drift is the end points over the 27 C figure, in kHz at each temperature. The bench also
-prints 10, 20, 40, 50 and 60 C. At the nominal code the model drifts 470 ppm/C where the
-transistors' drift bench gives 335 ppm/C at tt, so the table is a guide to the trend with
-code, not to the drift itself. The drift falls through zero between codes 101 and 110, and
-codes 000 and 111 give 4.42 and 13.55 kHz at 27 C against 4.44 and 13.8 kHz from
-``make codes`` on an older commit.
+The drift is the span of the eight temperatures over the 27 C figure and 70 C. The bench also
+prints 10, 20, 40, 50 and 60 C. At the nominal code the model drifts 484 ppm/C where the
+transistors' drift bench gave 335 ppm/C at tt in the last full run, so the table is a guide to
+the trend with code, not to the drift itself. The drift falls through zero between codes 101
+and 110, which is what the later two-temperature trim of loop gain will use.
