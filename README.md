@@ -13,7 +13,12 @@ Every block is at transistor level. The reference (sictock_bias) and the oscilla
 (sictock_core) are drawn in Magic, checked with netgen and simulated from their extracted
 layouts. The regulator, clock-form generator, level shifter and PD filter are simulated from
 their schematics, and the sequencer from its Yosys netlist on the kit's cells, whose layouts
-are extracted. There is no Verilog-A model yet.
+are extracted. An event-free Verilog-A model of the oscillator (model/sictock_osc.va, compiled
+by OpenVAF) takes its parameters from block runs at each corner and is compared with the
+transistors. The sequencer has a self-checking bench around that model and a reset test in
+Icarus, and goes through the stock OpenROAD flow on sky130hd (flow/).
+
+The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -29,7 +34,7 @@ are extracted. There is no Verilog-A model yet.
        │                 5T OTA, MOS cap   │trip_b │rst                │
        │                     │ vdig        ▼       │                   │
        │                     └──────▶ sictock_clkgen (vdig)            │
-       │                              reset and minimum width          │
+       │                              RS latch and minimum width       │
        │                                 │ pulse, pulse_b              │
        │                                 ▼                             │
        │                              sictock_lshift (vdig to VDD) ────┘
@@ -162,15 +167,19 @@ configuration in signoff/:
     make test
 
 Both install the Python packages they import (numpy, pytest) from PyPI. They need the chip
-machine's tools on PATH: ngspice 45, xschem, Yosys, Magic, netgen and `signoff`, with sky130A
-under PDK_ROOT.
+machine's tools on PATH: ngspice 45 with its d_cosim and Icarus bridge, xschem, Yosys, Magic,
+netgen, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and
+`signoff`, with sky130A under PDK_ROOT.
 
 Runs kept outside CI, with their results in doc/design_notes.rst:
 
 | Target | What it runs |
 |---|---|
 | make crossings | each block's shortest bench at the crossings of the ranges, and the wake bench at ss and ff, 1.6 V, 70 C |
-| make codes | the core bench at codes 000 and 111, tt |
+| make codes | the core bench at every code, tt (make -j4 runs them side by side) |
+| make model_drift | the model's CLK from 0 to 70 C at every code, tt |
+| make flow | the sequencer's stock OpenROAD flow alone (the flow bench runs the same script) |
+| make datasheet | the datasheet's plots and table from the output of the last `make signoff` (installs matplotlib) |
 | make leakage | the current of every off clamp and CODE switch against IB, tt and ff_hot |
 | make binned | the power-on case with the kit's binned ngspice library |
 | make plots | the pictures of the drawn cells (needs KLayout's Python module, PYTHON_EXE) |
@@ -187,10 +196,13 @@ or not built yet is listed in signoff/pending, which CI prints.
 | xschem/*.sch | the leaf cells as xschem schematics, typed out from xschem/src by scripts/spice2sch.py |
 | spice/sictock.spice | the macro top, hand-written |
 | rtl/sictock_seq.sv | the wake-up sequencer |
+| model/sictock_osc.va | the oscillator's Verilog-A model |
+| flow/ | the sequencer's stock OpenROAD flow on sky130hd: configuration, constraints and its driver |
 | synth/, scripts/seq2spice.py | Yosys mapping to sky130_fd_sc_hd and the SPICE netlist of the sequencer |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, the model bench's decks, and the sequencer's d_cosim and reset testbenches |
 | layout/ | Magic scripts of the drawn bias and core |
-| sictock_measure/ | period, duty, READY, drift, line, supply, core, modes and jitter measurements run as post scripts, and the start-up bench's command |
+| sictock_measure/ | period, duty, READY, drift, line, supply, core, modes and jitter measurements run as post scripts, and the start-up, model and logic benches' commands |
 | tests/ | tests of the measurements and of the sequencer netlister; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list; signoff/once the runs kept outside CI |
-| doc/ | the design review and the design notes |
+| doc/ | the datasheet with its plots, the design review and the design notes |
+| scripts/ | the schematic and sequencer netlisters, the layout pictures and the datasheet's plots and tables |
