@@ -67,8 +67,9 @@ Core and clock-form generator
 - **Pulse while the logic rail ramps.** With the dump gone, an osc edge still came 5.8 us
   after release at ss_cold (kick work deck). The kick's surge brings vdig up in about 2 us,
   and below the pfet threshold (near 1 V at ss_cold) the generator's nodes float, so
-  pulse rose with vdig while pulse_b stayed low. Two fixes: the minimum-width node now
-  rests low, as the powered-down rail does, so it needs no pull-up to follow the ramp, and
+  pulse rose with vdig while pulse_b stayed low. Two fixes: the minimum-width node of that
+  generator rested low, as the powered-down rail does, so it needed no pull-up to follow the
+  ramp (the RS latch below rests it at vdig, and the same releases pass), and
   the core gives run, the inverse of hold (which covers PD too), which cuts the level
   shifter's set input off until vdig is up. The first edge now comes 31, 46 and 22 us after
   release at tt, ss_cold and ff_hot, each after a genuine ramp (kick work deck). That is far
@@ -760,6 +761,18 @@ were checked with one bench at the corner that failed.
   the core bench, which runs with ngspice's default reltol, read 7.99 kHz. Fix: the timing
   capacitor units are 15.58 um a side, sized on the wake bench, which then gave 7.96 kHz at
   tt with READY at 455.7 us.
+
+The next full run, on a clean clone of commit d1fa639, was green. The run after the RS latch,
+the model, the sequencer's benches and flow and the four planted faults (clean clone of
+commit 0341ac3, empty HOME) was green as well, in 22 minutes 49 seconds on 8 cores: all three
+configurations SIGNOFF PASS, 47 of 47 spec items of signoff/sictock.toml, and every planted
+fault caught (READY on the seventh edge by logic_bench with 40 failures, the re-arm gate by
+startup_static at 1243 to 3017 nA, the timing capacitor one unit short by model_clk_typical at
+9.36 kHz, and the missing via by LVS in signoff/core.toml). Against the run of d1fa639 the
+RS latch raised the vdig dip from 2.5 to 3.2% to 3.3 to 3.9% and the supply current from 72.9
+to 73.5 nA, and left CLK at tt at 7.965 kHz. The drift moved to 288 to 356 ppm/C and the line
+sensitivity to 0.99 to 2.48 %/V. The README's results table and the datasheet are from this
+run.
 
 Code span
 ---------

@@ -28,7 +28,7 @@ STYLE = {"figure.figsize": (5.6, 3.4), "figure.dpi": 100, "font.size": 9, "axes.
 # simulated, and the netlist that values.csv gives for the row must be the one it implies.
 MACRO = ("schematic", "macro, bias and core extracted")
 BIAS = ("configured", "bias extracted")
-MODEL = ("configured", "model against the macro")
+MODEL = ("schematic", "model against the macro, bias and core extracted")
 TABLE = [
     ("clk_corners", "CLK frequency", "kHz", 1, "nominal code", MACRO),
     ("clk_every_corner", "CLK duty cycle", "%", 1, "after READY", MACRO),
@@ -42,8 +42,8 @@ TABLE = [
     ("powerdown_current", "Supply current, power-down", "nA", 1, "PD high", MACRO),
     ("bias_startup", "Reference start-up", "us", 1, "to 2% of settled IB", BIAS),
     ("startup_static", "Start-up circuit current, running", "nA", 1, "", BIAS),
-    ("regulator_phase_margin", "Logic-rail regulator phase margin", "deg", 1, "", MACRO),
-    ("filter_width", "Power-down held after a restarting PD pulse", "us", 1, "at least", MACRO),
+    ("regulator_phase_margin", "Logic-rail regulator phase margin", "deg", 1, "loaded by its logic", MACRO),
+    ("filter_width", "Power-down held after a restarting PD pulse", "us", 1, "shortest hold", MACRO),
     ("model_agreement", "Model frequency against transistors", "%", 1, "Verilog-A model", MODEL),
 ]
 

@@ -432,7 +432,7 @@ def datasheet_values(folder):
                                             [1.5, 0.5, 2.5, 1.0, 2.0]):
         lines.append(f"bias_startup,{corner},{start},us,configured")
         lines.append(f"startup_static,{corner},{static},nA,configured")
-        lines.append(f"model_agreement,{corner},{error},%,configured")
+        lines.append(f"model_agreement,{corner},{error},%,schematic")
     path = HERE / folder / "values.csv"
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

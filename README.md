@@ -57,67 +57,78 @@ The datasheet is doc/datasheet.rst.
 ## Results
 
 Every figure below comes from one run of `make test` (the CI check) on a clean clone of
-commit d1fa639, on 2026-12-24. The bias and the core were simulated from their extracted
-layouts and the other blocks from their schematics, so `signoff` labels the macro's rows
-"met on the schematic" (it says "met" only where every cell is drawn). bias_startup is also
-held on the extracted bias alone in signoff/bias.toml, and
-reset_per_cycle on the extracted core in signoff/core.toml, both SIGNOFF PASS. Where a row
-runs at fewer corners the cells are empty: the specification sets those at tt, and the
-power-cycle and dip cases run at ss_cold and fs_hot. The rows after trip_margin are the
-project's own (design review cases DR1, DR5, DR7, DR9, FC1, FC2, FC10 and PC3).
+commit 0341ac3, on 2026-12-24, with an empty HOME. The bias and the core were simulated from
+their extracted layouts and the other blocks from their schematics, so `signoff` labels the
+macro's rows "met on the schematic" (it says "met" only where every cell is drawn).
+bias_startup is also held on the extracted bias alone in signoff/bias.toml, and
+reset_per_cycle on the extracted core in signoff/core.toml. All three configurations ended
+SIGNOFF PASS, and the four planted faults were each caught (faults check). Where a row runs at
+fewer corners the cells are empty: the specification sets those at tt, the logic and flow
+rows bear on no corner, and the power-cycle and dip cases run at ss_cold and fs_hot. The
+table is printed by `python3 scripts/datasheet.py --results build/signoff/sictock/spec`, and
+the rows after model_clk_typical are the project's own (design review cases DR1, DR5, DR7,
+DR9, FC1, FC2, FC10 and PC3). The datasheet (doc/datasheet.rst) gives the same run as
+minimum, typical and maximum, with plots.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench |
-|---|---|---|---|---|---|---|---|
-| clk_typical | 7.2 to 8.8 kHz | 7.961 |  |  |  |  | wake |
-| clk_every_corner | 45 to 55 % | 50 | 50 | 50 | 50 | 50 | wake |
-| clk_corners | none (stretch) kHz | 7.961 | 6.541 | 9.613 | 7.902 | 7.993 | wake |
-| ready_time | at most 1000 us | 455.7 | 556.8 | 378.1 | 452 | 468.3 | wake |
-| first_period | at most 5 % | 0.07086 | 0.06369 | 0.05657 | 0.1189 | 0.02264 | wake |
-| drift | at most 1000 ppm/C | 335.3 | 345.6 | 316.1 | 369.1 | 341.4 | drift |
-| drift_stretch | at most 500 (stretch) ppm/C | 335.3 | 345.6 | 316.1 | 369.1 | 341.4 | drift |
-| line_sensitivity | at most 5 %/V | 2.199 | 1.139 | 1.722 | 1.926 | 1.306 | line |
-| mismatch_sigma | at most 0.1 (sigma over mean, 30 samples) | 0.0376 |  |  |  |  | mismatch |
-| jitter | none (stretch) ppm | 1471 |  |  |  |  | jitter |
-| supply_current | at most 120 nA | 72.89 |  |  |  |  | supply |
-| supply_current_stretch | at most 60 (stretch) nA | 72.89 |  |  |  |  | supply |
-| powerdown_current | at most 3 nA | 0.3458 |  |  |  |  | supply |
-| regulator_phase_margin | at least 60 deg | 84.91 | 84.98 | 84.86 | 84.94 | 84.87 | regulator |
-| bias_startup | at most 500 us | 264.6 | 328.2 | 191.8 | 300.7 | 188.3 | startup |
-| startup_static | at most 0.05 nA | 0.004669 | 0.003536 | 0.008325 | 0.003526 | 0.007555 | startup |
-| osc_per_charge | exactly 1 | 1 | 1 | 1 | 1 | 1 | wake |
-| charges_to_ready | exactly 8 | 8 | 8 | 8 | 8 | 8 | wake |
-| vdig_dip | at most 5 % | 2.768 | 2.505 | 3.209 | 2.509 | 3.186 | wake |
-| reset_per_cycle | exactly 1 | 1 | 1 | 1 | 1 | 1 | core |
-| ramp_start | at most 2.5 mV | 0.9389 | 1.1 | 0.5219 | 1.058 | 0.8335 | core |
-| trip_margin | at least 236 mV | 471.4 | 529.6 | 382 | 436.4 | 484.4 | core |
-| ramp_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 | modes_ramp |
-| ramp_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 | modes_ramp |
-| ramp_period | at most 5 % | 0.06518 | 0.04859 | 0.05441 | 0.1115 | 0.02041 | modes_ramp |
-| ramp_vc_step | at most 10 mV | 2.215 | 1.373 | 2.215 | 1.417 | 2.074 | modes_ramp |
-| slow_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 | modes_slow |
-| slow_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 | modes_slow |
-| slow_period | at most 5 % | 0.4831 | 0.1136 | 3.817 | 0.2193 | 1.195 | modes_slow |
-| slow_vc_step | at most 10 mV | 3.398 | 3.52 | 3.281 | 3.369 | 3.277 | modes_slow |
-| pulse_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 | modes_pulse |
-| pulse_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 | modes_pulse |
-| pulse_period | at most 5 % | 0.06166 | 0.04874 | 0.05349 | 0.1063 | 0.01914 | modes_pulse |
-| pulse_vc_step | at most 10 mV | 2.212 | 1.368 | 2.212 | 1.411 | 2.071 | modes_pulse |
-| cycle_charges | exactly 8 |  | 8 |  |  | 8 | modes_cycle |
-| cycle_wakes | at most 0 |  | 0 |  |  | 0 | modes_cycle |
-| cycle_period | at most 5 % |  | 0.04863 |  |  | 0.02031 | modes_cycle |
-| cycle_vc_step | at most 10 mV |  | 1.371 |  |  | 2.169 | modes_cycle |
-| filter_pass | 0.4 to 3 us | 0.9 | 1.3 | 0.7 | 1 | 0.9 | modes_filter |
-| filter_width | at least 3 us | 6.037 | 11.1 | 3.771 | 9.309 | 4.633 | modes_filter |
-| dip_charges | exactly 8 |  | 8 |  |  | 8 | modes_dip |
-| dip_wakes | at most 0 |  | 0 |  |  | 0 | modes_dip |
-| dip_period | at most 5 % |  | 0.04867 |  |  | 0.02042 | modes_dip |
-| dip_vc_step | at most 10 mV |  | 1.384 |  |  | 2.295 | modes_dip |
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| clk_typical | at least 7.2 and at most 8.8 kHz | 7.965 |  |  |  |  |
+| clk_every_corner | at least 45 and at most 55 % | 50 | 50 | 50 | 50 | 50 |
+| clk_corners | none (stretch) kHz | 7.965 | 6.544 | 9.622 | 7.905 | 8 |
+| ready_time | at most 1000 us | 455.5 | 556.6 | 377.8 | 451.8 | 467.9 |
+| first_period | at most 5 % | 0.07108 | 0.06391 | 0.05689 | 0.119 | 0.02323 |
+| drift | at most 1000 ppm/C | 315.8 | 353.5 | 352.3 | 355.6 | 288.3 |
+| drift_stretch | at most 500 (stretch) ppm/C | 315.8 | 353.5 | 352.3 | 355.6 | 288.3 |
+| line_sensitivity | at most 5 %/V | 1.798 | 1.183 | 2.478 | 0.99 | 1.024 |
+| mismatch_sigma | at most 0.1 | 0.03675 |  |  |  |  |
+| jitter | none (stretch) ppm | 1471 |  |  |  |  |
+| supply_current | at most 120 nA | 73.47 |  |  |  |  |
+| supply_current_stretch | at most 60 (stretch) nA | 73.47 |  |  |  |  |
+| powerdown_current | at most 3 nA | 0.3458 |  |  |  |  |
+| regulator_phase_margin | at least 60 deg | 85.17 | 85.25 | 85.11 | 85.2 | 85.12 |
+| bias_startup | at most 500 us | 264.6 | 328.2 | 191.8 | 300.7 | 188.3 |
+| startup_static | at most 0.05 nA | 0.004669 | 0.003536 | 0.008325 | 0.003526 | 0.007555 |
+| model_agreement | at most 3 % | 2.083 | 1.463 | 2.942 | 1.42 | 2.834 |
+| logic_bench | at most 0 | 0 |  |  |  |  |
+| logic_reset | at most 0 | 0 |  |  |  |  |
+| flow_violations | at most 0 | 0 |  |  |  |  |
+| setup_slack | at least 0 ns | 999.8 |  |  |  |  |
+| hold_slack | at least 0 ns | 0.227 |  |  |  |  |
+| model_clk_typical | at least 7.2 and at most 8.8 kHz | 7.799 |  |  |  |  |
+| osc_per_charge | exactly 1 | 1 | 1 | 1 | 1 | 1 |
+| charges_to_ready | exactly 8 | 8 | 8 | 8 | 8 | 8 |
+| vdig_dip | at most 5 % | 3.598 | 3.538 | 3.702 | 3.343 | 3.947 |
+| reset_per_cycle | exactly 1 | 1 | 1 | 1 | 1 | 1 |
+| ramp_start | at most 2.5 mV | 0.7084 | 1.1 | 0.7634 | 1.083 | 0.2686 |
+| trip_margin | at least 236 mV | 474.4 | 529.7 | 389.5 | 435.8 | 481 |
+| ramp_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 |
+| ramp_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| ramp_period | at most 5 % | 0.06545 | 0.04883 | 0.05416 | 0.1124 | 0.02031 |
+| ramp_vc_step | at most 10 mV | 2.216 | 1.373 | 2.215 | 1.415 | 2.074 |
+| slow_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 |
+| slow_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| slow_period | at most 5 % | 0.4846 | 0.1139 | 3.842 | 0.2201 | 1.204 |
+| slow_vc_step | at most 10 mV | 3.398 | 3.521 | 3.281 | 3.367 | 3.277 |
+| pulse_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 |
+| pulse_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| pulse_period | at most 5 % | 0.0618 | 0.0487 | 0.05336 | 0.1072 | 0.01969 |
+| pulse_vc_step | at most 10 mV | 2.212 | 1.368 | 2.212 | 1.41 | 2.071 |
+| cycle_charges | exactly 8 |  | 8 |  |  | 8 |
+| cycle_wakes | at most 0 |  | 0 |  |  | 0 |
+| cycle_period | at most 5 % |  | 0.04896 |  |  | 0.02071 |
+| cycle_vc_step | at most 10 mV |  | 1.371 |  |  | 2.169 |
+| filter_pass | at least 0.4 and at most 3 us | 0.9 | 1.3 | 0.7 | 1 | 0.9 |
+| filter_width | at least 3 us | 6.037 | 11.1 | 3.771 | 9.309 | 4.633 |
+| dip_charges | exactly 8 |  | 8 |  |  | 8 |
+| dip_wakes | at most 0 |  | 0 |  |  | 0 |
+| dip_period | at most 5 % |  | 0.04877 |  |  | 0.02078 |
+| dip_vc_step | at most 10 mV |  | 1.384 |  |  | 2.295 |
 
-The whole run took 19 minutes on 8 cores, the three configurations side by side. The
-model, the sequencer's bench and its flow have no bench yet and are open, as are the RS
-latch, the planted model and logic faults and the datasheet (signoff/pending). The supply
-current misses the 60 nA stretch row because IB runs at twice the plan's current so that
-the bias settles in time.
+The whole run took 23 minutes on 8 cores, the three configurations side by side. The model
+runs slow at every corner and meets model_agreement with little margin at the hot corners
+(2.94% at ff_hot). The supply current misses the 60 nA stretch row because IB runs at twice
+the plan's current so that the bias settles in time. That and the stall with the kit's binned
+library are the two items of signoff/pending.
 
 ## Power-down and supply events
 
@@ -185,8 +196,9 @@ Runs kept outside CI, with their results in doc/design_notes.rst:
 | make plots | the pictures of the drawn cells (needs KLayout's Python module, PYTHON_EXE) |
 
 `signoff` is the project's sign-off command and a tool this project needs. Its last line is
-its verdict, and only SIGNOFF PASS is signed off. Sictock ends SIGNOFF OPEN: what is not met
-or not built yet is listed in signoff/pending, which CI prints.
+its verdict, and only SIGNOFF PASS is signed off. Each of Sictock's three configurations ends
+SIGNOFF PASS. What the project still holds open (a stretch figure and an unexplained stall
+with the kit's binned library) is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
