@@ -7,14 +7,11 @@
 .param vdd=1.8
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vpdin pdin 0 PWL(0 0 10u {vdd})
-Vc2 code2_n 0 0
 Xpdinv pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
-Xc2inv code2_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
-Xc1inv pdin 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
-Xc0inv pdin 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 
 * MACRO
-Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+Xtrim vdd 0 lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 sictock_trim_pins lgcode={lg} ftcode={ft}
+Xdut vdd 0 pd lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 clk ready sictock
 Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1
 Xrdyload ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
 Cclk clk 0 50f

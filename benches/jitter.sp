@@ -3,18 +3,16 @@ Sictock period jitter, an estimate from .noise
 * charging current and VREF sit at their ramp operating point, and their noise spectra
 * are taken from .noise. The post script turns them into period jitter.
 .include spice/sictock.spice
+.include benches/trim.inc
 
 * SUPPLY AND INPUTS
 Vdd vdd 0 {vdd} ac 1
 Vpdin pdin 0 {vdd}
-Vcode code_n 0 0
 Xpdinv pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
-Xc2inv code_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
-Xc1inv vdd 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
-Xc0inv vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 
 * MACRO
-Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+Xtrim vdd 0 lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 sictock_trim_pins lgcode={lg} ftcode={ft}
+Xdut vdd 0 pd lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 clk ready sictock
 
 * RAMP HOLD
 Vhold xdut.xcore.vc 0 50m

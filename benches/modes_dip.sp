@@ -1,5 +1,6 @@
 Sictock modes: supply dip to 0.7 V for 1 ms with PD low and READY high
 .include spice/sictock.spice
+.include benches/trim.inc
 
 * SUPPLY AND INPUTS
 * PD is high from the start and released at trel. Once READY is high, VDD falls to 0.7 V in
@@ -7,14 +8,11 @@ Sictock modes: supply dip to 0.7 V for 1 ms with PD low and READY high
 .param trel=10u tdip=850u
 Vdd vdd 0 PWL(0 {vdd} {tdip} {vdd} {tdip+1u} 0.7 {tdip+1001u} 0.7 {tdip+1011u} {vdd})
 Vpd pdsrc 0 PWL(0 0 {trel} 0 {trel+2n} {vdd})
-Vcode code_n 0 0
 Xpdinv pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
-Xc2inv code_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
-Xc1inv vdd 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
-Xc0inv vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 
 * MACRO
-Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+Xtrim vdd 0 lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 sictock_trim_pins lgcode={lg} ftcode={ft}
+Xdut vdd 0 pd lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 clk ready sictock
 
 * LOADS
 Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1

@@ -4,18 +4,15 @@ Regulator loop gain, sictock_vreg loaded by sictock_clkgen and sictock_lshift
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
-* POWER-DOWN AND CODE INPUTS
+* POWER-DOWN AND LOOP-GAIN INPUTS
+.include benches/trim.inc
 Vpdin pdin VSS {vdd}
 Xpd pdin VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_2
 Xpdb PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_2
-Vcodelo codelo VSS 0
-Vcodehi codehi VSS {vdd}
-Xcode0 codehi VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__inv_2
-Xcode1 codehi VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__inv_2
-Xcode2 codelo VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__inv_2
+Xtrim VDD VSS LG0 LG1 LG2 LG3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 sictock_trim_pins lgcode={lg} ftcode={ft}
 
 * BIAS
-Xbias VDD VSS PD PDB CODE0 CODE1 CODE2 vbp vbn kick sictock_bias
+Xbias VDD VSS PD PDB LG0 LG1 LG2 LG3 vbp vbn kick sictock_bias
 
 * DEVICE UNDER TEST
 Xdut VDD VSS PD PDB vbp vbn vdig fb sictock_vreg
@@ -23,7 +20,7 @@ Xdut VDD VSS PD PDB vbp vbn vdig fb sictock_vreg
 * LOGIC ON VDIG
 * trip_b is held where the core holds it during the ramp.
 Xclkgen vdig VSS PD VDD rst pulse pulse_b sictock_clkgen
-Crst rst VSS 9f ; reset switch gates in the core
+Crst rst VSS 14f ; reset switch gates in the core, 1.5 times the first cut's width
 Xlshift VDD VSS PD VDD pulse pulse_b osc sictock_lshift
 Xseq osc VSS VSS VDD VDD osc_b sky130_fd_sc_hd__inv_1
 Cosc osc VSS 5f ; sequencer clock wiring

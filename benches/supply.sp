@@ -1,5 +1,6 @@
 Sictock supply current running and in power-down
 .include spice/sictock.spice
+.include benches/trim.inc
 
 * SUPPLIES AND INPUTS
 * The macro has its own supply source, so the bench's drivers and loads stay out of idd.
@@ -7,14 +8,11 @@ Sictock supply current running and in power-down
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vpd pdsrc 0 PWL(0 0 {trel} 0 {trel+20n} {vdd} {tpd} {vdd} {tpd+20n} 0)
-Vcode code_n 0 0
 Xpdinv pdsrc 0 0 vbench vbench pd sky130_fd_sc_hd__inv_2
-Xc2inv code_n 0 0 vbench vbench code2 sky130_fd_sc_hd__inv_2
-Xc1inv vbench 0 0 vbench vbench code1 sky130_fd_sc_hd__inv_2
-Xc0inv vbench 0 0 vbench vbench code0 sky130_fd_sc_hd__inv_2
 
 * MACRO
-Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+Xtrim vbench 0 lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 sictock_trim_pins lgcode={lg} ftcode={ft}
+Xdut vdd 0 pd lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 clk ready sictock
 
 * LOADS
 Xclkload clk 0 0 vbench vbench clk_n sky130_fd_sc_hd__inv_1

@@ -1,19 +1,17 @@
 Sictock wake-up: supply ramp, two releases, READY and settled CLK
 .include spice/sictock.spice
+.include benches/trim.inc
 
 * SUPPLY AND INPUTS
 * The supply ramps with PD high, PD is released, pulsed high mid-cycle, and released again.
 .param tramp=50u trel1=60u tpd=1300u tpdw=40u
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vpd pdsrc 0 PWL(0 0 {trel1} 0 {trel1+20n} {vdd} {tpd} {vdd} {tpd+20n} 0 {tpd+tpdw} 0 {tpd+tpdw+20n} {vdd})
-Vcode code_n 0 0
 Xpdinv pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
-Xc2inv code_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
-Xc1inv vdd 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
-Xc0inv vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 
 * MACRO
-Xdut vdd 0 pd code0 code1 code2 clk ready sictock
+Xtrim vdd 0 lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 sictock_trim_pins lgcode={lg} ftcode={ft}
+Xdut vdd 0 pd lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 clk ready sictock
 
 * LOADS
 Xclkload clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_1

@@ -1,5 +1,5 @@
 * Sictock wake-up timer macro
-.subckt sictock VDD VSS PD CODE0 CODE1 CODE2 CLK READY
+.subckt sictock VDD VSS PD LG0 LG1 LG2 LG3 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 CLK READY
 
 * POWER-DOWN FILTER
 * Every block takes PD from the filter. A pulse shorter than its filter time (0.7 to 1.3 us)
@@ -8,8 +8,8 @@
 Xpdfilt VDD VSS PD pdi pdib sictock_pdfilt
 
 * ANALOG BLOCKS
-Xbias VDD VSS pdi pdib CODE0 CODE1 CODE2 vbp vbn kick sictock_bias
-Xcore VDD VSS pdi pdib vbp rst trip_b kick run sictock_core
+Xbias VDD VSS pdi pdib LG0 LG1 LG2 LG3 vbp vbn kick sictock_bias
+Xcore VDD VSS pdi pdib FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 vbp rst trip_b kick run sictock_core
 * the regulator senses vdig at the macro level, so a bench can break its loop
 Xvreg VDD VSS pdi pdib vbp vbn vdig vdig sictock_vreg
 Xclkgen vdig VSS pdi trip_b rst pulse pulse_b sictock_clkgen

@@ -1,4 +1,4 @@
-.subckt sictock_bias VDD VSS PD PDB CODE0 CODE1 CODE2 vbp vbn kick
+.subckt sictock_bias VDD VSS PD PDB LG0 LG1 LG2 LG3 vbp vbn kick
 
 * PMOS DIODE AND MIRRORS J AND K
 XMPd0a pd0 vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; diode, 2 x 2 of the load unit so vbp is the unit's gate at IB
@@ -15,80 +15,77 @@ XMPk vg vbp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 nf=1 ; K = 1, little weight
 XMN4 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; diode, one N unit, so N is a count of units and vbn is the load unit's gate at IB
 
 * NMOS MIRROR N
-* N is 19 units at the nominal code 100, 12 at 000 and 38 at 111.
-XMN3_0 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_1 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_2 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_3 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_4 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_5 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_6 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_7 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_8 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_9 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_10 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3_11 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 12 always on
-XMN3g0_0 d3 g0 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0
-XMN3g1_0 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1
-XMN3g1_1 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1
-XMN3g1_2 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1
-XMN3g1_3 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1
-XMN3g2_0 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
-XMN3g2_1 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
-XMN3g2_2 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
-XMN3g2_3 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
-XMN3g2_4 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
-XMN3g2_5 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
-XMN3g2_6 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE2
-XMN3g3_0 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g3_1 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g3_2 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g3_3 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE0.CODE2
-XMN3g4_0 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_1 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_2 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_3 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_4 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_5 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_6 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_7 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_8 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
-XMN3g4_9 d3 g4 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by CODE1.CODE2
+* N = 17 + LG units, 25 at the nominal LG = 1000, where the drift is least at tt. LG3..LG0
+* switch groups of 8, 4, 2 and 1 units.
+XMN3_0 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_1 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_2 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_3 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_4 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_5 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_6 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_7 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_8 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_9 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_10 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_11 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_12 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_13 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_14 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_15 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3_16 d3 vbn vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, one of 17 always on
+XMN3g0_0 d3 g0 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG0
+XMN3g1_0 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG1
+XMN3g1_1 d3 g1 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG1
+XMN3g2_0 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG2
+XMN3g2_1 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG2
+XMN3g2_2 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG2
+XMN3g2_3 d3 g2 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG2
+XMN3g3_0 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG3
+XMN3g3_1 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG3
+XMN3g3_2 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG3
+XMN3g3_3 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG3
+XMN3g3_4 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG3
+XMN3g3_5 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG3
+XMN3g3_6 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG3
+XMN3g3_7 d3 g3 vx VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit switched by LG3
 XMNc vbp vg d3 VSS sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ; cascode holds N's drains low for line
 
 * DEGENERATION MN1 AND MN2
-XMN1_0 vx vg m1_1 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
-XMN1_1 m1_1 vg m1_2 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
-XMN1_2 m1_2 vg m1_3 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
-XMN1_3 m1_3 vg m1_4 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
-XMN1_4 m1_4 vg m1_5 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
-XMN1_5 m1_5 vg VSS VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN1 triode, 6 x 20 um sets IB
-XMN2_0 vg vg m2_1 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
-XMN2_1 m2_1 vg m2_2 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
-XMN2_2 m2_2 vg m2_3 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
-XMN2_3 m2_3 vg vx VSS sky130_fd_pr__nfet_01v8 W=0.62 L=20 nf=1 ; MN2 saturated, S2/S1 = 1.50
+* Nine and six segments of one 18 um unit, 1.35 times the first cut's lengths, so S2/S1 stays 1.5
+XMN1_0 vx vg m1_1 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN1_1 m1_1 vg m1_2 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN1_2 m1_2 vg m1_3 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN1_3 m1_3 vg m1_4 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN1_4 m1_4 vg m1_5 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN1_5 m1_5 vg m1_6 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN1_6 m1_6 vg m1_7 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN1_7 m1_7 vg m1_8 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN1_8 m1_8 vg VSS VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN1 triode, 9 x 18 um sets IB at N = 25
+XMN2_0 vg vg m2_1 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
+XMN2_1 m2_1 vg m2_2 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
+XMN2_2 m2_2 vg m2_3 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
+XMN2_3 m2_3 vg m2_4 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
+XMN2_4 m2_4 vg m2_5 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
+XMN2_5 m2_5 vg vx VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
 
-* CODE
-XMPi0 code0_b CODE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-downs
-XMNi0 code0_b CODE0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-downs
-XMPi1 code1_b CODE1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-downs
-XMNi1 code1_b CODE1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-downs
-XMPi2 code2_b CODE2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-downs
-XMNi2 code2_b CODE2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-downs
-XMNsg0_0 vbn CODE0 g0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
-XMNog0_0 g0 code0_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
-XMNsg1_0 vbn CODE1 g1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
-XMNog1_0 g1 code1_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
-XMNsg2_0 vbn CODE2 g2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
-XMNog2_0 g2 code2_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
-XMNsg3_0 vbn CODE0 g3_s1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
-XMNsg3_1 g3_s1 CODE2 g3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
-XMNog3_0 g3 code0_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
-XMNog3_1 g3 code2_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
-XMNsg4_0 vbn CODE1 g4_s1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
-XMNsg4_1 g4_s1 CODE2 g4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
-XMNog4_0 g4 code1_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
-XMNog4_1 g4 code2_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
+* LOOP-GAIN TRIM
+XMPi0 lg0_b LG0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
+XMNi0 lg0_b LG0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
+XMNsg0 vbn LG0 g0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
+XMNog0 g0 lg0_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
+XMPi1 lg1_b LG1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
+XMNi1 lg1_b LG1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
+XMNsg1 vbn LG1 g1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
+XMNog1 g1 lg1_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
+XMPi2 lg2_b LG2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
+XMNi2 lg2_b LG2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
+XMNsg2 vbn LG2 g2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
+XMNog2 g2 lg2_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
+XMPi3 lg3_b LG3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
+XMNi3 lg3_b LG3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
+XMNsg3 vbn LG3 g3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; gate switch, long for leakage from vbn
+XMNog3 g3 lg3_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; holds the group off, long for leakage
 
 * POWER-DOWN CLAMPS
 XMPcl vbp PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; vbp to VDD, long for leakage

@@ -34,9 +34,9 @@ XMP15 strobe pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ; weak, str
 XMN15 strobe pulse VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ; strong, strobe falls after the clamp is off and carries width down at once
 XC4 width strobe sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about three times the rest of width, carries it down near VSS when the latch sets
 XMP11 width pulse vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; clamp, holds width at vdig while the latch is reset
-XMP12A width VSS tw1 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; always on, stack of three recharges width in about 1.25 times the time MN16A/B need to empty C to 0.1 mV
-XMP12B tw1 VSS tw2 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; stack of three, L=10 units track the reset switch better than L=20
-XMP12C tw2 VSS vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ; stack of three, its gates switch no charge
+XMP12A width VSS tw1 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ; always on, stack of three recharges width in about 1.25 times the time MN16A/B need to empty the top FT code to 0.1 mV
+XMP12B tw1 VSS tw2 vdig sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ; stack of three, 1.6 times the first cut's length for the largest FT capacitance
+XMP12C tw2 VSS vdig vdig sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ; stack of three, its gates switch no charge
 
 * WIRE LOADS
 Cw_rst rst VSS 3f ; wire estimate, removed once drawn
