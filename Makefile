@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all deps schematics retyped netlists seq layout model model_drift plots datasheet crossings codes leakage binned run test pytest signoff clean
+.PHONY: all deps schematics retyped netlists seq layout model model_drift plots datasheet crossings leakage binned run test pytest signoff clean
 
 all: netlists seq retyped layout model
 
@@ -89,24 +89,30 @@ crossings: all
 	signoff sim $(ONCE) startup core regulator --corner $(CROSSINGS) --out $(BUILD)/signoff/crossings_blocks
 	signoff sim $(ONCE) wake --corner ss_1v6_hot,ff_1v6_hot --out $(BUILD)/signoff/crossings_wake
 
-# the core period at every loop-gain code, at tt; each code is its own target, so make -j runs
-# them side by side
-CODES := 000 001 010 011 100 101 110 111
+# The trim tables at tt: CLK at 0, 27 and 70 C at every LG code (nominal FT), and CLK at
+# 27 C against FT (nominal LG). Each point is its own target, so make -j runs them side by side.
+LG_CODES := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+FT_TABLE := 0 16 32 48 64 80 96 109 112 127 128 144 160 176 192 208 224 240 255
 
-bit = $(word $(1),$(shell echo $(2) | sed 's/./& /g'))
+.PHONY: trim_table $(LG_CODES:%=trim_lg_%) $(FT_TABLE:%=trim_ft_%)
+trim_table: $(LG_CODES:%=trim_lg_%) $(FT_TABLE:%=trim_ft_%)
+	$(PYTHON) trim/trim_table.py $(BUILD)/trim trim
 
-.PHONY: $(CODES:%=code_%)
-codes: $(CODES:%=code_%)
+$(LG_CODES:%=trim_lg_%): trim_lg_%: all
+	@mkdir -p $(BUILD)/trim
+	signoff sim $(ONCE) drift3 --corner tt --at lg=$* --out $(BUILD)/signoff/trim_lg$* > $(BUILD)/trim/lg_$*.log 2>&1 \
+	  || { cat $(BUILD)/trim/lg_$*.log; exit 1; }
 
-$(CODES:%=code_%): code_%: all
-	signoff sim $(ONCE) codes --corner tt --at code2=$(call bit,1,$*) --at code1=$(call bit,2,$*) \
-	  --at code0=$(call bit,3,$*) --out $(BUILD)/signoff/code$*
+$(FT_TABLE:%=trim_ft_%): trim_ft_%: all
+	@mkdir -p $(BUILD)/trim
+	signoff sim $(ONCE) ft_point --corner tt --at ft=$* --out $(BUILD)/signoff/trim_ft$* > $(BUILD)/trim/ft_$*.log 2>&1 \
+	  || { cat $(BUILD)/trim/ft_$*.log; exit 1; }
 
-# the model's CLK from 0 to 70 C at every code at tt, the basis of a two-temperature trim
+# the model's CLK from 0 to 70 C at every LG code at tt
 model_drift: all
 	signoff sim $(ONCE) model_drift --corner tt --out $(BUILD)/signoff/model_drift
 
-# what the off clamps and CODE switches take from IB while the macro runs, hot and typical
+# what the off clamps and trim switches take from IB while the macro runs, hot and typical
 leakage: all
 	signoff sim $(ONCE) leakage --schematic --corner ff_hot,tt --out $(BUILD)/signoff/leakage
 

@@ -1,5 +1,5 @@
-Sictock core cycle at one loop-gain code
-* The core bench with a longer record, so that the lowest code still gives seven settled periods.
+Sictock core cycle at one trim code
+* The core bench with a longer record, so that the slowest codes still give seven settled periods.
 .include benches/running.inc
 
 .control

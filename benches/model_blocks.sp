@@ -3,26 +3,21 @@ Sictock model bench: bias and core as blocks, IB and VREF at three temperatures
 * by a kit inverter. IB is read through a copy of the charging source (two series pairs of
 * the unit) on vbp, with its drain in the middle of VC's ramp, and the current of one unit,
 * which feeds the pair and the comparator's diode, through a copy with its drain near
-* theirs. The command fills in the code and one operating point for each temperature, which
-* prints "block TEMP IB IBU VREF".
+* theirs. The command fills in the trim codes and one operating point for each temperature,
+* which prints "block TEMP IB IBU VREF".
 
 * SUPPLY AND INPUTS
 Vdd vdd 0 {vdd}
 Vpdin pdin 0 {vdd}
-.param @CODE@
-Vc2 code2_n 0 {vdd*(1-code2)}
-Vc1 code1_n 0 {vdd*(1-code1)}
-Vc0 code0_n 0 {vdd*(1-code0)}
+.include benches/trim.inc
+Xtrim vdd 0 lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 sictock_trim_pins lgcode=@LG@ ftcode=@FT@
 Xpdinv pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
 Xpdbinv pd 0 0 vdd vdd pdb sky130_fd_sc_hd__inv_2
-Xc2inv code2_n 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
-Xc1inv code1_n 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
-Xc0inv code0_n 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
 Xrstinv vdd 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 
 * BLOCKS
-Xbias vdd 0 pd pdb code0 code1 code2 vbp vbn kick sictock_bias
-Xcore vdd 0 pd pdb vbp rst trip_b kick run sictock_core
+Xbias vdd 0 pd pdb lg0 lg1 lg2 lg3 vbp vbn kick sictock_bias
+Xcore vdd 0 pd pdb ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 vbp rst trip_b kick run sictock_core
 Xvreg vdd 0 pd pdb vbp vbn vdig vdig sictock_vreg
 .nodeset v(vbp)={vdd-0.92} v(vbn)=0.45
 

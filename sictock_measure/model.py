@@ -26,10 +26,11 @@ CELLS = ["sictock_bias", "sictock_core", "sictock_vreg", "sictock_clkgen", "sict
 BOLTZMANN_EV = 8.617333262e-5
 CELSIUS = 273.15
 SPAN_C = 10
-NOMINAL_CODE = (1, 0, 0)
 # MN11 carries 2 IB in one unit and MN12 IB in 24, so VREF is Ut ln 48 in weak inversion.
 PAIR_RATIO = 48
-CODES = [(code >> 2 & 1, code >> 1 & 1, code & 1) for code in range(8)]
+LG_CODES = range(16)
+TRIM = Path("benches/trim.inc")
+TRIM_LINE = re.compile(r"^\.param\s+lg\s*=\s*(\d+)\s+ft\s*=\s*(\d+)\s*$", re.I)
 FIT_TEMPERATURES = [0, 35, 70]
 DRIFT_TEMPERATURES = [0, 10, 20, 27, 40, 50, 60, 70]
 SETTLING_PERIODS = 2
@@ -46,6 +47,9 @@ RAMP_POINTS = 5
 LOGIC_LEVELS = {"PD": 0.0, "PDB": "vdd", "hold": 0.0, "kick": 0.0, "kick_b": "vdd",
                 "run": "vdd", "trip_b": "vdd", "rst": 0.0, "rs": 0.0, "VDD": "vdd"}
 RUNNING_NETS = ["vbp", "cs", "vg13", "g", "vref"]
+# The FT units' bottom plates and their switches' middle nodes float while a switch is open,
+# so VC's capacitance is read with the switches in the deck and these nets left free.
+FLOATING = re.compile(r"^(b[fd][0-6]|bc|[fd][0-6]_m|c_m)$")
 BLOCK_LINE = re.compile(r"^block\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 CAP_LINE = re.compile(r"^cap\s+(\S+)\s+(\S+)\s*$")
 
@@ -108,6 +112,34 @@ def number(word, what):
     return value
 
 
+# TRIM CODES
+def nominal_codes(root, environ=os.environ):
+    """(LG, FT) of the run: the benches' defaults, or the bench's lg and ft parameters."""
+    path = root / TRIM
+    try:
+        text = path.read_text()
+    except OSError:
+        raise MeasureError(f"cannot read {path}")
+    found = [TRIM_LINE.match(line.strip()) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise MeasureError(f"{path} has {len(found)} lines '.param lg=N ft=N', one expected")
+    lg, ft = (int(word) for word in found[0].groups())
+    lg = int(number(environ.get("SIGNOFF_LG", lg), "SIGNOFF_LG"))
+    ft = int(number(environ.get("SIGNOFF_FT", ft), "SIGNOFF_FT"))
+    if not (0 <= lg <= 15 and 0 <= ft <= 255):
+        raise MeasureError(f"LG {lg} or FT {ft} is outside its range")
+    return lg, ft
+
+
+def trim_levels(ft, vdd):
+    """Levels of the FT pins and of the coarse-bit AND gates at code ft."""
+    bits = [ft >> bit & 1 for bit in range(8)]
+    levels = {f"FT{bit}": vdd * bits[bit] for bit in range(8)}
+    levels.update({f"dn{bit}": vdd * (bits[bit] & bits[7]) for bit in range(7)})
+    return levels
+
+
 # BLOCKS
 def block_points(log, temperatures):
     """[(temperature, IB, unit IB, VREF)] from the block run's lines, one for each temperature."""
@@ -157,9 +189,15 @@ def nodes_of(line):
 
 
 def net_lines(lines, net):
+    """Every line that touches the net, and every line that touches a floating net they reach."""
     chosen = [line for line in lines if net in nodes_of(line)]
     if not chosen:
         raise MeasureError(f"no device or capacitor of the core touches {net}")
+    reached = {node for line in chosen for node in nodes_of(line) if FLOATING.match(node)}
+    while reached:
+        more = [line for line in lines if line not in chosen and reached & set(nodes_of(line))]
+        chosen += more
+        reached = {node for line in more for node in nodes_of(line) if FLOATING.match(node)} - reached
     return chosen
 
 
@@ -180,6 +218,8 @@ def cap_fills(lines, net, levels, points, driven=()):
             nodes.append("net")
         elif port == "VSS":
             nodes.append("0")
+        elif FLOATING.match(port):
+            nodes.append(f"f_{port}")
         elif port in levels:
             nodes.append(f"n_{port}")
             drive = " ac 1" if port in driven else ""
@@ -317,6 +357,7 @@ class Corner:
         except KeyError as missing:
             raise MeasureError(f"{missing.args[0]} is not set")
         self.root = Path.cwd()
+        self.lg, self.ft = nominal_codes(self.root)
         self.text = self.netlist.read_text()
         for cell in CELLS:
             subcircuit(self.text, cell)
@@ -329,12 +370,12 @@ class Corner:
                           fills or {}, self.root)
         return simulate(self.folder, name, text)
 
-    def blocks(self, name, temperatures, code=NOMINAL_CODE):
+    def blocks(self, name, temperatures, lg=None):
         control = []
         for temperature in temperatures:
             control += [f"option temp={temperature:g}", "op", "let ib = i(vib)", "let unit = i(vibu)",
                         "let vref = v(xcore.vref)", f'echo "block {temperature:g} $&ib $&unit $&vref"']
-        fills = {"CODE": "code2={} code1={} code0={}".format(*code), "POINTS": "\n".join(control)}
+        fills = {"LG": str(self.lg if lg is None else lg), "FT": str(self.ft), "POINTS": "\n".join(control)}
         log = self.run(name, BENCHES / "model_blocks.sp", fills)
         return block_points(log, temperatures)
 
@@ -383,7 +424,7 @@ def parameters(corner):
     edges = settled_edges(time, wave)
     transistor = clk_khz(edges)
     levels = {**{net: (corner.vdd if level == "vdd" else level) for net, level in LOGIC_LEVELS.items()},
-              **running_levels(time, wave, edges)}
+              **trim_levels(corner.ft, corner.vdd), **running_levels(time, wave, edges)}
 
     # Every capacitance is averaged over VC's ramp, vcomp following VC, so that each stands
     # for the charge it takes in a cycle.
@@ -451,42 +492,38 @@ def run():
     return figures(values, model, transistor), []
 
 
-# DRIFT AGAINST TEMPERATURE AT EVERY CODE
-def code_label(code):
-    return "".join(str(bit) for bit in code)
-
-
+# DRIFT AGAINST TEMPERATURE AT EVERY LG CODE
 def drift_figures(table, nominal):
     """Per code, the end-point drift from 0 to 70 C over the frequency at nominal, in ppm/C."""
     figures = []
     for code, row in table.items():
         low, high = row[DRIFT_TEMPERATURES[0]], row[DRIFT_TEMPERATURES[-1]]
         span = DRIFT_TEMPERATURES[-1] - DRIFT_TEMPERATURES[0]
-        figures.append((f"drift_{code_label(code)}_ppm_c", (high - low) / (row[nominal] * span) * 1e6))
+        figures.append((f"drift_lg{code}_ppm_c", (high - low) / (row[nominal] * span) * 1e6))
     return figures
 
 
 def drift_table(table):
-    lines = ["code" + "".join(f"{t:>7g} C" for t in DRIFT_TEMPERATURES)]
+    lines = ["LG  " + "".join(f"{t:>7g} C" for t in DRIFT_TEMPERATURES)]
     for code, row in table.items():
-        lines.append(code_label(code) + " " + "".join(f"{row[t]:9.4f}" for t in DRIFT_TEMPERATURES))
+        lines.append(f"{code:<4d}" + "".join(f"{row[t]:9.4f}" for t in DRIFT_TEMPERATURES))
     return lines
 
 
 def drift():
-    """The model's CLK from 0 to 70 C at every code, IB and VREF fitted for each code."""
+    """The model's CLK from 0 to 70 C at every LG code, IB and VREF fitted for each code."""
     corner = Corner()
     values, _ = parameters(corner)
     table = {}
-    for code in CODES:
-        points = corner.blocks(f"blocks_{code_label(code)}", FIT_TEMPERATURES, code)
+    for code in LG_CODES:
+        points = corner.blocks(f"blocks_lg{code}", FIT_TEMPERATURES, code)
         temperatures = [point[0] for point in points]
         ib, ib_exp = power_fit(temperatures, [point[1] for point in points], corner.temperature)
         unit, _ = power_fit(temperatures, [point[2] for point in points], corner.temperature)
         vref, vref_exp = power_fit(temperatures, [point[3] for point in points], corner.temperature)
         coded = {**values, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref, "vref_exp": vref_exp,
                  "n": slope_factor(vref, corner.temperature)}
-        table[code] = {temperature: corner.model(f"osc_{code_label(code)}_{temperature:g}", coded, temperature)
+        table[code] = {temperature: corner.model(f"osc_lg{code}_{temperature:g}", coded, temperature)
                        for temperature in DRIFT_TEMPERATURES}
     nominal = min(DRIFT_TEMPERATURES, key=lambda t: abs(t - corner.temperature))
     return drift_figures(table, nominal), ["model CLK in kHz", *drift_table(table)]

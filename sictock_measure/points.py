@@ -11,6 +11,7 @@ SETTLING_PERIODS = 2
 MEASURED_PERIODS = 4
 SPAN_C = 70 - 0
 STEP_V = 0.2
+LG_ENDS = (0, 15)
 
 
 def osc_frequency(path):
@@ -66,6 +67,24 @@ def drift(folder):
     return figures, []
 
 
+def slope_ppm(points):
+    """End-point slope from 0 to 70 C over the 27 C frequency, signed."""
+    room = find(points, 27, "C")
+    return 1e6 * (find(points, 70, "C") - find(points, 0, "C")) / (room * SPAN_C)
+
+
+def lg_ends(folder):
+    figures = []
+    for code in LG_ENDS:
+        points = keyed_points(folder, f"lg{code}")
+        frequencies = list(points.values())
+        room = find(points, 27, "C")
+        figures += [(f"lg{code}_drift_ppm", 1e6 * (max(frequencies) - min(frequencies)) / (room * SPAN_C)),
+                    (f"lg{code}_slope_ppm", slope_ppm(points)),
+                    (f"lg{code}_f_27_khz", room / 1e3)]
+    return figures, []
+
+
 def line(folder):
     points = keyed_points(folder, "line")
     low, mid, high = (find(points, key, "V") for key in (1.6, 1.8, 2.0))
@@ -79,7 +98,11 @@ def mismatch(folder):
     return [("clk_khz", osc_frequency(folder / "mismatch.dat") / 2 / 1e3)], []
 
 
-BENCHES = {"drift": drift, "line": line, "mismatch": mismatch}
+def point(folder):
+    return [("clk_khz", osc_frequency(folder / "point.dat") / 2 / 1e3)], []
+
+
+BENCHES = {"drift": drift, "line": line, "mismatch": mismatch, "lg_ends": lg_ends, "point": point}
 
 
 def measure(name):
@@ -90,7 +113,7 @@ def measure(name):
 
 def cli(argv):
     if len(argv) != 2:
-        print("usage: python3 -m sictock_measure.points drift|line|mismatch", file=sys.stderr)
+        print("usage: python3 -m sictock_measure.points drift|line|mismatch|lg_ends|point", file=sys.stderr)
         return 2
     return main(lambda: measure(argv[1]), "sictock_measure.points")
 

@@ -21,9 +21,11 @@ from sictock_measure.model import (
     figures,
     net_lines,
     nodes_of,
+    nominal_codes,
     power_fit,
     settled_edges,
     slope_factor,
+    trim_levels,
     write_deck,
 )
 from sictock_measure.wave import MeasureError
@@ -205,6 +207,45 @@ def test_cap_deck_without_a_level_fails():
         cap_fills(net_lines(LINES, "vc"), "vc", {"vcomp": 0.07}, [{"net": 0.06}])
 
 
+# An open FT group: its unit's plate bf0 and the stack's middle node float, the gate is FT0.
+FT_LINES = [
+    "X45 vc VSS sky130_fd_pr__cap_mim_m3_1 l=14.2 w=14.2",
+    "X46 vc bf0 sky130_fd_pr__cap_mim_m3_1 l=2.12 w=2.12",
+    "X47 bf0 FT0 f0_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2",
+    "X48 f0_m FT0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2",
+    "X49 trip_b vcomp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5",
+]
+
+
+def test_net_lines_follow_floating_ft_nets():
+    assert net_lines(FT_LINES, "vc") == FT_LINES[:4]
+
+
+def test_cap_deck_leaves_floating_nets_free():
+    fills = cap_fills(net_lines(FT_LINES, "vc"), "vc", {"FT0": 0.0}, [{"net": 0.05}])
+    assert fills["NODES"] == "n_FT0 0 f_bf0 f_f0_m net"
+    assert "f_bf0" not in fills["SOURCES"] and "V_FT0 n_FT0 0 dc 0" in fills["SOURCES"]
+
+
+def test_trim_levels_gate_the_second_fine_set_with_ft7():
+    levels = trim_levels(0b10000101, 1.8)
+    assert [levels[f"FT{bit}"] for bit in range(8)] == [1.8, 0, 1.8, 0, 0, 0, 0, 1.8]
+    assert [levels[f"dn{bit}"] for bit in range(7)] == [1.8, 0, 1.8, 0, 0, 0, 0]
+    assert trim_levels(0b00000101, 1.8)["dn0"] == 0
+
+
+def test_nominal_codes_from_the_pin_drivers(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "trim.inc").write_text("* pins\n.param lg=8 ft=109\n")
+    assert nominal_codes(tmp_path, {}) == (8, 109)
+    assert nominal_codes(tmp_path, {"SIGNOFF_LG": "3", "SIGNOFF_FT": "0.0"}) == (3, 0)
+    with pytest.raises(MeasureError, match="outside its range"):
+        nominal_codes(tmp_path, {"SIGNOFF_FT": "256"})
+    (tmp_path / "benches" / "trim.inc").write_text("* pins\n.param lg=8\n")
+    with pytest.raises(MeasureError, match="one expected"):
+        nominal_codes(tmp_path, {})
+
+
 def test_cap_values_count_and_sign():
     log = (CASES / "model_caps.log").read_text()
     assert cap_values(log, 3) == [2.27104e-12, 2.27381e-12, 2.27612e-12]
@@ -263,11 +304,11 @@ def test_error_is_against_the_transistors():
 
 
 def test_drift_is_end_points_over_the_nominal_frequency():
-    table = {(1, 0, 0): {t: 8.0 * (1 + 100e-6 * (t - 27)) for t in DRIFT_TEMPERATURES},
-             (0, 0, 0): {t: 4.0 for t in DRIFT_TEMPERATURES}}
+    table = {8: {t: 8.0 * (1 + 100e-6 * (t - 27)) for t in DRIFT_TEMPERATURES},
+             0: {t: 4.0 for t in DRIFT_TEMPERATURES}}
     printed = dict(drift_figures(table, 27))
-    assert printed["drift_100_ppm_c"] == pytest.approx(100)
-    assert printed["drift_000_ppm_c"] == 0
+    assert printed["drift_lg8_ppm_c"] == pytest.approx(100)
+    assert printed["drift_lg0_ppm_c"] == 0
     lines = drift_table(table)
-    assert lines[0].split()[:3] == ["code", "0", "C"]
-    assert lines[1].split()[:3] == ["100", "7.9784", "7.9864"]
+    assert lines[0].split()[:3] == ["LG", "0", "C"]
+    assert lines[1].split()[:3] == ["8", "7.9784", "7.9864"]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sictock_measure.points import drift, line, mismatch
+from sictock_measure.points import drift, lg_ends, line, mismatch
 from sictock_measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,3 +100,20 @@ def test_missing_osc_column(tmp_path):
         (tmp_path / f"line_{key}.dat").write_text(text)
     with pytest.raises(MeasureError, match="osc"):
         line(tmp_path)
+
+
+# LG SPAN
+def test_lg_ends_slopes_have_their_signs():
+    values = dict(lg_ends(CASES / "lg_ends_ok")[0])
+    assert values["lg0_slope_ppm"] == pytest.approx(1e6 * (4900 - 4790) / (4870 * 70), rel=1e-6)
+    assert values["lg15_slope_ppm"] == pytest.approx(1e6 * (8240 - 8380) / (8360 * 70), rel=1e-6)
+    assert values["lg0_drift_ppm"] == pytest.approx(drift_ppm(4900, 4790, 4870), rel=1e-6)
+    assert values["lg15_drift_ppm"] == pytest.approx(drift_ppm(8380, 8240, 8360), rel=1e-6)
+    assert values["lg15_f_27_khz"] == pytest.approx(8.36, rel=1e-6)
+
+
+def test_lg_ends_need_both_codes(tmp_path):
+    for path in (CASES / "lg_ends_ok").glob("lg0_*.dat"):
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    with pytest.raises(MeasureError, match="no lg15_KEY.dat"):
+        lg_ends(tmp_path)
