@@ -7,11 +7,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xdut.osc)
+* reset takes the temperature back to the corner's, so it comes before each option temp
 foreach code 0 15
   alterparam lg=$code
+  reset
   foreach temperature 0 27 70
     option temp=$temperature
-    reset
     tran 1u 800u
     let osc = v(xdut.osc)
     wrdata lg{$code}_{$temperature}.dat vdd osc

@@ -285,6 +285,21 @@ def channel_fit(swing, values, saturated):
     return cx, cch, points[1], (points[2] - points[0]) / (2 * math.log(3))
 
 
+def channel_at_top(swing, caps, saturated):
+    """cx and cch over the whole ramp, and vch and vchw where VC has reached VREF.
+
+    vcomp carries MN14's channel through the whole ramp, so cx and cch are its mean. Its
+    drain-source voltage sweeps only at the top of the ramp, where the comparator turns, and
+    the channel, thinner with its source near VREF, leaves at a smaller voltage there than
+    lower down (about 54 mV at VC = VREF against 108 mV at VC = 0 at ff_hot). A fall fitted
+    to the whole ramp holds vcomp's capacitance too long as it turns, and left the model 4.3%
+    slow at ff_hot.
+    """
+    cx, cch, _, _ = channel_fit(swing, np.mean(caps, axis=0), saturated)
+    _, _, vch, vchw = channel_fit(swing, caps[-1], saturated)
+    return cx, cch, vch, vchw
+
+
 # PERIODS AND THE CORE'S CYCLE
 def settled_edges(time, wave, name="osc"):
     """The rising edges of the last measured periods, after at least two settling ones."""
@@ -460,7 +475,7 @@ def parameters(corner):
     points = [{"net": v + x, "vc": v} for v in ramp for x in swing]
     caps = corner.capacitance("vcomp", base, points, tag="_sweep")
     caps = np.reshape(caps, (len(ramp), len(swing)))
-    cx, cch, vch, vchw = channel_fit(swing, np.mean(caps, axis=0), SATURATED_V)
+    cx, cch, vch, vchw = channel_at_top(swing, caps, SATURATED_V)
 
     values = {"tnom": temperature, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref,
               "vref_exp": vref_exp, "c": capacitance, "cx": cx, "cch": cch, "vch": vch, "vchw": vchw,
@@ -471,11 +486,11 @@ def parameters(corner):
 
 FIGURES = [("ib", "ib_na", 1e9), ("ib_exp", "ib_exp", 1), ("ibu", "ibu_na", 1e9),
            ("vref", "vref_mv", 1e3), ("vref_exp", "vref_exp", 1), ("n", "n", 1),
-           ("c", "c_pf", 1e12), ("cx", "cx_ff", 1e15), ("cch", "cch_ff", 1e15), ("vch", "vch_mv", 1e3),
-           ("vchw", "vchw_mv", 1e3), ("cgg", "cgg_pf", 1e12), ("cggs", "cggs_pf", 1e12),
-           ("cref", "cref_pf", 1e12), ("cpair", "cpair_pf", 1e12), ("cgr", "cgr_ff", 1e15),
-           ("crp", "crp_ff", 1e15), ("vtrip", "vtrip_mv", 1e3), ("gr", "gr_us", 1e6),
-           ("twidth", "twidth_us", 1e6)]
+           ("c", "c_pf", 1e12), ("cx", "cx_ff", 1e15), ("cch", "cch_ff", 1e15),
+           ("vch", "vch_mv", 1e3), ("vchw", "vchw_mv", 1e3), ("cgg", "cgg_pf", 1e12),
+           ("cggs", "cggs_pf", 1e12), ("cref", "cref_pf", 1e12), ("cpair", "cpair_pf", 1e12),
+           ("cgr", "cgr_ff", 1e15), ("crp", "crp_ff", 1e15), ("vtrip", "vtrip_mv", 1e3),
+           ("gr", "gr_us", 1e6), ("twidth", "twidth_us", 1e6)]
 
 
 def figures(values, model, transistor):

@@ -78,6 +78,8 @@ def lg_ends(folder):
     for code in LG_ENDS:
         points = keyed_points(folder, f"lg{code}")
         frequencies = list(points.values())
+        if max(frequencies) - min(frequencies) <= 1e-9 * max(frequencies):
+            raise MeasureError(f"LG {code}: the same frequency at every temperature, so the temperature never moved")
         room = find(points, 27, "C")
         figures += [(f"lg{code}_drift_ppm", 1e6 * (max(frequencies) - min(frequencies)) / (room * SPAN_C)),
                     (f"lg{code}_slope_ppm", slope_ppm(points)),

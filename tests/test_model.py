@@ -12,7 +12,7 @@ from sictock_measure.model import (
     block_points,
     cap_fills,
     cap_values,
-    channel_fit,
+    channel_at_top, channel_fit,
     clk_khz,
     core_cycle,
     drift_figures,
@@ -267,6 +267,18 @@ def test_channel_fit_recovers_a_logistic_step():
     assert cx == pytest.approx(17e-15, rel=0.01)
     assert cch == pytest.approx(290e-15, rel=0.01)
     assert vch == pytest.approx(0.08, abs=3e-3)
+    assert vchw == pytest.approx(0.012, rel=0.25)
+
+
+def test_channel_fall_is_taken_at_the_top_of_the_ramp():
+    swing = np.array([0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2,
+                      0.3, 0.4, 0.5])
+    rows = [17e-15 + cch / (1 + np.exp((swing - middle) / 0.012))
+            for cch, middle in ((330e-15, 0.1), (300e-15, 0.08), (270e-15, 0.055))]
+    cx, cch, vch, vchw = channel_at_top(swing, np.array(rows), 0.3)
+    assert cx == pytest.approx(17e-15, rel=0.01)
+    assert cch == pytest.approx(300e-15, rel=0.02)
+    assert vch == pytest.approx(0.055, abs=3e-3)
     assert vchw == pytest.approx(0.012, rel=0.25)
 
 

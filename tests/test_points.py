@@ -117,3 +117,14 @@ def test_lg_ends_need_both_codes(tmp_path):
         (tmp_path / path.name).write_bytes(path.read_bytes())
     with pytest.raises(MeasureError, match="no lg15_KEY.dat"):
         lg_ends(tmp_path)
+
+
+def test_lg_ends_refuse_one_temperature(tmp_path):
+    for path in (CASES / "lg_ends_ok").glob("lg*.dat"):
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    for code in (0, 15):
+        room = (tmp_path / f"lg{code}_27.dat").read_bytes()
+        for temperature in (0, 70):
+            (tmp_path / f"lg{code}_{temperature}.dat").write_bytes(room)
+    with pytest.raises(MeasureError, match="temperature never moved"):
+        lg_ends(tmp_path)

@@ -25,7 +25,7 @@ The datasheet is doc/datasheet.rst.
 ```
  VDD ──┬───────────────┬────────────────┬───────────────┬──────────────┐
        │               │                │               │              │
- CODE ─▶ sictock_bias  ├─ vbp, kick ───▶│ sictock_core  │              │
+   LG ─▶ sictock_bias  ├─ vbp, kick ───▶│ sictock_core  ◀─ FT         │
  PD ─▶ sictock_pdfilt ─▶ pdi, pdib to every block      │              │
        │               └─ vbp, vbn ─┐   │ comparator,   │              │
        │                            ▼   │ first gate,   │              │
@@ -50,7 +50,8 @@ The datasheet is doc/datasheet.rst.
 |---|---|---|
 | VDD, VSS | supply | 1.6 to 2.0 V |
 | PD | input | high stops every block, through a filter (see Power-down and supply events) |
-| CODE2..CODE0 | input | loop-gain code, static, nominal 100 |
+| LG3..LG0 | input | loop-gain trim, static, changed only in power-down, nominal 1000 (8) |
+| FT7..FT0 | input | frequency trim of the timing capacitor, static, changed only in power-down, nominal in trim.inc |
 | CLK | output | 8 kHz, 50% duty, low until READY |
 | READY | output | rises on the eighth osc edge after a release or a supply ramp with PD low |
 
@@ -187,11 +188,11 @@ Runs kept outside CI, with their results in doc/design_notes.rst:
 | Target | What it runs |
 |---|---|
 | make crossings | each block's shortest bench at the crossings of the ranges, and the wake bench at ss and ff, 1.6 V, 70 C |
-| make codes | the core bench at every code, tt (make -j4 runs them side by side) |
-| make model_drift | the model's CLK from 0 to 70 C at every code, tt |
+| make trim_table | the characterisation table of the trim (trim/lg_table.csv and trim/ft_table.csv): CLK at 0, 27 and 70 C at every LG code and CLK against FT at the nominal LG, on the macro at tt (make -j8 runs the points side by side) |
+| make model_drift | the model's CLK from 0 to 70 C at every LG code, tt |
 | make flow | the sequencer's stock OpenROAD flow alone (the flow bench runs the same script) |
 | make datasheet | the datasheet's plots and table from the output of the last `make signoff` (installs matplotlib) |
-| make leakage | the current of every off clamp and CODE switch against IB, tt and ff_hot |
+| make leakage | the current of every off clamp and trim switch against IB, tt and ff_hot |
 | make binned | the power-on case with the kit's binned ngspice library |
 | make plots | the pictures of the drawn cells (needs KLayout's Python module, PYTHON_EXE) |
 
