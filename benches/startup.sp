@@ -1,4 +1,4 @@
-Sictock bias start-up: supply ramps of 10 us and 1 ms and two power-down releases
+Sictock bias start-up: supply ramps of 10 us and 1 ms and two power-down releases at three LG codes
 * The start-up command (sictock_measure.startup) puts the probes of cell C's start-up devices
 * in place of @RUN@, @DETECT@, @NOR@ and @KICK@, found by their nets in the netlist simulated.
 
@@ -15,29 +15,27 @@ Vch sc vddh 0
 Vdrain dl 0 0.9
 
 * INPUTS
-* PD and CODE reach each cell through kit inverters, and PDB from a second inverter on PD.
+* PD and LG reach each cell through kit inverters, and PDB from a second inverter on PD.
 Vrel rel 0 PWL(0 0 100u 0 100.02u {vdd} 1100u {vdd} 1100.02u 0 1400u 0 1400.02u {vdd})
-Vlo lo 0 0
 Xpda sa 0 0 sa sa pda sky130_fd_sc_hd__inv_2
 Xpdb sb 0 0 sb sb pdb sky130_fd_sc_hd__inv_2
 Xpdc rel 0 0 sc sc pdc sky130_fd_sc_hd__inv_2
 Xpdba pda 0 0 sa sa pdba sky130_fd_sc_hd__inv_2
 Xpdbb pdb 0 0 sb sb pdbb sky130_fd_sc_hd__inv_2
 Xpdbc pdc 0 0 sc sc pdbc sky130_fd_sc_hd__inv_2
-Xhia lo 0 0 sa sa hia sky130_fd_sc_hd__inv_2
-Xloa sa 0 0 sa sa loa sky130_fd_sc_hd__inv_2
-Xhib lo 0 0 sb sb hib sky130_fd_sc_hd__inv_2
-Xlob sb 0 0 sb sb lob sky130_fd_sc_hd__inv_2
-Xhic lo 0 0 sc sc hic sky130_fd_sc_hd__inv_2
-Xloc sc 0 0 sc sc loc sky130_fd_sc_hd__inv_2
+Xta sa 0 lga0 lga1 lga2 lga3 fta0 fta1 fta2 fta3 fta4 fta5 fta6 fta7 sictock_trim_pins lgcode={lg} ftcode={ft}
+Xtb sb 0 lgb0 lgb1 lgb2 lgb3 ftb0 ftb1 ftb2 ftb3 ftb4 ftb5 ftb6 ftb7 sictock_trim_pins lgcode={lg} ftcode={ft}
+Xtc sc 0 lgc0 lgc1 lgc2 lgc3 ftc0 ftc1 ftc2 ftc3 ftc4 ftc5 ftc6 ftc7 sictock_trim_pins lgcode={lg} ftcode={ft}
+Xtl sc 0 lgl0 lgl1 lgl2 lgl3 ftl0 ftl1 ftl2 ftl3 ftl4 ftl5 ftl6 ftl7 sictock_trim_pins lgcode=0 ftcode={ft}
+Xth sc 0 lgh0 lgh1 lgh2 lgh3 fth0 fth1 fth2 fth3 fth4 fth5 fth6 fth7 sictock_trim_pins lgcode=15 ftcode={ft}
 
 * CELLS
-* A, B and C run the nominal code 100, L the lowest (000) and H the highest (111).
-Xa vdda 0 pda pdba loa loa hia vbpa vbna kicka sictock_bias
-Xb vddb 0 pdb pdbb lob lob hib vbpb vbnb kickb sictock_bias
-Xc vddc 0 pdc pdbc loc loc hic vbpc vbnc kickc sictock_bias
-Xl vddl 0 pdc pdbc loc loc loc vbpl vbnl kickl sictock_bias
-Xh vddh 0 pdc pdbc hic hic hic vbph vbnh kickh sictock_bias
+* A, B and C run the bench's LG (nominal 8), L the lowest (0) and H the highest (15).
+Xa vdda 0 pda pdba lga0 lga1 lga2 lga3 vbpa vbna kicka sictock_bias
+Xb vddb 0 pdb pdbb lgb0 lgb1 lgb2 lgb3 vbpb vbnb kickb sictock_bias
+Xc vddc 0 pdc pdbc lgc0 lgc1 lgc2 lgc3 vbpc vbnc kickc sictock_bias
+Xl vddl 0 pdc pdbc lgl0 lgl1 lgl2 lgl3 vbpl vbnl kickl sictock_bias
+Xh vddh 0 pdc pdbc lgh0 lgh1 lgh2 lgh3 vbph vbnh kickh sictock_bias
 
 * LOADS
 * Seven PMOS and four NMOS units on each cell, as the core and regulator load it.
@@ -163,41 +161,62 @@ echo "static_na = $&static_na"
 let ea = abs(i(Vipa)/iba - 1)
 let eb = abs(i(Vipb)/ibb - 1)
 let ec = abs(i(Vipc)/ibc - 1)
+let el = abs(i(Vipl)/ibl - 1)
+let eh = abs(i(Viph)/ibh - 1)
 meas tran ta when ea=0.02 cross=LAST
 meas tran tb when eb=0.02 cross=LAST
 meas tran tc1 when ec=0.02 cross=LAST from=100u to=1099u
 meas tran tc2 when ec=0.02 cross=LAST from=1400u to=3000u
+meas tran tl1 when el=0.02 cross=LAST from=100u to=1099u
+meas tran tl2 when el=0.02 cross=LAST from=1400u to=3000u
+meas tran th1 when eh=0.02 cross=LAST from=100u to=1099u
+meas tran th2 when eh=0.02 cross=LAST from=1400u to=3000u
 meas tran ea_end find ea at=3000u
 meas tran eb_end find eb at=3000u
 meas tran ec1_end find ec at=1099u
 meas tran ec2_end find ec at=3000u
+meas tran el1_end find el at=1099u
+meas tran el2_end find el at=3000u
+meas tran eh1_end find eh at=1099u
+meas tran eh2_end find eh at=3000u
 
 let ok = ea_end lt 0.02 and eb_end lt 0.02 and ec1_end lt 0.02 and ec2_end lt 0.02
+let ok = ok and el1_end lt 0.02 and el2_end lt 0.02 and eh1_end lt 0.02 and eh2_end lt 0.02
 if ok
   let start_a = (ta - 20u) * 1e6
   let start_b = (tb - 1010u) * 1e6
   let start_c1 = (tc1 - 100u) * 1e6
   let start_c2 = (tc2 - 1400u) * 1e6
-  let start_us = max(max(start_a, start_b), max(start_c1, start_c2))
+  let start_l1 = (tl1 - 100u) * 1e6
+  let start_l2 = (tl2 - 1400u) * 1e6
+  let start_h1 = (th1 - 100u) * 1e6
+  let start_h2 = (th2 - 1400u) * 1e6
+  let start_nominal = max(max(start_a, start_b), max(start_c1, start_c2))
+  let start_us = max(start_nominal, max(max(start_l1, start_l2), max(start_h1, start_h2)))
   echo "start_ramp10_us = $&start_a"
   echo "start_ramp1m_us = $&start_b"
   echo "start_release1_us = $&start_c1"
   echo "start_release2_us = $&start_c2"
+  echo "start_lg0_release1_us = $&start_l1"
+  echo "start_lg0_release2_us = $&start_l2"
+  echo "start_lg15_release1_us = $&start_h1"
+  echo "start_lg15_release2_us = $&start_h2"
   echo "start_us = $&start_us"
 else
   echo "a start did not settle within 2%: ea_end=$&ea_end eb_end=$&eb_end ec1_end=$&ec1_end ec2_end=$&ec2_end"
+  echo "at LG 0 and 15: el1_end=$&el1_end el2_end=$&el2_end eh1_end=$&eh1_end eh2_end=$&eh2_end"
 end
 let ib_na = ibc * 1e9
 let ibn_na = ibnc * 1e9
-let ib_code000_na = ibl * 1e9
-let ib_code111_na = ibh * 1e9
+let ib_lg0_na = ibl * 1e9
+let ib_lg15_na = ibh * 1e9
 let tail_pct = (ibc_late / ibc - 1) * 100
 let idd_ib = iddc / ibc
 let ipd_na = ipdc * 1e9
 echo "ib_na = $&ib_na"
 echo "ibn_na = $&ibn_na"
-echo "ib_code000_na = $&ib_code000_na"
-echo "ib_code111_na = $&ib_code111_na"
+echo "ib_lg0_na = $&ib_lg0_na"
+echo "ib_lg15_na = $&ib_lg15_na"
 echo "tail_pct = $&tail_pct"
 echo "idd_ib = $&idd_ib"
 echo "ipd_na = $&ipd_na"

@@ -13,6 +13,7 @@ from pathlib import Path
 from .wave import MeasureError
 
 DECK = Path("benches/startup.sp")
+TRIM = Path("benches/trim.inc")
 INSTANCE = "xc"
 CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -109,9 +110,9 @@ def run():
     text = netlist.read_text()
     devices = find_devices(subcircuit(text, "sictock_bias"))
 
-    # Sign-off hands a command only its own cell, so the bench's PD and CODE drivers come from
+    # Sign-off hands a command only its own cell, so the bench's PD and LG drivers come from
     # the kit's cell SPICE.
-    extra = []
+    extra = [TRIM.resolve()]
     if ".subckt sky130_fd_sc_hd__inv_2 " not in text:
         extra.append(Path(os.environ["PDK_ROOT"]) / CELL_SPICE)
     deck = folder / "startup.sp"

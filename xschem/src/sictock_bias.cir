@@ -69,6 +69,13 @@ XMN2_3 m2_3 vg m2_4 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated
 XMN2_4 m2_4 vg m2_5 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
 XMN2_5 m2_5 vg vx VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
 
+* START-UP DAMPING
+* The kick leaves the loop far above its working point, and the tail from above took 513 us
+* at LG 0 and ss_cold. About 3 pF on vx takes out most of that overshoot, and more than 4 pF
+* makes the loop undershoot instead.
+XCx0 vx VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=25 ; 1.5 pF, top plate on vx, damps the start-up overshoot
+XCx1 vx VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=25 ; 1.5 pF, top plate on vx, damps the start-up overshoot
+
 * LOOP-GAIN TRIM
 XMPi0 lg0_b LG0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
 XMNi0 lg0_b LG0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
