@@ -4,58 +4,70 @@ load sictock_bias -force
 
 # DEVICE ROWS
 # Each row is a list of devices {name type w l source gate drain}. Rows are drawn from the
-# bottom up, and the PMOS array ends on the north edge, which faces the core's PMOS row.
-# The N array is 3 x 13 units around the diode at its centre, point-symmetric pair by pair.
+# bottom up in two guard rings, NMOS then PMOS, so the PMOS array ends on the north edge,
+# which faces the core's PMOS row.
 
 proc nunit {name gate} {
     if {$gate eq "dummy"} { return [list $name n 3 12 VSS VSS VSS] }
     if {$gate eq "diode"} { return [list $name n 3 12 VSS vbn vbn] }
+    if {$gate eq "run"} { return [list $name n 3 12 VSS vbn idle] }
     return [list $name n 3 12 vx $gate d3]
 }
 
+# N array row from a pattern: A always on, g0..g3 the LG groups, D the vbn diode, R the
+# start-up's run device, X a filler dummy, and a dummy at each end
 set count [dict create]
-proc nrow {groups} {
+proc next {key} {
     global count
-    set row [list [nunit XDN[dict incr count dummy] dummy]]
-    foreach group $groups {
-        switch $group {
-            A  { set gate vbn; set base XMN3 }
-            D  { lappend row [nunit XMN4 diode]; continue }
-            default { set gate $group; set base XMN3$group }
+    dict incr count $key
+    return [expr {[dict get $count $key] - 1}]
+}
+proc nrow {pattern} {
+    set row [list [nunit XDN[next dummy] dummy]]
+    foreach slot $pattern {
+        switch $slot {
+            A { lappend row [nunit XMN3_[next A] vbn] }
+            D { lappend row [nunit XMN4 diode] }
+            R { lappend row [nunit XMNrun run] }
+            X { lappend row [nunit XDN[next dummy] dummy] }
+            default { lappend row [nunit XMN3g${slot}_[next g$slot] g$slot] }
         }
-        set index [expr {[dict exists $count $group] ? [dict get $count $group] : 0}]
-        dict set count $group [expr {$index + 1}]
-        lappend row [nunit ${base}_$index $gate]
     }
-    lappend row [nunit XDN[dict incr count dummy] dummy]
+    lappend row [nunit XDN[next dummy] dummy]
     return $row
 }
+
+# MN1 and MN2 row from a pattern of 1 and 2, segments taken in chain order
+proc segment {which} {
+    set index [next m$which]
+    set last [expr {$which == 1 ? 8 : 5}]
+    if {$which == 1} {
+        set top [expr {$index == 0 ? "vx" : "m1_$index"}]
+        set bottom [expr {$index == $last ? "VSS" : "m1_[expr {$index + 1}]"}]
+    } else {
+        set top [expr {$index == 0 ? "vg" : "m2_$index"}]
+        set bottom [expr {$index == $last ? "vx" : "m2_[expr {$index + 1}]"}]
+    }
+    return [list XMN${which}_$index n 0.62 18 $bottom vg $top]
+}
+proc mrow {pattern} { return [lmap which $pattern {segment $which}] }
 
 # A group is {ring type, ring net, rows}, and its rows follow it in the list of rows.
 set rows {}
 set groups {}
 
-# small NMOS: cascode, start-up pull-down, CODE logic, clamps, detector, NOR, kick stack
+# LG switches, pull-downs and inverters, one slice a bit
+set slices {}
+foreach bit {0 1 2 3} {
+    lappend slices [list XMNi$bit n 0.42 1 VSS LG$bit lg${bit}_b]
+    lappend slices [list XMNsg$bit n 0.42 4 vbn LG$bit g$bit]
+    lappend slices [list XMNog$bit n 0.42 4 VSS lg${bit}_b g$bit]
+}
+lappend rows $slices
+
+# cascode, clamps, detector, NOR and kick stack
 lappend rows {
     {XMNc n 3 2 d3 vg vbp}
-    {XMNrun n 3 12 VSS vbn idle}
-    {XMNi0 n 0.42 1 VSS CODE0 code0_b}
-    {XMNi1 n 0.42 1 VSS CODE1 code1_b}
-    {XMNi2 n 0.42 1 VSS CODE2 code2_b}
-    {XMNsg0_0 n 0.42 4 vbn CODE0 g0}
-    {XMNog0_0 n 0.42 4 VSS code0_b g0}
-    {XMNsg1_0 n 0.42 4 vbn CODE1 g1}
-    {XMNog1_0 n 0.42 4 VSS code1_b g1}
-    {XMNsg2_0 n 0.42 4 vbn CODE2 g2}
-    {XMNog2_0 n 0.42 4 VSS code2_b g2}
-    {XMNsg3_0 n 0.42 4 vbn CODE0 g3_s1}
-    {XMNsg3_1 n 0.42 4 g3_s1 CODE2 g3}
-    {XMNog3_0 n 0.42 4 VSS code0_b g3}
-    {XMNog3_1 n 0.42 4 VSS code2_b g3}
-    {XMNsg4_0 n 0.42 4 vbn CODE1 g4_s1}
-    {XMNsg4_1 n 0.42 4 g4_s1 CODE2 g4}
-    {XMNog4_0 n 0.42 4 VSS code1_b g4}
-    {XMNog4_1 n 0.42 4 VSS code2_b g4}
     {XMNcln n 0.42 4 VSS PD vbn}
     {XMNclg n 0.42 4 VSS PD vg}
     {XMNdt n 0.42 1 VSS idle idle_b}
@@ -64,69 +76,59 @@ lappend rows {
     {XMNk2 n 0.5 20 VSS kick k1}
     {XMNk1 n 0.5 20 k1 kick vbp}
 }
-lappend groups {p VSS 1}
 
-# MN1 and MN2 segments interleaved, dummies at the ends
-lappend rows {
-    {XDM1 n 0.62 20 VSS VSS VSS}
-    {XMN1_3 n 0.62 20 m1_4 vg m1_3}
-    {XMN2_2 n 0.62 20 m2_3 vg m2_2}
-    {XMN1_4 n 0.62 20 m1_5 vg m1_4}
-    {XMN2_3 n 0.62 20 vx vg m2_3}
-    {XMN1_5 n 0.62 20 VSS vg m1_5}
-    {XDM2 n 0.62 20 VSS VSS VSS}
-}
-lappend rows {
-    {XDM3 n 0.62 20 VSS VSS VSS}
-    {XMN1_0 n 0.62 20 m1_1 vg vx}
-    {XMN2_0 n 0.62 20 m2_1 vg vg}
-    {XMN1_1 n 0.62 20 m1_2 vg m1_1}
-    {XMN2_1 n 0.62 20 m2_2 vg m2_1}
-    {XMN1_2 n 0.62 20 m1_3 vg m1_2}
-    {XDM4 n 0.62 20 VSS VSS VSS}
-}
-lappend groups {p VSS 2}
+# MN1 and MN2 segments interleaved 3 to 2
+lappend rows [mrow {1 2 1 2 1}]
+lappend rows [mrow {2 1 1 1 2}]
+lappend rows [mrow {1 2 1 2 1}]
 
-# N mirror and its diode
-lappend rows [nrow {g2 g4 A g3 g4 A g1 A g4 g2 A g4 A}]
-lappend rows [nrow {g4 A g3 g1 g2 g0 D g2 g2 g1 g3 A g4}]
-lappend rows [nrow {A g4 A g2 g4 A g1 A g4 g3 A g4 g2}]
-lappend groups {p VSS 3}
+# N array: 7 x 5 units about the diode, every unit paired with its point reflection
+lappend rows [nrow {3 A 2 A R}]
+lappend rows [nrow {A 3 A 1 A}]
+lappend rows [nrow {2 A 3 A 3}]
+lappend rows [nrow {A 0 D A A}]
+lappend rows [nrow {3 A 3 A 2}]
+lappend rows [nrow {A 1 A 3 A}]
+lappend rows [nrow {X A 2 A 3}]
+lappend groups {p VSS 12}
 
-# start-up memory capacitor, top plate on idle
-lappend rows {{XCm c 16 16 VDD idle -}}
-lappend groups {- - 1}
+# clamp, LG inverters, PD set of idle, detector, NOR
+set small {{XMPcl p 0.42 4 VDD PDB vbp}}
+foreach bit {0 1 2 3} { lappend small [list XMPi$bit p 0.42 1 VDD LG$bit lg${bit}_b] }
+lappend small {XMPpd p 0.42 1 VDD PDB idle} {XMPdt p 0.42 8 VDD idle idle_b}
+lappend small {XMPnr1 p 0.42 4 VDD idle_b nr} {XMPnr2 p 0.42 4 nr PD kick}
+lappend rows $small
 
-# small PMOS: clamp, CODE inverters, PD set of idle, detector, NOR
-lappend rows {
-    {XMPcl p 0.42 4 VDD PDB vbp}
-    {XMPi0 p 0.42 1 VDD CODE0 code0_b}
-    {XMPi1 p 0.42 1 VDD CODE1 code1_b}
-    {XMPi2 p 0.42 1 VDD CODE2 code2_b}
-    {XMPpd p 0.42 1 VDD PDB idle}
-    {XMPdt p 0.42 8 VDD idle idle_b}
-    {XMPnr1 p 0.42 4 VDD idle_b nr}
-    {XMPnr2 p 0.42 4 nr PD kick}
-}
-lappend groups {n VDD 1}
-
-# PMOS diode, J and K on a common centroid, dummies at the ends
+# PMOS diode, J and K: each stack has one half in each row, dummies at the ends
 lappend rows {
     {XDP1 p 3 12 VDD VDD VDD}
-    {XMPd0a p 3 12 VDD vbp pd0}
-    {XMPj0a p 3 12 VDD vbp pj0}
-    {XMPd0b p 3 12 pd0 vbp vbp}
     {XMPj0b p 3 12 pj0 vbp vbn}
-    {XMPk p 3 12 VDD vbp vg}
-    {XMPj1b p 3 12 pj1 vbp vbn}
+    {XMPd0b p 3 12 pd0 vbp vbp}
     {XMPd1b p 3 12 pd1 vbp vbp}
-    {XMPj1a p 3 12 VDD vbp pj1}
-    {XMPd1a p 3 12 VDD vbp pd1}
+    {XMPj1b p 3 12 pj1 vbp vbn}
     {XDP2 p 3 12 VDD VDD VDD}
 }
-lappend groups {n VDD 1}
+lappend rows {
+    {XDP3 p 3 12 VDD VDD VDD}
+    {XMPd0a p 3 12 VDD vbp pd0}
+    {XMPj0a p 3 12 VDD vbp pj0}
+    {XMPk p 3 12 VDD vbp vg}
+    {XMPj1a p 3 12 VDD vbp pj1}
+    {XMPd1a p 3 12 VDD vbp pd1}
+    {XDP4 p 3 12 VDD VDD VDD}
+}
+lappend groups {n VDD 3}
 
-set ports {VDD VSS PD PDB CODE0 CODE1 CODE2 vbp vbn kick}
+# MIM capacitors {name w l top bottom group}, drawn over the east side of a ring
+set capacitors {
+    {XCx0 30 25 vx VSS 0}
+    {XCx1 30 25 vx VSS 0}
+    {XCm 16 16 idle VDD 1}
+}
+
+set ports {VDD VSS PD PDB LG0 LG1 LG2 LG3 vbp vbn kick}
+# internal nets that benches probe by name
+set named {vg vx d3 idle idle_b nr k1}
 
 # DRAWING HELPERS
 proc um {v} { return [format %.3fum $v] }
@@ -159,9 +161,10 @@ proc place {cell name x y} {
 }
 
 # PLACEMENT
-# A terminal is {x y net kind}. Devices sit 1 um apart. The kit's generator puts source and
-# drain contacts l/2 + 0.145 from the gate centre, and the gate contact on top.
-set left 40.0
+# A terminal is {x y net}. Devices sit 1 um apart. The kit's generator puts source and drain
+# contacts l/2 + 0.145 from the gate centre, and the gate contact on top. Each row has one m2
+# track per net, over the devices themselves, and an m1 stub from each terminal to its track.
+set left 2.0
 set gap 1.0
 set y 0.0
 set terminals {}
@@ -171,7 +174,7 @@ set rowindex 0
 foreach group $groups {
     lassign $group ringtype ringnet nrows
     set ystart $y
-    if {$ringtype ne "-"} { set y [expr {$y + 1.5}] }
+    set y [expr {$y + 1.5}]
     set xmax 0
     set strips {}
     for {set k 0} {$k < $nrows} {incr k} {
@@ -187,67 +190,45 @@ foreach group $groups {
         set rowterms {}
         foreach device $row {
             lassign $device name type w l source gate drain
-            set cell [devcell $type $w $l]
-            if {$type eq "c"} {
-                # MIM bottom plate reached on m3, top plate taken out on m4 to the west
-                set xo [expr {$x + 11.5}]
-                set yo [expr {$yorigin + 8.2 - $wmax / 2.0}]
-                place $cell $name $xo $yo
-                rect metal4 [expr {$xo - 11.0}] [expr {$yo - 0.5}] [expr {$xo - 8.0}] [expr {$yo + 0.5}]
-                square via3 [expr {$xo - 10.5}] $yo 0.2
-                square metal3 [expr {$xo - 10.5}] $yo 0.4
-                foreach {tx ty} [list [expr {$xo - 10.5}] $yo [expr {$xo + 7.9}] $yo] {
-                    square via2 $tx $ty 0.16
-                    rect metal2 [expr {$tx - 0.3}] [expr {$ty - 1.0}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
-                    square via1 $tx [expr {$ty - 0.7}] 0.13
-                    square metal1 $tx [expr {$ty - 0.7}] 0.2
-                }
-                lappend rowterms [list [expr {$xo - 10.5}] [expr {$yo - 0.7}] $gate m]
-                lappend rowterms [list [expr {$xo + 7.9}] [expr {$yo - 0.7}] $source m]
-                set top [expr {$yo + 8.3}]
-                set x [expr {$xo + 9.5}]
-                continue
-            }
             set xo [expr {$x + $l / 2.0 + 0.29}]
-            place $cell $name $xo $yorigin
+            place [devcell $type $w $l] $name $xo $yorigin
             if {$type eq "n"} { set yc -0.155; set yg [expr {$w / 2.0 + 0.12}] } else { set yc -0.18; set yg [expr {$w / 2.0 + 0.14}] }
             set dx [expr {$l / 2.0 + 0.145}]
-            lappend rowterms [list [expr {$xo - $dx}] [expr {$yorigin + $yc}] $source c]
-            lappend rowterms [list $xo [expr {$yorigin + $yg}] $gate c]
-            lappend rowterms [list [expr {$xo + $dx}] [expr {$yorigin + $yc}] $drain c]
-            set top [expr {$yorigin + $wmax / 2.0 + 0.5}]
+            lappend rowterms [list [expr {$xo - $dx}] [expr {$yorigin + $yc}] $source]
+            lappend rowterms [list $xo [expr {$yorigin + $yg}] $gate]
+            lappend rowterms [list [expr {$xo + $dx}] [expr {$yorigin + $yc}] $drain]
             set x [expr {$x + $l + 0.58 + $gap}]
         }
         set xmax [expr {max($xmax, $x)}]
 
-        # one m2 track per net above the row, m1 stubs up from each terminal
         set nets [lsort -unique [lmap term $rowterms {lindex $term 2}]]
-        set ytrack [expr {$top + 0.8}]
+        set ytrack [expr {$y + 0.4}]
         set tracky [dict create]
         foreach net $nets {
             dict set tracky $net $ytrack
             set ytrack [expr {$ytrack + 0.7}]
         }
         foreach term $rowterms {
-            lassign $term tx ty net kind
+            lassign $term tx ty net
             set yt [dict get $tracky $net]
-            if {$kind eq "c"} { square mcon $tx $ty 0.085 }
-            rect metal1 [expr {$tx - 0.15}] [expr {$ty - 0.145}] [expr {$tx + 0.15}] [expr {$yt + 0.16}]
+            square mcon $tx $ty 0.085
+            rect metal1 [expr {$tx - 0.15}] [expr {min($ty - 0.145, $yt - 0.16)}] [expr {$tx + 0.15}] [expr {max($ty + 0.145, $yt + 0.16)}]
             square via1 $tx $yt 0.13
             lappend terminals [list $tx $yt $net $rowindex]
         }
         lappend rowspans $tracky
-        set y [expr {$ytrack + 0.4}]
+        set top [expr {$yorigin + $wmax / 2.0 + 0.5}]
+        set y [expr {max($top, $ytrack - 0.3) + 0.4}]
         incr rowindex
     }
-    if {$ringtype ne "-"} { set y [expr {$y + 1.1}] }
+    set y [expr {$y + 1.1}]
     lappend groupspans [list $ringtype $ringnet $ystart $y $xmax $strips]
     set y [expr {$y + 2.0}]
 }
 
 # GUARD RINGS
 # Tap ring 1 um wide with li and m1 on top, tap contacts on its outer half and m1 contacts on
-# its inner half. Tracks cross its west side on m2, and the ring's own net takes a via there.
+# its inner half. The ring's own net takes a via from its track on the west side.
 proc ringsides {x1 y1 x2 y2 a b} {
     return [list [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y1 + $b}] \
                  [expr {$x1 + $a}] [expr {$y2 - $b}] [expr {$x2 - $a}] [expr {$y2 - $a}] \
@@ -255,13 +236,14 @@ proc ringsides {x1 y1 x2 y2 a b} {
                  [expr {$x2 - $b}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y2 - $a}]]
 }
 set ringx1 [expr {$left - 0.4}]
+set rings {}
 foreach span $groupspans {
     lassign $span ringtype ringnet y1 y2 xmax strips
-    if {$ringtype eq "-"} continue
     set x1 $ringx1
     set y1 [expr {$y1 - 0.4}]
     set y2 [expr {$y2 + 0.4}]
     set x2 [expr {$xmax + 1.9}]
+    lappend rings [list $x1 $y1 $x2 $y2]
     if {$ringtype eq "p"} { set tap psd; set contact psc } else { set tap nsd; set contact nsc }
     foreach {a b c d} [ringsides $x1 $y1 $x2 $y2 0 1.0] { rect $tap $a $b $c $d; rect metal1 $a $b $c $d }
     foreach {a b c d} [ringsides $x1 $y1 $x2 $y2 0.1 0.9] { rect li $a $b $c $d }
@@ -288,22 +270,57 @@ foreach span $groupspans {
     }
 }
 
-# TRACKS AND TRUNKS
-# A net on more than one row, or a port, gets an m3 trunk in the west channel.
+# TRUNKS
+# A net on more than one row, a port or a probed net gets a vertical m3 trunk over the west
+# side of the rows. Trunks whose spans are apart share a column.
 set rownets [dict create]
+set trunkspan [dict create]
 foreach term $terminals {
     lassign $term tx yt net row
     dict lappend rownets $net $row
-}
-set trunkx [dict create]
-set xt 1.0
-foreach net [lsort [dict keys $rownets]] {
-    if {$net eq "-"} continue
-    if {[llength [lsort -unique [dict get $rownets $net]]] > 1 || $net in $ports} {
-        dict set trunkx $net $xt
-        set xt [expr {$xt + 1.0}]
+    if {[dict exists $trunkspan $net]} {
+        lassign [dict get $trunkspan $net] ylo yhi
+        dict set trunkspan $net [list [expr {min($ylo, $yt)}] [expr {max($yhi, $yt)}]]
+    } else {
+        dict set trunkspan $net [list $yt $yt]
     }
 }
+
+# the capacitors' top plates land on their trunks at the capacitor's height
+set capy {}
+set capstack [dict create]
+foreach capacitor $capacitors {
+    lassign $capacitor name w l top bottom group
+    lassign [lindex $rings $group] x1 y1 x2 y2
+    set half [expr {$l / 2.0 + 0.2}]
+    if {[dict exists $capstack $group]} { set yc [expr {[dict get $capstack $group] + $half}] } else { set yc [expr {$y1 + 2.0 + $half}] }
+    dict set capstack $group [expr {$yc + $half + 1.5}]
+    lappend capy $yc
+    lassign [dict get $trunkspan $top] ylo yhi
+    dict set trunkspan $top [list [expr {min($ylo, $yc)}] [expr {max($yhi, $yc)}]]
+}
+
+set columns {}
+set trunkx [dict create]
+foreach net [lsort [dict keys $trunkspan]] {
+    if {[llength [lsort -unique [dict get $rownets $net]]] < 2 && $net ni $ports && $net ni $named} continue
+    lassign [dict get $trunkspan $net] ylo yhi
+    set column 0
+    while {$column < [llength $columns]} {
+        set clear 1
+        foreach span [lindex $columns $column] {
+            lassign $span a b
+            if {$ylo < $b + 1.5 && $yhi > $a - 1.5} { set clear 0 }
+        }
+        if {$clear} break
+        incr column
+    }
+    if {$column == [llength $columns]} { lappend columns {} }
+    lset columns $column [concat [lindex $columns $column] [list [list $ylo $yhi]]]
+    dict set trunkx $net [expr {$left + 1.5 + $column}]
+}
+
+# TRACKS
 set tracks [dict create]
 foreach term $terminals {
     lassign $term tx yt net row
@@ -315,38 +332,53 @@ foreach term $terminals {
         dict set tracks $key [list $tx $tx]
     }
 }
-set trunkspan [dict create]
 dict for {key span} $tracks {
     lassign $key net yt
     lassign $span lo hi
     if {[dict exists $trunkx $net]} {
-        set lo [dict get $trunkx $net]
-        square via2 $lo $yt 0.16
-        square metal3 $lo $yt 0.3
-        if {[dict exists $trunkspan $net]} {
-            lassign [dict get $trunkspan $net] ylo yhi
-            dict set trunkspan $net [list [expr {min($ylo, $yt)}] [expr {max($yhi, $yt)}]]
-        } else {
-            dict set trunkspan $net [list $yt $yt]
-        }
+        set xt [dict get $trunkx $net]
+        square via2 $xt $yt 0.16
+        square metal3 $xt $yt 0.3
+        set lo [expr {min($lo, $xt)}]
+        set hi [expr {max($hi, $xt)}]
     }
     rect metal2 [expr {$lo - 0.3}] [expr {$yt - 0.16}] [expr {$hi + 0.3}] [expr {$yt + 0.16}]
 }
-dict for {net span} $trunkspan {
-    lassign $span ylo yhi
-    set xt [dict get $trunkx $net]
+dict for {net xt} $trunkx {
+    lassign [dict get $trunkspan $net] ylo yhi
     rect metal3 [expr {$xt - 0.25}] [expr {$ylo - 0.3}] [expr {$xt + 0.25}] [expr {$yhi + 0.3}]
 }
 
-# PORTS
+# CAPACITORS
+# Each sits against the east side of its ring. The bottom plate reaches the ring's m1 through
+# an m3 tab east of the plate, and the top plate runs west on m4 to its trunk.
+foreach capacitor $capacitors yc $capy {
+    lassign $capacitor name w l top bottom group
+    lassign [lindex $rings $group] x1 y1 x2 y2
+    set xc [expr {$x2 - 3.0 - $w / 2.0 - 0.93}]
+    place [devcell c $w $l] $name $xc $yc
+    set xr [expr {$x2 - 0.5}]
+    rect metal3 [expr {$xc + $w / 2.0 + 0.8}] [expr {$yc - 0.5}] [expr {$xr + 0.3}] [expr {$yc + 0.5}]
+    square via2 $xr $yc 0.16
+    rect metal2 [expr {$xr - 0.3}] [expr {$yc - 1.0}] [expr {$xr + 0.3}] [expr {$yc + 0.3}]
+    square via1 $xr [expr {$yc - 0.7}] 0.13
+    set xt [dict get $trunkx $top]
+    rect metal4 [expr {$xt - 0.4}] [expr {$yc - 0.5}] [expr {$xc - $w / 2.0 + 0.2}] [expr {$yc + 0.5}]
+    square via3 $xt $yc 0.2
+    square metal3 $xt $yc 0.4
+}
+
+# LABELS
 set index 1
-foreach net $ports {
+foreach net [concat $ports $named] {
     lassign [dict get $trunkspan $net] ylo yhi
     set xt [dict get $trunkx $net]
     box [um [expr {$xt - 0.25}]] [um $yhi] [um [expr {$xt + 0.25}]] [um [expr {$yhi + 0.3}]]
     label $net c metal3
-    port make $index
-    incr index
+    if {$net in $ports} {
+        port make $index
+        incr index
+    }
 }
 
 select top cell
