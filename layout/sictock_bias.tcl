@@ -121,8 +121,8 @@ lappend groups {n VDD 3}
 
 # MIM capacitors {name w l top bottom group}, drawn over the east side of a ring
 set capacitors {
-    {XCx0 30 25 vx VSS 0}
-    {XCx1 30 25 vx VSS 0}
+    {XCx0 30 15 vx VSS 0}
+    {XCx1 30 15 vx VSS 0}
     {XCm 16 16 idle VDD 1}
 }
 
@@ -365,7 +365,7 @@ foreach capacitor $capacitors yc $capy {
     set xt [dict get $trunkx $top]
     rect metal4 [expr {$xt - 0.4}] [expr {$yc - 0.5}] [expr {$xc - $w / 2.0 + 0.2}] [expr {$yc + 0.5}]
     square via3 $xt $yc 0.2
-    square metal3 $xt $yc 0.4
+    square metal3 $xt $yc 0.3
 }
 
 # LABELS

@@ -70,11 +70,11 @@ XMN2_4 m2_4 vg m2_5 VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated
 XMN2_5 m2_5 vg vx VSS sky130_fd_pr__nfet_01v8 W=0.62 L=18 nf=1 ; MN2 saturated, 6 x 18 um
 
 * START-UP DAMPING
-* The kick leaves the loop far above its working point, and the tail from above took 513 us
-* at LG 0 and ss_cold. About 3 pF on vx takes out most of that overshoot, and more than 4 pF
-* makes the loop undershoot instead.
-XCx0 vx VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=25 ; 1.5 pF, top plate on vx, damps the start-up overshoot
-XCx1 vx VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=25 ; 1.5 pF, top plate on vx, damps the start-up overshoot
+* The kick leaves the loop far above its working point. Without damping the tail from above
+* took 513 us at LG 0 and ss_cold, while 3 pF on vx made the hot corners undershoot and took
+* 515 us at LG 0 and fs_hot on the extracted bias. 1.8 pF balances the two at about 400 us.
+XCx0 vx VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=15 ; 0.9 pF, top plate on vx, damps the start-up overshoot
+XCx1 vx VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=15 ; 0.9 pF, top plate on vx, damps the start-up overshoot
 
 * LOOP-GAIN TRIM
 XMPi0 lg0_b LG0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static inverter for the pull-down
