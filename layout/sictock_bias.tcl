@@ -92,11 +92,12 @@ lappend rows [nrow {A 1 A 3 A}]
 lappend rows [nrow {X A 2 A 3}]
 lappend groups {p VSS 12}
 
-# clamp, LG inverters, PD set of idle, detector, NOR
+# clamp, LG inverters, PD set of idle, detector, NOR, re-arm
 set small {{XMPcl p 0.42 4 VDD PDB vbp}}
 foreach bit {0 1 2 3} { lappend small [list XMPi$bit p 0.42 1 VDD LG$bit lg${bit}_b] }
 lappend small {XMPpd p 0.42 1 VDD PDB idle} {XMPdt p 0.42 8 VDD idle idle_b}
 lappend small {XMPnr1 p 0.42 4 VDD idle_b nr} {XMPnr2 p 0.42 4 nr PD kick}
+lappend small {XMPra p 0.42 20 vbp vg idle}
 lappend rows $small
 
 # PMOS diode, J and K: each stack has one half in each row, dummies at the ends

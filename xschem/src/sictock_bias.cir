@@ -102,8 +102,11 @@ XMNclg vg PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; MN1 gate to VSS, 
 * START-UP
 * idle has its capacitor to VDD, so it follows every supply rise and reads "not running" unless
 * the loop sinks more than C dV/dt through MNrun. A loop that dies pulls nothing, so a supply
-* event with PD low always ends in a kick.
+* event with PD low always ends in a kick. A loop that stops at a steady supply leaves vbp at
+* VDD and vg at VSS, and MPra then lifts idle from vbp. While the loop runs, vg sits above vbp
+* minus 0.5 V, so MPra is deep in subthreshold and MNrun takes its current.
 XMPpd idle PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; PD sets idle high, re-arms the start-up at every release
+XMPra idle vg vbp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; re-arms a stopped loop, long to keep its running current at pA
 XMNrun idle vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ; N unit, sinks IB from idle while the loop runs
 XCm idle VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; 0.51 pF, top plate on idle, carries idle up with VDD
 XMPdt idle_b idle VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ; weak, so the trip sits near the nfet threshold
