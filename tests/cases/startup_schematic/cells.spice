@@ -1,7 +1,8 @@
 * start-up devices as the schematic names them, among others that share some of their nets
-.subckt sictock_bias VDD VSS PD PDB CODE0 CODE1 CODE2 vbp vbn kick
+.subckt sictock_bias VDD VSS PD PDB LG0 LG1 LG2 LG3 vbp vbn kick
 XMN4 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=3 nf=1
 XMPpd idle PDB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
+XMPra idle vg vbp VDD sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1
 XMNrun idle vbn VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=3 nf=1
 XCm idle VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
 XMPdt idle_b idle VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1
