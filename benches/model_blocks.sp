@@ -3,8 +3,9 @@ Sictock model bench: bias and core as blocks, IB and VREF at three temperatures
 * by a kit inverter. IB is read through a copy of the charging source (two series pairs of
 * the unit) on vbp, with its drain in the middle of VC's ramp, and the current of one unit,
 * which feeds the pair and the comparator's diode, through a copy with its drain near
-* theirs. The command fills in the trim codes and one operating point for each temperature,
-* which prints "block TEMP IB IBU VREF".
+* theirs. A copy of MN13 on a third unit drives two copies of MN14, whose sources the
+* command sets at VREF and 20 mV above. The command fills in the trim codes and three operating points for
+* each temperature, which print "block TEMP IB IBU VREF" and "source TEMP I14 I14HIGH".
 
 * SUPPLY AND INPUTS
 Vdd vdd 0 {vdd}
@@ -31,6 +32,16 @@ Vramp ramp 0 0.06
 Xunit su vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Vibu su diode 0
 Vdiode diode 0 0.55
+
+* COMPARATOR COPY
+Xsource s13 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xs13 s13 s13 sref 0 sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xs14 sdrain s13 s14 0 sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xs14h sdrain s13 s14h 0 sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vsref sref 0 0.12
+Vs14 s14 0 0.12
+Vs14h s14h 0 0.14
+Vsdrain sdrain 0 0.6
 
 .control
 set num_threads=1

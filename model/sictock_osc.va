@@ -9,7 +9,7 @@ module sictock_osc(vdd, vss, pd, osc);
     electrical vc, vcomp, gate, ref, pair, q, width;
 
     // BIAS AND REFERENCE
-    // IB, the unit's current and VREF are given at tnom and follow (T / tnom) to the power
+    // IB, the unit's current, VREF and m are given at tnom and follow (T / tnom) to the power
     // of their exponents.
     parameter real tnom = 27.0;
     parameter real ib = 6.446e-9 from (0:inf);      // charging source, into vcomp
@@ -18,6 +18,8 @@ module sictock_osc(vdd, vss, pd, osc);
     parameter real vref = 0.12452 from (0:inf);
     parameter real vref_exp = 0.9135;
     parameter real n = 1.2436 from (0:inf);         // slope factor, VREF over Ut ln 48
+    parameter real m = 1.0 from (0:inf);            // source factor, MN14's current falls e-fold per m Ut on VC
+    parameter real m_exp = 0.0;
 
     // TIMING NODES
     // Each self capacitance is the net's own with every other net held. The rest are MN14's
@@ -64,7 +66,7 @@ module sictock_osc(vdd, vss, pd, osc);
     parameter real tclear = 20e-9 from (0:inf);     // width timer clearing time
     parameter real gscale = 1e-6 from (0:inf);      // conductance scale of the unitless states
 
-    real tk, ut, ib_t, ibu_t, vref_t, supply, powerdown;
+    real tk, ut, ut_source, ib_t, ibu_t, vref_t, supply, powerdown;
     real v_c, v_comp, v_gate, v_ref, v_pair, triode;
     real i11, i12, i13, isat, i14, isource;
     real state, discharge, set, clear;
@@ -96,6 +98,7 @@ module sictock_osc(vdd, vss, pd, osc);
         ib_t = ib * pow(tk / (tnom + `P_CELSIUS0), ib_exp);
         ibu_t = ibu * pow(tk / (tnom + `P_CELSIUS0), ib_exp);
         vref_t = vref * pow(tk / (tnom + `P_CELSIUS0), vref_exp);
+        ut_source = m * pow(tk / (tnom + `P_CELSIUS0), m_exp) * ut;
 
         supply = V(vdd, vss);
         powerdown = step((V(pd, vss) - 0.5 * supply) / vsmooth);
@@ -114,9 +117,10 @@ module sictock_osc(vdd, vss, pd, osc);
         // channel and each ramp lifts it again, and the pair, whose gate is slow, carries
         // part of that into vref, so the comparator's reference moves through the cycle.
         // Every nfet has its bulk on VSS, so a gate moves its current as exp(VG / (n Ut)) and
-        // a source as exp(-VS / Ut).
-        i13 = ibu_t * capexp(v_gate / (n * ut) - v_ref / ut, 10.0);
-        i12 = ibu_t * capexp(v_pair / (n * ut) - v_ref / ut, 10.0);
+        // a source as exp(-VS / (m Ut)). In the kit m is not one: MN14's current falls e-fold
+        // per 1.24 Ut of VC at ss, 0 C, and the comparator turns more slowly than with Ut.
+        i13 = ibu_t * capexp(v_gate / (n * ut) - v_ref / ut_source, 10.0);
+        i12 = ibu_t * capexp(v_pair / (n * ut) - v_ref / ut_source, 10.0);
         i11 = 2.0 * ibu_t * capexp(v_pair / (n * ut), 10.0);
 
         I(gate, vss) <+ (cggs + (cgg - cggs) * triode) * ddt(v_gate) - cgr * ddt(v_ref);
@@ -132,8 +136,9 @@ module sictock_osc(vdd, vss, pd, osc);
         // MN14 passes MN13's current times exp((VREF - VC) / Ut) while saturated and leaves
         // saturation as vcomp falls to VC. That makes I14 the smooth minimum of the saturated
         // current and IB, and holds vcomp at VC while VC is below the reference. The two share
-        // their gate and their bulk, so only the sources differ and n drops out.
-        isat = i13 * capexp((vref_t + v_ref - v_c) / ut, 10.0);
+        // their gate and their bulk, so only the sources differ and n drops out. The drain's
+        // factor keeps Ut.
+        isat = i13 * capexp((vref_t + v_ref - v_c) / ut_source, 10.0);
         i14 = isat * (1.0 - capexp((v_c - v_comp) / ut, 0.0));
         isource = ib_t * (1.0 - powerdown) * (1.0 - capexp((v_comp - supply) / ut, 0.0));
 

@@ -51,6 +51,9 @@ RUNNING_NETS = ["vbp", "cs", "vg13", "g", "vref"]
 # so VC's capacitance is read with the switches in the deck and these nets left free.
 FLOATING = re.compile(r"^(b[fd][0-6]|bc|[fd][0-6]_m|c_m)$")
 BLOCK_LINE = re.compile(r"^block\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+SOURCE_LINE = re.compile(r"^source\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+# MN14's source is read at VREF and this far above, where VC turns the comparator
+SOURCE_STEP_V = 0.02
 CAP_LINE = re.compile(r"^cap\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -157,6 +160,28 @@ def block_points(log, temperatures):
         if not 0.02 < vref < 0.5:
             raise MeasureError(f"VREF of {vref:.4g} V at {temperature:g} C is no reference")
     return points
+
+
+def source_factors(log, temperatures):
+    """[(temperature, m)] from the block run's lines: MN14's current falls e-fold as its source
+    rises by m Ut, read between VREF and SOURCE_STEP_V above it.
+    """
+    points = []
+    for line in log.splitlines():
+        match = SOURCE_LINE.match(line.strip())
+        if match:
+            points.append(tuple(number(word, "a source figure") for word in match.groups()))
+    found = [point[0] for point in points]
+    if len(points) != len(temperatures) or any(abs(a - b) > 1e-6 for a, b in zip(found, temperatures)):
+        raise MeasureError(f"the block run printed source lines at {found}, expected {list(temperatures)}")
+    factors = []
+    for temperature, low, high in points:
+        if not (1e-12 < high < low < 1e-6):
+            raise MeasureError(f"MN14 passes {low:.4g} A and {high:.4g} A at {temperature:g} C, "
+                               "no falling subthreshold current")
+        ut = BOLTZMANN_EV * (temperature + CELSIUS)
+        factors.append((temperature, SOURCE_STEP_V / (ut * math.log(low / high))))
+    return factors
 
 
 def power_fit(temperatures, values, nominal):
@@ -389,10 +414,13 @@ class Corner:
         control = []
         for temperature in temperatures:
             control += [f"option temp={temperature:g}", "op", "let ib = i(vib)", "let unit = i(vibu)",
-                        "let vref = v(xcore.vref)", f'echo "block {temperature:g} $&ib $&unit $&vref"']
+                        "let vref = v(xcore.vref)", f"let step = vref + {SOURCE_STEP_V:g}",
+                        f'echo "block {temperature:g} $&ib $&unit $&vref"', "alter vsref dc = $&vref",
+                        "alter vs14 dc = $&vref", "alter vs14h dc = $&step", "op", "let low = i(vs14)",
+                        "let high = i(vs14h)", f'echo "source {temperature:g} $&low $&high"']
         fills = {"LG": str(self.lg if lg is None else lg), "FT": str(self.ft), "POINTS": "\n".join(control)}
         log = self.run(name, BENCHES / "model_blocks.sp", fills)
-        return block_points(log, temperatures)
+        return block_points(log, temperatures), source_factors(log, temperatures)
 
     def capacitance(self, net, levels, points, driven=(), signed=False, tag=""):
         lines = net_lines(subcircuit(self.text, "sictock_core"), net)
@@ -430,7 +458,8 @@ def parameters(corner):
     """Model parameters at the corner and the transistor macro's CLK."""
     temperature = corner.temperature
     temperatures = [temperature - SPAN_C, temperature, temperature + SPAN_C]
-    points = corner.blocks("blocks", temperatures)
+    points, sources = corner.blocks("blocks", temperatures)
+    m, m_exp = power_fit([p[0] for p in sources], [p[1] for p in sources], temperature)
     ib, ib_exp = power_fit([p[0] for p in points], [p[1] for p in points], temperature)
     unit, _ = power_fit([p[0] for p in points], [p[2] for p in points], temperature)
     vref, vref_exp = power_fit([p[0] for p in points], [p[3] for p in points], temperature)
@@ -480,12 +509,13 @@ def parameters(corner):
     values = {"tnom": temperature, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref,
               "vref_exp": vref_exp, "c": capacitance, "cx": cx, "cch": cch, "vch": vch, "vchw": vchw,
               **mos, "cref": cref, "cpair": cpair, "cgr": cgr, "crp": crp,
-              "n": slope_factor(vref, temperature), "vtrip": trip, "gr": conductance, "twidth": width}
+              "n": slope_factor(vref, temperature), "m": m, "m_exp": m_exp, "vtrip": trip, "gr": conductance, "twidth": width}
     return values, transistor
 
 
 FIGURES = [("ib", "ib_na", 1e9), ("ib_exp", "ib_exp", 1), ("ibu", "ibu_na", 1e9),
            ("vref", "vref_mv", 1e3), ("vref_exp", "vref_exp", 1), ("n", "n", 1),
+           ("m", "m", 1), ("m_exp", "m_exp", 1),
            ("c", "c_pf", 1e12), ("cx", "cx_ff", 1e15), ("cch", "cch_ff", 1e15),
            ("vch", "vch_mv", 1e3), ("vchw", "vchw_mv", 1e3), ("cgg", "cgg_pf", 1e12),
            ("cggs", "cggs_pf", 1e12), ("cref", "cref_pf", 1e12), ("cpair", "cpair_pf", 1e12),
@@ -531,13 +561,14 @@ def drift():
     values, _ = parameters(corner)
     table = {}
     for code in LG_CODES:
-        points = corner.blocks(f"blocks_lg{code}", FIT_TEMPERATURES, code)
+        points, sources = corner.blocks(f"blocks_lg{code}", FIT_TEMPERATURES, code)
+        m, m_exp = power_fit([p[0] for p in sources], [p[1] for p in sources], corner.temperature)
         temperatures = [point[0] for point in points]
         ib, ib_exp = power_fit(temperatures, [point[1] for point in points], corner.temperature)
         unit, _ = power_fit(temperatures, [point[2] for point in points], corner.temperature)
         vref, vref_exp = power_fit(temperatures, [point[3] for point in points], corner.temperature)
         coded = {**values, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref, "vref_exp": vref_exp,
-                 "n": slope_factor(vref, corner.temperature)}
+                 "n": slope_factor(vref, corner.temperature), "m": m, "m_exp": m_exp}
         table[code] = {temperature: corner.model(f"osc_lg{code}_{temperature:g}", coded, temperature)
                        for temperature in DRIFT_TEMPERATURES}
     nominal = min(DRIFT_TEMPERATURES, key=lambda t: abs(t - corner.temperature))

@@ -25,6 +25,8 @@ from sictock_measure.model import (
     power_fit,
     settled_edges,
     slope_factor,
+    source_factors,
+    SOURCE_STEP_V,
     trim_levels,
     write_deck,
 )
@@ -161,6 +163,43 @@ def test_slope_factor_of_a_weak_inversion_pair_is_one():
     vref = BOLTZMANN_EV * (27 + CELSIUS) * math.log(PAIR_RATIO)
     assert slope_factor(vref, 27) == pytest.approx(1.0)
     assert slope_factor(1.2 * vref, 27) == pytest.approx(1.2)
+
+
+def source_log(factors, temperatures=(17, 27, 37), low=5e-9):
+    """Source lines of a block run whose MN14 falls e-fold per m Ut at each temperature."""
+    lines = ["Note: No compatibility mode selected!"]
+    for temperature, factor in zip(temperatures, factors):
+        ut = BOLTZMANN_EV * (temperature + CELSIUS)
+        high = low * math.exp(-SOURCE_STEP_V / (factor * ut))
+        lines += [f"block {temperature} 6.4E-09 5.4E-09 0.1245", f"source {temperature} {low:.6E} {high:.6E}"]
+    return "\n".join(lines)
+
+
+def test_source_factors_recover_m():
+    factors = source_factors(source_log([1.3, 1.2, 1.1]), [17, 27, 37])
+    assert [point[0] for point in factors] == [17.0, 27.0, 37.0]
+    assert [point[1] for point in factors] == pytest.approx([1.3, 1.2, 1.1], rel=1e-5)
+
+
+def test_source_factor_of_a_weak_inversion_device_is_one():
+    (_, factor), = source_factors(source_log([1.0], [27]), [27])
+    assert factor == pytest.approx(1.0, rel=1e-5)
+
+
+def test_source_factors_read_beside_the_block_lines():
+    log = source_log([1.2, 1.2, 1.2])
+    assert [point[0] for point in block_points(log, [17, 27, 37])] == [17.0, 27.0, 37.0]
+
+
+def test_rising_source_current_fails():
+    log = "source 27 2E-09 5E-09"
+    with pytest.raises(MeasureError, match="no falling subthreshold current"):
+        source_factors(log, [27])
+
+
+def test_missing_source_temperature_fails():
+    with pytest.raises(MeasureError, match="source lines at \\[17.0, 27.0\\]"):
+        source_factors(source_log([1.2, 1.2], [17, 27]), [17, 27, 37])
 
 
 # CAPACITANCE
@@ -306,7 +345,7 @@ def test_missing_include_fails(tmp_path):
 
 # FIGURES
 def test_error_is_against_the_transistors():
-    values = {key: 1.0 for key in ("ib", "ib_exp", "ibu", "vref", "vref_exp", "n", "c", "cx", "cch", "vch",
+    values = {key: 1.0 for key in ("ib", "ib_exp", "ibu", "vref", "vref_exp", "n", "m", "m_exp", "c", "cx", "cch", "vch",
                                    "vchw", "cgg", "cggs", "cref", "cpair", "cgr", "crp", "vtrip", "gr",
                                    "twidth")}
     printed = dict(figures(values, 8.2, 8.0))
