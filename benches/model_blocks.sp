@@ -3,9 +3,10 @@ Sictock model bench: bias and core as blocks, IB and VREF at three temperatures
 * by a kit inverter. IB is read through a copy of the charging source (two series pairs of
 * the unit) on vbp, with its drain in the middle of VC's ramp, and the current of one unit,
 * which feeds the pair and the comparator's diode, through a copy with its drain near
-* theirs. A copy of MN13 on a third unit drives two copies of MN14, whose sources the
-* command sets at VREF and 20 mV above. The command fills in the trim codes and three operating points for
-* each temperature, which print "block TEMP IB IBU VREF" and "source TEMP I14 I14HIGH".
+* theirs. A copy of MN13 on a third unit drives three copies of MN14, with their sources at
+* VREF, at 20 mV above it, and at VREF with the gate 20 mV up. The command fills in the trim
+* codes and two operating points for each temperature, which print "block TEMP IB IBU VREF"
+* and "source TEMP I14 I14SOURCE I14GATE".
 
 * SUPPLY AND INPUTS
 Vdd vdd 0 {vdd}
@@ -40,7 +41,9 @@ Xs14 sdrain s13 s14 0 sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=1
 Xs14h sdrain s13 s14h 0 sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Vsref sref 0 0.12
 Vs14 s14 0 0.12
+Xs14g sdrain g14 sref 0 sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Vs14h s14h 0 0.14
+Vg14 g14 s13 0.02
 Vsdrain sdrain 0 0.6
 
 .control

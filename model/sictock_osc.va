@@ -17,34 +17,35 @@ module sictock_osc(vdd, vss, pd, osc);
     parameter real ibu = 5.388e-9 from (0:inf);     // one unit, into the pair and MN13
     parameter real vref = 0.12452 from (0:inf);
     parameter real vref_exp = 0.9135;
-    parameter real n = 1.2436 from (0:inf);         // slope factor, VREF over Ut ln 48
+    parameter real n = 1.5 from (0:inf);            // gate factor, MN14's current rises e-fold per n Ut on its gate
     parameter real m = 1.0 from (0:inf);            // source factor, MN14's current falls e-fold per m Ut on VC
     parameter real m_exp = 0.0;
 
     // TIMING NODES
-    // Each self capacitance is the net's own with every other net held. The rest are MN14's
-    // transcapacitances between VC (s), vcomp (d) and the comparator gate (g), which differ
-    // each way in the kit's charge model: cXY gives the current into X as Y moves, and a
-    // trailing s marks the value with MN14 saturated.
-    parameter real c = 2.2724e-12 from (0:inf);     // timing capacitor
-    parameter real cx = 17.61e-15 from (0:inf);     // vcomp, MN14 saturated
-    parameter real cch = 293.0e-15 from [0:inf);    // added to vcomp as MN14 leaves saturation
-    parameter real vch = 0.07007 from (0:inf);      // MN14's drain-source voltage where half is left
-    parameter real vchw = 0.03307 from (0:inf);     // width of its fall
-    parameter real cgg = 1.1219e-12 from (0:inf);   // comparator gate
-    parameter real cggs = 1.0048e-12 from (0:inf);
-    parameter real cgs = 182.3e-15;
-    parameter real cgss = 349.0e-15;
-    parameter real cgd = 314.2e-15;
-    parameter real cgds = 2.2e-15;
-    parameter real csg = 253.8e-15;
-    parameter real csgs = 204.3e-15;
-    parameter real csd = -144.9e-15;
-    parameter real csds = 0.5e-15;
-    parameter real cdg = 252.3e-15;
-    parameter real cdgs = 136.8e-15;
-    parameter real cds = -24.8e-15;
-    parameter real cdss = -171.5e-15;
+    // MN14's charges on VC, vcomp and the comparator gate are functions of the three voltages,
+    // so that none is lost or made over a cycle. Each takes its own linear terms, a term in
+    // the overdrive (gate departure less VC), and a share of the channel that MN14 holds on
+    // its drain while out of saturation. Values are at zero overdrive, with VC at 0.
+    parameter real c = 2.2724e-12 from (0:inf);     // timing capacitor, with MN14's source
+    parameter real cx = 9.7e-15 from (0:inf);       // vcomp, MN14 saturated
+    parameter real cgg = 0.64e-12 from (0:inf);     // comparator gate
+    parameter real cds = 35e-15;                    // vcomp's charge per volt of VC, saturated
+    parameter real csd = 0.0;                       // VC's per volt of vcomp, saturated
+    parameter real cgd = -1.4e-15;                  // the gate's per volt of vcomp, saturated
+    parameter real cdo = -162e-15;                  // vcomp's charge per volt of overdrive
+    parameter real cdo_slope = -465e-15;            // and its rise per volt
+    parameter real cso = -242e-15;                  // VC's
+    parameter real cso_slope = -695e-15;
+    parameter real cgo = 418e-15;                   // the gate's
+    parameter real cgo_slope = 1.30e-12;
+    parameter real cch = 335e-15 from [0:inf);      // channel's share on vcomp, on VC and on the gate
+    parameter real csch = 174e-15;
+    parameter real cgch = -372e-15;
+    parameter real kch = 1.41;                      // channel's rise per volt of overdrive
+    parameter real vch = 0.0863 from (0:inf);       // MN14's drain-source voltage where half the channel is left
+    parameter real ksat = 0.38 from [0:1);          // its rise per volt of overdrive
+    parameter real vchw = 0.0353 from (0:inf);      // width of the channel's fall
+    parameter real kwidth = 0.123 from [0:inf);     // its rise per volt of overdrive
 
     // REFERENCE NODES
     parameter real cref = 947.3e-15 from (0:inf);   // vref
@@ -67,7 +68,7 @@ module sictock_osc(vdd, vss, pd, osc);
     parameter real gscale = 1e-6 from (0:inf);      // conductance scale of the unitless states
 
     real tk, ut, ut_source, ib_t, ibu_t, vref_t, supply, powerdown;
-    real v_c, v_comp, v_gate, v_ref, v_pair, triode;
+    real v_c, v_comp, v_gate, v_ref, v_pair, overdrive, spread, channel;
     real i11, i12, i13, isat, i14, isource;
     real state, discharge, set, clear;
 
@@ -80,6 +81,17 @@ module sictock_osc(vdd, vss, pd, osc);
                 capexp = exp(x);
             else
                 capexp = exp(x0) * (1.0 + x - x0);
+        end
+    endfunction
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 30.0)
+                softplus = x;
+            else
+                softplus = ln(1.0 + exp(x));
         end
     endfunction
 
@@ -109,7 +121,15 @@ module sictock_osc(vdd, vss, pd, osc);
         v_pair = V(pair, vss);
         state = V(q, vss);
         discharge = step((state - 0.5) / w);
-        triode = step((vch - (v_comp - v_c)) / vchw);
+
+        // MN14'S CHANNEL
+        // The channel's charge on the drain, per farad of cch, is the integral over the
+        // drain-source voltage of a logistic fall, whose centre and width move with the
+        // overdrive as the kit's do.
+        overdrive = v_gate - v_c;
+        spread = max(vchw + kwidth * overdrive, 0.1 * vchw);
+        channel = -(1.0 + kch * overdrive) * spread
+                  * softplus((vch + ksat * overdrive - (v_comp - v_c)) / spread);
 
         // REFERENCE NODES
         // gate, ref and pair are the comparator gate, vref and the pair's gate as departures
@@ -117,15 +137,15 @@ module sictock_osc(vdd, vss, pd, osc);
         // channel and each ramp lifts it again, and the pair, whose gate is slow, carries
         // part of that into vref, so the comparator's reference moves through the cycle.
         // Every nfet has its bulk on VSS, so a gate moves its current as exp(VG / (n Ut)) and
-        // a source as exp(-VS / (m Ut)). In the kit m is not one: MN14's current falls e-fold
-        // per 1.24 Ut of VC at ss, 0 C, and the comparator turns more slowly than with Ut.
+        // a source as exp(-VS / (m Ut)). In the kit m is not one: at ss, 0 C MN14's current
+        // falls e-fold per 1.24 Ut of VC, and the comparator turns more slowly than with Ut,
+        // while n is 1.59.
         i13 = ibu_t * capexp(v_gate / (n * ut) - v_ref / ut_source, 10.0);
         i12 = ibu_t * capexp(v_pair / (n * ut) - v_ref / ut_source, 10.0);
         i11 = 2.0 * ibu_t * capexp(v_pair / (n * ut), 10.0);
 
-        I(gate, vss) <+ (cggs + (cgg - cggs) * triode) * ddt(v_gate) - cgr * ddt(v_ref);
-        I(gate, vss) <+ -(cgss + (cgs - cgss) * triode) * ddt(v_c)
-                        - (cgds + (cgd - cgds) * triode) * ddt(v_comp);
+        I(gate, vss) <+ ddt(cgg * v_gate + cgd * v_comp + overdrive * (cgo + 0.5 * cgo_slope * overdrive)
+                            + cgch * channel - cgr * v_ref);
         I(gate, vss) <+ i13 - ibu_t + gr * powerdown * v_gate;
         I(ref, vss) <+ ddt(cref * v_ref - cgr * v_gate - crp * v_pair);
         I(ref, vss) <+ i11 - i12 - i13 + gr * powerdown * v_ref;
@@ -143,13 +163,11 @@ module sictock_osc(vdd, vss, pd, osc);
         isource = ib_t * (1.0 - powerdown) * (1.0 - capexp((v_comp - supply) / ut, 0.0));
 
         // C dVC/dt = I14 - VC gr Q, and Cx dvcomp/dt = IB - I14
-        I(vc, vss) <+ ddt(c * v_c);
-        I(vc, vss) <+ -(csgs + (csg - csgs) * triode) * ddt(v_gate)
-                      - (csds + (csd - csds) * triode) * ddt(v_comp);
+        I(vc, vss) <+ ddt(c * v_c + csd * v_comp + overdrive * (cso + 0.5 * cso_slope * overdrive)
+                          + csch * channel);
         I(vc, vss) <+ -i14 + gr * (discharge + powerdown) * v_c;
-        I(vcomp, vss) <+ (cx + cch * triode) * ddt(v_comp);
-        I(vcomp, vss) <+ -(cdgs + (cdg - cdgs) * triode) * ddt(v_gate)
-                         - (cdss + (cds - cdss) * triode) * ddt(v_c);
+        I(vcomp, vss) <+ ddt(cx * v_comp + cds * v_c + overdrive * (cdo + 0.5 * cdo_slope * overdrive)
+                             + cch * channel);
         I(vcomp, vss) <+ i14 - isource + gr * powerdown * v_comp;
 
         // MINIMUM WIDTH

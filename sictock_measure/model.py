@@ -35,7 +35,9 @@ FIT_TEMPERATURES = [0, 35, 70]
 DRIFT_TEMPERATURES = [0, 10, 20, 27, 40, 50, 60, 70]
 SETTLING_PERIODS = 2
 MEASURED_PERIODS = 8
-AC_HZ = 1e6
+# The FT switches' on-resistance isolates their units from VC above a few hundred kHz, so
+# VC read at 1 MHz lost 58 fF at ss, 0 C. Below 100 kHz every reading is flat.
+AC_HZ = 1e4
 # vcomp sits a few millivolts above VC while MN14 passes IB
 FOLLOW_V = 5e-3
 # MN14's drain-source voltages for vcomp's capacitance, and where MN14 counts as saturated
@@ -51,9 +53,10 @@ RUNNING_NETS = ["vbp", "cs", "vg13", "g", "vref"]
 # so VC's capacitance is read with the switches in the deck and these nets left free.
 FLOATING = re.compile(r"^(b[fd][0-6]|bc|[fd][0-6]_m|c_m)$")
 BLOCK_LINE = re.compile(r"^block\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-SOURCE_LINE = re.compile(r"^source\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-# MN14's source is read at VREF and this far above, where VC turns the comparator
-SOURCE_STEP_V = 0.02
+SOURCE_LINE = re.compile(r"^source\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+# MN14's source and gate are each stepped this far from VREF and the running gate, about
+# the span over which VC turns the comparator
+STEP_V = 0.02
 CAP_LINE = re.compile(r"^cap\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -162,9 +165,11 @@ def block_points(log, temperatures):
     return points
 
 
-def source_factors(log, temperatures):
-    """[(temperature, m)] from the block run's lines: MN14's current falls e-fold as its source
-    rises by m Ut, read between VREF and SOURCE_STEP_V above it.
+def slope_factors(log, temperatures):
+    """[(temperature, m, n)] from the block run's source lines.
+
+    MN14's current falls e-fold as its source rises by m Ut, and rises e-fold as its gate
+    rises by n Ut, each read over a STEP_V step from VREF and the running gate.
     """
     points = []
     for line in log.splitlines():
@@ -175,12 +180,13 @@ def source_factors(log, temperatures):
     if len(points) != len(temperatures) or any(abs(a - b) > 1e-6 for a, b in zip(found, temperatures)):
         raise MeasureError(f"the block run printed source lines at {found}, expected {list(temperatures)}")
     factors = []
-    for temperature, low, high in points:
-        if not (1e-12 < high < low < 1e-6):
-            raise MeasureError(f"MN14 passes {low:.4g} A and {high:.4g} A at {temperature:g} C, "
-                               "no falling subthreshold current")
+    for temperature, current, source, gate in points:
+        if not (1e-12 < source < current < gate < 1e-6):
+            raise MeasureError(f"MN14 passes {current:.4g} A, {source:.4g} A with its source up and "
+                               f"{gate:.4g} A with its gate up at {temperature:g} C, no subthreshold device")
         ut = BOLTZMANN_EV * (temperature + CELSIUS)
-        factors.append((temperature, SOURCE_STEP_V / (ut * math.log(low / high))))
+        factors.append((temperature, STEP_V / (ut * math.log(current / source)),
+                        STEP_V / (ut * math.log(gate / current))))
     return factors
 
 
@@ -195,7 +201,7 @@ def power_fit(temperatures, values, nominal):
 
 
 def slope_factor(vref, temperature):
-    """n of the pair: VREF over its weak-inversion value Ut ln 48."""
+    """The pair's source factor: VREF over its weak-inversion value Ut ln 48."""
     return vref / (BOLTZMANN_EV * (temperature + CELSIUS) * math.log(PAIR_RATIO))
 
 
@@ -310,19 +316,85 @@ def channel_fit(swing, values, saturated):
     return cx, cch, points[1], (points[2] - points[0]) / (2 * math.log(3))
 
 
-def channel_at_top(swing, caps, saturated):
-    """cx and cch over the whole ramp, and vch and vchw where VC has reached VREF.
+def logistic(x):
+    return 1 / (1 + np.exp(-x))
 
-    vcomp carries MN14's channel through the whole ramp, so cx and cch are its mean. Its
-    drain-source voltage sweeps only at the top of the ramp, where the comparator turns, and
-    the channel, thinner with its source near VREF, leaves at a smaller voltage there than
-    lower down (about 54 mV at VC = VREF against 108 mV at VC = 0 at ff_hot). A fall fitted
-    to the whole ramp holds vcomp's capacitance too long as it turns, and left the model 4.3%
-    slow at ff_hot.
+
+def channel(vc, vcomp, gate, p):
+    """MN14's channel charge per farad of cch, as the model computes it."""
+    overdrive = gate - vc
+    spread = np.maximum(p["vchw"] + p["kwidth"] * overdrive, 0.1 * p["vchw"])
+    fall = (p["vch"] + p["ksat"] * overdrive - (vcomp - vc)) / spread
+    return -(1 + p["kch"] * overdrive) * spread * np.logaddexp(0, fall)
+
+
+def channel_slopes(ramp, p, follow=FOLLOW_V, step=1e-5):
+    """Derivatives of the channel by vcomp and by VC along the ramp, vcomp following VC."""
+    ramp = np.asarray(ramp, float)
+    by_drain = (channel(ramp, ramp + follow + step, 0, p) - channel(ramp, ramp + follow - step, 0, p)) / (2 * step)
+    by_source = (channel(ramp + step, ramp + follow, 0, p) - channel(ramp - step, ramp + follow, 0, p)) / (2 * step)
+    return by_drain, by_source
+
+
+def channel_surface(ramp, swing, sweep, saturated):
+    """cx, and the channel's fall and size, from vcomp's capacitance at each VC of the ramp.
+
+    Each row's fall is read as in channel_fit, and its centre and width are taken as lines
+    in VC. The channel's size in each row is the least-squares multiple of that fall, and a
+    line in VC gives cch and kch. VC stands for the overdrive, the gate being at its level.
     """
-    cx, cch, _, _ = channel_fit(swing, np.mean(caps, axis=0), saturated)
-    _, _, vch, vchw = channel_fit(swing, caps[-1], saturated)
-    return cx, cch, vch, vchw
+    ramp, swing, sweep = np.asarray(ramp, float), np.asarray(swing, float), np.asarray(sweep, float)
+    rows = [channel_fit(swing, row, saturated) for row in sweep]
+    slope, vch = np.polyfit(ramp, [row[2] for row in rows], 1)
+    width_slope, vchw = np.polyfit(ramp, [row[3] for row in rows], 1)
+    p = {"cx": float(np.mean(sweep[:, swing >= saturated])), "vch": float(vch), "ksat": float(-slope),
+         "vchw": float(vchw), "kwidth": float(-width_slope)}
+    if not 0 <= p["ksat"] < 1 or p["vchw"] <= 0 or p["vchw"] - p["kwidth"] * ramp[-1] <= 0:
+        raise MeasureError(f"MN14's fall does not move as a channel does: {p}")
+    sizes = []
+    for level, row in zip(ramp, sweep):
+        fall = logistic((p["vch"] - p["ksat"] * level - swing) / (p["vchw"] - p["kwidth"] * level))
+        sizes.append(np.sum((row - p["cx"]) * fall) / np.sum(fall * fall))
+    slope, cch = np.polyfit(ramp, sizes, 1)
+    if cch <= 0:
+        raise MeasureError("MN14's channel adds no capacitance to vcomp")
+    p.update(cch=float(cch), kch=float(-slope / cch))
+    return p
+
+
+def mn14_charges(ramp, columns, p):
+    """The model's charge terms on VC, vcomp and the gate from MN14's capacitances along the ramp.
+
+    columns hold each capacitance at every VC of the ramp as the capacitance bench reads it
+    (the current into the first net as the second moves), saturated with vcomp at the trip
+    (suffix _s) or with vcomp following VC. c is VC's own with vcomp following. Each node's
+    term in the overdrive is the line through its saturated gate column (the source column
+    for the gate), its channel share the least-squares ratio of its drain column's triode
+    less saturated value to the channel's, and its own capacitance what is left of the
+    following one.
+    """
+    ramp = np.asarray(ramp, float)
+    overdrive = -ramp
+    columns = {key: np.asarray(value, float) for key, value in columns.items()}
+    by_drain, by_source = channel_slopes(ramp, p)
+
+    def line(values):
+        slope, value = np.polyfit(overdrive, values, 1)
+        return float(value), float(slope), value + slope * overdrive
+
+    def share(triode, saturated):
+        return float(np.sum((saturated - triode) * by_drain) / np.sum(by_drain * by_drain))
+
+    cdo, cdo_slope, drain = line(-columns["cdg_s"])
+    cso, cso_slope, source = line(-columns["csg_s"])
+    cgo, cgo_slope, gate = line(columns["cgs_s"])
+    csch = share(columns["csd"], columns["csd_s"])
+    return {"c": float(np.mean(columns["c"] + source - csch * by_source)),
+            "cgg": float(np.mean(columns["cgg_s"] - gate)),
+            "cds": float(np.mean(drain - columns["cds_s"])),
+            "csd": float(-np.mean(columns["csd_s"])), "cgd": float(-np.mean(columns["cgd_s"])),
+            "cdo": cdo, "cdo_slope": cdo_slope, "cso": cso, "cso_slope": cso_slope,
+            "cgo": cgo, "cgo_slope": cgo_slope, "csch": csch, "cgch": share(columns["cgd"], columns["cgd_s"])}
 
 
 # PERIODS AND THE CORE'S CYCLE
@@ -381,8 +453,12 @@ def core_cycle(time, wave, edges, capacitance):
 
 
 def running_levels(time, wave, edges):
+    """Each net's mean over the settled cycles, weighted by time: the transistor run takes its
+    finest steps in the reset, where the comparator gate is low, so a plain mean of the
+    samples reads it about 18 mV low at ss, 0 C."""
     window = (time >= edges[0]) & (time <= edges[-1])
-    return {net: float(np.mean(wave[net][window])) for net in RUNNING_NETS}
+    span = time[window][-1] - time[window][0]
+    return {net: float(np.trapezoid(wave[net][window], time[window]) / span) for net in RUNNING_NETS}
 
 
 # RUNS
@@ -414,13 +490,14 @@ class Corner:
         control = []
         for temperature in temperatures:
             control += [f"option temp={temperature:g}", "op", "let ib = i(vib)", "let unit = i(vibu)",
-                        "let vref = v(xcore.vref)", f"let step = vref + {SOURCE_STEP_V:g}",
+                        "let vref = v(xcore.vref)", f"let step = vref + {STEP_V:g}",
                         f'echo "block {temperature:g} $&ib $&unit $&vref"', "alter vsref dc = $&vref",
-                        "alter vs14 dc = $&vref", "alter vs14h dc = $&step", "op", "let low = i(vs14)",
-                        "let high = i(vs14h)", f'echo "source {temperature:g} $&low $&high"']
+                        "alter vs14 dc = $&vref", "alter vs14h dc = $&step", "op", "let current = i(vs14)",
+                        "let source = i(vs14h)", "let gate = -i(vsdrain) - current - source",
+                        f'echo "source {temperature:g} $&current $&source $&gate"']
         fills = {"LG": str(self.lg if lg is None else lg), "FT": str(self.ft), "POINTS": "\n".join(control)}
         log = self.run(name, BENCHES / "model_blocks.sp", fills)
-        return block_points(log, temperatures), source_factors(log, temperatures)
+        return block_points(log, temperatures), slope_factors(log, temperatures)
 
     def capacitance(self, net, levels, points, driven=(), signed=False, tag=""):
         lines = net_lines(subcircuit(self.text, "sictock_core"), net)
@@ -458,8 +535,9 @@ def parameters(corner):
     """Model parameters at the corner and the transistor macro's CLK."""
     temperature = corner.temperature
     temperatures = [temperature - SPAN_C, temperature, temperature + SPAN_C]
-    points, sources = corner.blocks("blocks", temperatures)
-    m, m_exp = power_fit([p[0] for p in sources], [p[1] for p in sources], temperature)
+    points, slopes = corner.blocks("blocks", temperatures)
+    m, m_exp = power_fit([p[0] for p in slopes], [p[1] for p in slopes], temperature)
+    n = float(np.interp(temperature, [p[0] for p in slopes], [p[2] for p in slopes]))
     ib, ib_exp = power_fit([p[0] for p in points], [p[1] for p in points], temperature)
     unit, _ = power_fit([p[0] for p in points], [p[2] for p in points], temperature)
     vref, vref_exp = power_fit([p[0] for p in points], [p[3] for p in points], temperature)
@@ -470,8 +548,8 @@ def parameters(corner):
     levels = {**{net: (corner.vdd if level == "vdd" else level) for net, level in LOGIC_LEVELS.items()},
               **trim_levels(corner.ft, corner.vdd), **running_levels(time, wave, edges)}
 
-    # Every capacitance is averaged over VC's ramp, vcomp following VC, so that each stands
-    # for the charge it takes in a cycle.
+    # Every capacitance is read along VC's ramp, vcomp following VC or MN14 saturated at the
+    # trip, and the reference nodes' are averaged, so that each stands for its charge in a cycle.
     ramp = np.linspace(0, vref, RAMP_POINTS)
     base = {**levels, "vc": vref / 2, "vcomp": vref / 2 + FOLLOW_V}
 
@@ -481,35 +559,36 @@ def parameters(corner):
             point = {"vc": v, "vcomp": v + FOLLOW_V if vcomp is None else vcomp}
             points.append({**point, "net": point.get(net, levels.get(net))})
         tag = "" if vcomp is None else "_saturated"
-        return float(np.mean(corner.capacitance(net, base, points, driven, signed, tag)))
+        return np.array(corner.capacitance(net, base, points, driven, signed, tag))
 
-    capacitance = along("vc")
-    trip, width, conductance = core_cycle(time, wave, edges, capacitance)
-    cref = along("vref")
-    cpair = along("g")
-    cgr = (along("vg13", ("vref",)) + along("vref", ("vg13",))) / 2
-    crp = (along("vref", ("g",)) + along("g", ("vref",))) / 2
-
-    # MN14's transcapacitances, with vcomp following VC and with MN14 saturated at the trip
-    terminals = {"g": "vg13", "s": "vc", "d": "vcomp"}
-    mos = {"cgg": along("vg13"), "cggs": along("vg13", vcomp=trip)}
-    for to, net in terminals.items():
-        for source, other in terminals.items():
-            if to != source:
-                mos[f"c{to}{source}"] = along(net, (other,), signed=True)
-                mos[f"c{to}{source}s"] = along(net, (other,), vcomp=trip, signed=True)
+    vc_caps = along("vc")
+    trip, width, conductance = core_cycle(time, wave, edges, float(np.mean(vc_caps)))
+    cref = float(np.mean(along("vref")))
+    cpair = float(np.mean(along("g")))
+    cgr = float(np.mean((along("vg13", ("vref",)) + along("vref", ("vg13",))) / 2))
+    crp = float(np.mean((along("vref", ("g",)) + along("g", ("vref",))) / 2))
 
     # vcomp from VC to the trip
     swing = [*CHANNEL_SWEEP_V, *np.linspace(SATURATED_V, trip - vref, 3)]
     points = [{"net": v + x, "vc": v} for v in ramp for x in swing]
-    caps = corner.capacitance("vcomp", base, points, tag="_sweep")
-    caps = np.reshape(caps, (len(ramp), len(swing)))
-    cx, cch, vch, vchw = channel_at_top(swing, caps, SATURATED_V)
+    sweep = np.reshape(corner.capacitance("vcomp", base, points, tag="_sweep"), (len(ramp), len(swing)))
+    mos = channel_surface(ramp, swing, sweep, SATURATED_V)
+
+    # MN14's columns
+    columns = {"c": vc_caps, "cgg_s": along("vg13", vcomp=trip),
+               "cdg_s": along("vcomp", ("vg13",), vcomp=trip, signed=True),
+               "cds_s": along("vcomp", ("vc",), vcomp=trip, signed=True),
+               "csg_s": along("vc", ("vg13",), vcomp=trip, signed=True),
+               "csd": along("vc", ("vcomp",), signed=True),
+               "csd_s": along("vc", ("vcomp",), vcomp=trip, signed=True),
+               "cgs_s": along("vg13", ("vc",), vcomp=trip, signed=True),
+               "cgd": along("vg13", ("vcomp",), signed=True),
+               "cgd_s": along("vg13", ("vcomp",), vcomp=trip, signed=True)}
+    mos.update(mn14_charges(ramp, columns, mos))
 
     values = {"tnom": temperature, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref,
-              "vref_exp": vref_exp, "c": capacitance, "cx": cx, "cch": cch, "vch": vch, "vchw": vchw,
-              **mos, "cref": cref, "cpair": cpair, "cgr": cgr, "crp": crp,
-              "n": slope_factor(vref, temperature), "m": m, "m_exp": m_exp, "vtrip": trip, "gr": conductance, "twidth": width}
+              "vref_exp": vref_exp, **mos, "cref": cref, "cpair": cpair, "cgr": cgr, "crp": crp,
+              "n": n, "m": m, "m_exp": m_exp, "vtrip": trip, "gr": conductance, "twidth": width}
     return values, transistor
 
 
@@ -517,14 +596,15 @@ FIGURES = [("ib", "ib_na", 1e9), ("ib_exp", "ib_exp", 1), ("ibu", "ibu_na", 1e9)
            ("vref", "vref_mv", 1e3), ("vref_exp", "vref_exp", 1), ("n", "n", 1),
            ("m", "m", 1), ("m_exp", "m_exp", 1),
            ("c", "c_pf", 1e12), ("cx", "cx_ff", 1e15), ("cch", "cch_ff", 1e15),
-           ("vch", "vch_mv", 1e3), ("vchw", "vchw_mv", 1e3), ("cgg", "cgg_pf", 1e12),
-           ("cggs", "cggs_pf", 1e12), ("cref", "cref_pf", 1e12), ("cpair", "cpair_pf", 1e12),
+           ("kch", "kch_per_v", 1), ("vch", "vch_mv", 1e3), ("ksat", "ksat", 1),
+           ("vchw", "vchw_mv", 1e3), ("kwidth", "kwidth", 1), ("cgg", "cgg_pf", 1e12),
+           ("csch", "csch_ff", 1e15), ("cgch", "cgch_ff", 1e15), ("cref", "cref_pf", 1e12), ("cpair", "cpair_pf", 1e12),
            ("cgr", "cgr_ff", 1e15), ("crp", "crp_ff", 1e15), ("vtrip", "vtrip_mv", 1e3),
            ("gr", "gr_us", 1e6), ("twidth", "twidth_us", 1e6)]
 
 
 def figures(values, model, transistor):
-    """The bench's figures; MN14's transcapacitances, which may be negative, are in the log."""
+    """The bench's figures; MN14's other charge terms are in the model line of osc.sp."""
     return [("clk_khz", model), ("transistor_clk_khz", transistor),
             ("error_pct", abs(model - transistor) / transistor * 100),
             *((name, values[key] * scale) for key, name, scale in FIGURES)]
@@ -534,7 +614,8 @@ def run():
     corner = Corner()
     values, transistor = parameters(corner)
     model = corner.model("osc", values)
-    return figures(values, model, transistor), []
+    pair = slope_factor(values["vref"], corner.temperature)
+    return figures(values, model, transistor), [f"VREF over Ut ln {PAIR_RATIO} is {pair:.4f}, m is {values['m']:.4f}"]
 
 
 # DRIFT AGAINST TEMPERATURE AT EVERY LG CODE
@@ -561,14 +642,15 @@ def drift():
     values, _ = parameters(corner)
     table = {}
     for code in LG_CODES:
-        points, sources = corner.blocks(f"blocks_lg{code}", FIT_TEMPERATURES, code)
-        m, m_exp = power_fit([p[0] for p in sources], [p[1] for p in sources], corner.temperature)
+        points, slopes = corner.blocks(f"blocks_lg{code}", FIT_TEMPERATURES, code)
+        m, m_exp = power_fit([p[0] for p in slopes], [p[1] for p in slopes], corner.temperature)
+        n = float(np.interp(corner.temperature, [p[0] for p in slopes], [p[2] for p in slopes]))
         temperatures = [point[0] for point in points]
         ib, ib_exp = power_fit(temperatures, [point[1] for point in points], corner.temperature)
         unit, _ = power_fit(temperatures, [point[2] for point in points], corner.temperature)
         vref, vref_exp = power_fit(temperatures, [point[3] for point in points], corner.temperature)
         coded = {**values, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref, "vref_exp": vref_exp,
-                 "n": slope_factor(vref, corner.temperature), "m": m, "m_exp": m_exp}
+                 "n": n, "m": m, "m_exp": m_exp}
         table[code] = {temperature: corner.model(f"osc_lg{code}_{temperature:g}", coded, temperature)
                        for temperature in DRIFT_TEMPERATURES}
     nominal = min(DRIFT_TEMPERATURES, key=lambda t: abs(t - corner.temperature))

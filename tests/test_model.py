@@ -12,7 +12,11 @@ from sictock_measure.model import (
     block_points,
     cap_fills,
     cap_values,
-    channel_at_top, channel_fit,
+    channel,
+    channel_fit,
+    channel_slopes,
+    channel_surface,
+    mn14_charges,
     clk_khz,
     core_cycle,
     drift_figures,
@@ -23,10 +27,11 @@ from sictock_measure.model import (
     nodes_of,
     nominal_codes,
     power_fit,
+    running_levels,
     settled_edges,
     slope_factor,
-    source_factors,
-    SOURCE_STEP_V,
+    slope_factors,
+    STEP_V,
     trim_levels,
     write_deck,
 )
@@ -165,41 +170,49 @@ def test_slope_factor_of_a_weak_inversion_pair_is_one():
     assert slope_factor(1.2 * vref, 27) == pytest.approx(1.2)
 
 
-def source_log(factors, temperatures=(17, 27, 37), low=5e-9):
-    """Source lines of a block run whose MN14 falls e-fold per m Ut at each temperature."""
+def source_log(factors, temperatures=(17, 27, 37), current=5e-9):
+    """Source lines of a block run whose MN14 falls e-fold per m Ut of source and rises e-fold
+    per n Ut of gate, for each (m, n) in factors."""
     lines = ["Note: No compatibility mode selected!"]
-    for temperature, factor in zip(temperatures, factors):
+    for temperature, (m, n) in zip(temperatures, factors):
         ut = BOLTZMANN_EV * (temperature + CELSIUS)
-        high = low * math.exp(-SOURCE_STEP_V / (factor * ut))
-        lines += [f"block {temperature} 6.4E-09 5.4E-09 0.1245", f"source {temperature} {low:.6E} {high:.6E}"]
+        source = current * math.exp(-STEP_V / (m * ut))
+        gate = current * math.exp(STEP_V / (n * ut))
+        lines += [f"block {temperature} 6.4E-09 5.4E-09 0.1245",
+                  f"source {temperature} {current:.6E} {source:.6E} {gate:.6E}"]
     return "\n".join(lines)
 
 
-def test_source_factors_recover_m():
-    factors = source_factors(source_log([1.3, 1.2, 1.1]), [17, 27, 37])
+def test_slope_factors_recover_m_and_n():
+    factors = slope_factors(source_log([(1.3, 1.6), (1.2, 1.5), (1.1, 1.4)]), [17, 27, 37])
     assert [point[0] for point in factors] == [17.0, 27.0, 37.0]
     assert [point[1] for point in factors] == pytest.approx([1.3, 1.2, 1.1], rel=1e-5)
+    assert [point[2] for point in factors] == pytest.approx([1.6, 1.5, 1.4], rel=1e-5)
 
 
-def test_source_factor_of_a_weak_inversion_device_is_one():
-    (_, factor), = source_factors(source_log([1.0], [27]), [27])
-    assert factor == pytest.approx(1.0, rel=1e-5)
+def test_slope_factors_of_an_ideal_device_are_one():
+    (_, m, n), = slope_factors(source_log([(1.0, 1.0)], [27]), [27])
+    assert m == pytest.approx(1.0, rel=1e-5) and n == pytest.approx(1.0, rel=1e-5)
 
 
-def test_source_factors_read_beside_the_block_lines():
-    log = source_log([1.2, 1.2, 1.2])
+def test_slope_factors_read_beside_the_block_lines():
+    log = source_log([(1.2, 1.5)] * 3)
     assert [point[0] for point in block_points(log, [17, 27, 37])] == [17.0, 27.0, 37.0]
 
 
 def test_rising_source_current_fails():
-    log = "source 27 2E-09 5E-09"
-    with pytest.raises(MeasureError, match="no falling subthreshold current"):
-        source_factors(log, [27])
+    with pytest.raises(MeasureError, match="no subthreshold device"):
+        slope_factors("source 27 2E-09 5E-09 8E-09", [27])
+
+
+def test_falling_gate_current_fails():
+    with pytest.raises(MeasureError, match="no subthreshold device"):
+        slope_factors("source 27 5E-09 2E-09 4E-09", [27])
 
 
 def test_missing_source_temperature_fails():
     with pytest.raises(MeasureError, match="source lines at \\[17.0, 27.0\\]"):
-        source_factors(source_log([1.2, 1.2], [17, 27]), [17, 27, 37])
+        slope_factors(source_log([(1.2, 1.5)] * 2, [17, 27]), [17, 27, 37])
 
 
 # CAPACITANCE
@@ -309,16 +322,72 @@ def test_channel_fit_recovers_a_logistic_step():
     assert vchw == pytest.approx(0.012, rel=0.25)
 
 
-def test_channel_fall_is_taken_at_the_top_of_the_ramp():
-    swing = np.array([0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2,
-                      0.3, 0.4, 0.5])
-    rows = [17e-15 + cch / (1 + np.exp((swing - middle) / 0.012))
-            for cch, middle in ((330e-15, 0.1), (300e-15, 0.08), (270e-15, 0.055))]
-    cx, cch, vch, vchw = channel_at_top(swing, np.array(rows), 0.3)
-    assert cx == pytest.approx(17e-15, rel=0.01)
-    assert cch == pytest.approx(300e-15, rel=0.02)
-    assert vch == pytest.approx(0.055, abs=3e-3)
-    assert vchw == pytest.approx(0.012, rel=0.25)
+SWING = np.array([0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2,
+                  0.3, 0.4, 0.5])
+RAMP = np.linspace(0, 0.12, 5)
+SURFACE = {"cx": 10e-15, "cch": 330e-15, "kch": 1.4, "vch": 0.09, "ksat": 0.38, "vchw": 0.035, "kwidth": 0.12}
+
+
+def synthetic_sweep(p=SURFACE):
+    """vcomp's capacitance at each VC of the ramp: cx and a logistic fall that narrows and
+    moves down and whose size shrinks as VC rises."""
+    rows = []
+    for level in RAMP:
+        spread = p["vchw"] - p["kwidth"] * level
+        size = p["cch"] * (1 - p["kch"] * level)
+        rows.append(p["cx"] + size / (1 + np.exp((SWING - p["vch"] + p["ksat"] * level) / spread)))
+    return np.array(rows)
+
+
+def test_channel_surface_recovers_the_fall():
+    p = channel_surface(RAMP, SWING, synthetic_sweep(), 0.3)
+    # each row's half point is read against its value at 5 mV, a little below the full size
+    assert p["cx"] == pytest.approx(10e-15, rel=0.02)
+    assert p["vch"] == pytest.approx(0.09, abs=8e-3)
+    assert p["ksat"] == pytest.approx(0.38, abs=0.03)
+    assert p["vchw"] == pytest.approx(0.035, rel=0.25)
+    for level, row in zip(RAMP, synthetic_sweep()):
+        spread = p["vchw"] - p["kwidth"] * level
+        fitted = p["cx"] + p["cch"] * (1 - p["kch"] * level) / (1 + np.exp((SWING - p["vch"] + p["ksat"] * level) / spread))
+        assert np.max(np.abs(fitted - row)) < 0.06 * 330e-15
+
+
+def test_channel_surface_refuses_a_fall_that_rises_with_vc():
+    p = dict(SURFACE, ksat=-0.3)
+    with pytest.raises(MeasureError, match="does not move as a channel"):
+        channel_surface(RAMP, SWING, synthetic_sweep(p), 0.3)
+
+
+def test_channel_is_the_integral_of_its_fall():
+    # d/dvcomp of the channel is the logistic fall times its size, at any VC and gate
+    for vc, gate in ((0.0, 0.0), (0.1, -0.05), (0.13, 0.015)):
+        for vds in (0.0, 0.03, 0.09, 0.3):
+            step = 1e-6
+            slope = (channel(vc, vc + vds + step, gate, SURFACE) - channel(vc, vc + vds - step, gate, SURFACE)) / (2 * step)
+            overdrive = gate - vc
+            spread = SURFACE["vchw"] + SURFACE["kwidth"] * overdrive
+            fall = 1 / (1 + np.exp((vds - SURFACE["vch"] - SURFACE["ksat"] * overdrive) / spread))
+            assert slope == pytest.approx((1 + SURFACE["kch"] * overdrive) * fall, rel=1e-5)
+
+
+def test_mn14_charges_give_back_the_columns():
+    # columns made from known charge terms must come back from the fit
+    known = {"c": 2.3e-12, "cgg": 0.64e-12, "cds": 35e-15, "csd": 0.1e-15, "cgd": -1.4e-15,
+             "cdo": -160e-15, "cdo_slope": -450e-15, "cso": -240e-15, "cso_slope": -650e-15,
+             "cgo": 430e-15, "cgo_slope": 1.2e-12, "csch": 175e-15, "cgch": -375e-15}
+    overdrive = -RAMP
+    by_drain, by_source = channel_slopes(RAMP, SURFACE)
+    drain = known["cdo"] + known["cdo_slope"] * overdrive
+    source = known["cso"] + known["cso_slope"] * overdrive
+    gate = known["cgo"] + known["cgo_slope"] * overdrive
+    columns = {"c": known["c"] - source + known["csch"] * by_source,
+               "cgg_s": known["cgg"] + gate, "cdg_s": -drain, "cds_s": drain - known["cds"],
+               "csg_s": -source, "csd_s": np.full(5, -known["csd"]),
+               "csd": -known["csd"] - known["csch"] * by_drain, "cgs_s": gate,
+               "cgd_s": np.full(5, -known["cgd"]), "cgd": -known["cgd"] - known["cgch"] * by_drain}
+    fitted = mn14_charges(RAMP, columns, SURFACE)
+    for key, value in known.items():
+        assert fitted[key] == pytest.approx(value, rel=1e-6, abs=1e-20), key
 
 
 def test_channel_fit_needs_saturation():
@@ -345,9 +414,9 @@ def test_missing_include_fails(tmp_path):
 
 # FIGURES
 def test_error_is_against_the_transistors():
-    values = {key: 1.0 for key in ("ib", "ib_exp", "ibu", "vref", "vref_exp", "n", "m", "m_exp", "c", "cx", "cch", "vch",
-                                   "vchw", "cgg", "cggs", "cref", "cpair", "cgr", "crp", "vtrip", "gr",
-                                   "twidth")}
+    values = {key: 1.0 for key in ("ib", "ib_exp", "ibu", "vref", "vref_exp", "n", "m", "m_exp", "c", "cx",
+                                   "cch", "kch", "vch", "ksat", "vchw", "kwidth", "cgg", "csch", "cgch",
+                                   "cref", "cpair", "cgr", "crp", "vtrip", "gr", "twidth")}
     printed = dict(figures(values, 8.2, 8.0))
     assert printed["clk_khz"] == 8.2 and printed["transistor_clk_khz"] == 8.0
     assert printed["error_pct"] == pytest.approx(2.5)
@@ -363,3 +432,16 @@ def test_drift_is_end_points_over_the_nominal_frequency():
     lines = drift_table(table)
     assert lines[0].split()[:3] == ["LG", "0", "C"]
     assert lines[1].split()[:3] == ["8", "7.9784", "7.9864"]
+
+
+def test_running_levels_weigh_by_time():
+    # a triangle between 0 and 1, sampled 90 times in the first tenth of each 10 us cycle
+    time = np.concatenate([np.concatenate([start + np.linspace(0, 1e-6, 90, endpoint=False),
+                                           start + np.linspace(1e-6, 10e-6, 10, endpoint=False)])
+                           for start in np.arange(0, 100e-6, 10e-6)])
+    phase = (time % 10e-6) / 10e-6
+    level = 1 - np.abs(2 * phase - 1)
+    wave = {net: level for net in ("vbp", "cs", "vg13", "g", "vref")}
+    levels = running_levels(time, wave, [0.0, 90e-6])
+    assert np.mean(level) < 0.3
+    assert levels["vg13"] == pytest.approx(0.5, abs=0.01)
