@@ -46,6 +46,11 @@ module sictock_osc(vdd, vss, pd, osc);
     parameter real ksat = 0.38 from [0:1);          // its rise per volt of overdrive
     parameter real vchw = 0.0353 from (0:inf);      // width of the channel's fall
     parameter real kwidth = 0.123 from [0:inf);     // its rise per volt of overdrive
+    // The cycle keeps the overdrive between -0.2 and 0.1 V. Below -0.4 V the lines above
+    // would turn the gate's and the channel's capacitance negative, and a Newton step at the
+    // trip once found such a state at sf, 0 C, so the overdrive they see is held above it.
+    localparam real overdrive_floor = -0.4;
+    localparam real floor_width = 0.03;
 
     // REFERENCE NODES
     parameter real cref = 947.3e-15 from (0:inf);   // vref
@@ -126,7 +131,7 @@ module sictock_osc(vdd, vss, pd, osc);
         // The channel's charge on the drain, per farad of cch, is the integral over the
         // drain-source voltage of a logistic fall, whose centre and width move with the
         // overdrive as the kit's do.
-        overdrive = v_gate - v_c;
+        overdrive = overdrive_floor + floor_width * softplus((v_gate - v_c - overdrive_floor) / floor_width);
         spread = max(vchw + kwidth * overdrive, 0.1 * vchw);
         channel = -(1.0 + kch * overdrive) * spread
                   * softplus((vch + ksat * overdrive - (v_comp - v_c)) / spread);

@@ -320,9 +320,14 @@ def logistic(x):
     return 1 / (1 + np.exp(-x))
 
 
+# the model holds the overdrive of MN14's charges above this, far below the cycle's range
+OVERDRIVE_FLOOR_V = -0.4
+FLOOR_WIDTH_V = 0.03
+
+
 def channel(vc, vcomp, gate, p):
     """MN14's channel charge per farad of cch, as the model computes it."""
-    overdrive = gate - vc
+    overdrive = OVERDRIVE_FLOOR_V + FLOOR_WIDTH_V * np.logaddexp(0, (gate - vc - OVERDRIVE_FLOOR_V) / FLOOR_WIDTH_V)
     spread = np.maximum(p["vchw"] + p["kwidth"] * overdrive, 0.1 * p["vchw"])
     fall = (p["vch"] + p["ksat"] * overdrive - (vcomp - vc)) / spread
     return -(1 + p["kch"] * overdrive) * spread * np.logaddexp(0, fall)

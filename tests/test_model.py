@@ -17,6 +17,8 @@ from sictock_measure.model import (
     channel_slopes,
     channel_surface,
     mn14_charges,
+    OVERDRIVE_FLOOR_V,
+    FLOOR_WIDTH_V,
     clk_khz,
     core_cycle,
     drift_figures,
@@ -364,10 +366,18 @@ def test_channel_is_the_integral_of_its_fall():
         for vds in (0.0, 0.03, 0.09, 0.3):
             step = 1e-6
             slope = (channel(vc, vc + vds + step, gate, SURFACE) - channel(vc, vc + vds - step, gate, SURFACE)) / (2 * step)
-            overdrive = gate - vc
+            overdrive = OVERDRIVE_FLOOR_V + FLOOR_WIDTH_V * np.log1p(np.exp((gate - vc - OVERDRIVE_FLOOR_V) / FLOOR_WIDTH_V))
             spread = SURFACE["vchw"] + SURFACE["kwidth"] * overdrive
             fall = 1 / (1 + np.exp((vds - SURFACE["vch"] - SURFACE["ksat"] * overdrive) / spread))
             assert slope == pytest.approx((1 + SURFACE["kch"] * overdrive) * fall, rel=1e-5)
+
+
+def test_channel_capacitance_stays_positive_far_below_the_cycle():
+    # a gate 2 V below VC would turn the line (1 + kch overdrive) negative without the floor
+    step = 1e-6
+    for vds in (-1.0, 0.0, 0.2):
+        slope = (channel(0.4, 0.4 + vds + step, -1.6, SURFACE) - channel(0.4, 0.4 + vds - step, -1.6, SURFACE)) / (2 * step)
+        assert slope > 0
 
 
 def test_mn14_charges_give_back_the_columns():
