@@ -1,9 +1,9 @@
 """Model bench: the Verilog-A oscillator against the transistor macro at one corner.
 
-The model's parameters come from the netlist that sign-off simulates: IB and VREF from the
-bias and core as blocks at three temperatures, every capacitance from the core's devices,
-n from the reference pair, and the trip, the discharge and the reset width from the core's
-nets in the transistor run.
+The model's parameters come from the netlist that sign-off simulates: IB, VREF and MN14's
+source and gate factors from the bias and core as blocks at three temperatures, every
+capacitance from the core's devices, and the trip, the discharge and the reset width from
+the core's nets in the transistor run.
 """
 
 import math
