@@ -774,58 +774,145 @@ to 73.5 nA, and left CLK at tt at 7.965 kHz. The drift moved to 288 to 356 ppm/C
 sensitivity to 0.99 to 2.48 %/V. The README's results table and the datasheet are from this
 run.
 
-Code span
+Loop gain
 ---------
 
-``make codes`` runs the core bench with a longer record at every code at tt, with the drawn
-bias and core extracted. It ran with ``make -j4 codes`` on commit d4793ce (RS-latch
-generator), eight runs side by side. The model column is the model's CLK at 27 C from
-``make model_drift`` on the same commit.
+LG3..LG0 add groups of 8, 4, 2 and 1 N units to the 17 that are always on, so N = 17 + LG
+and the nominal LG = 1000 gives N = 25. MN1 and MN2 are nine and six segments of one
+W=0.62, L=18 um unit, 1.35 times the first cut's lengths with S2 / S1 still 1.5 (the kit's
+nfet has no model above L = 20 um, so L = 27 as one device was not possible).
 
-.. list-table::
-   :header-rows: 1
+- **Choosing N0.** The drift bench's three temperatures (drift3, 0, 27 and 70 C, tt,
+  schematics) were run at every other LG with N0 = 18 on a work state of the bias, before
+  the FT switches got their AND gates (so its frequencies are about 10% lower than the
+  present circuit's). Command: ``signoff sim signoff/once/sictock_once.toml drift3
+  --schematic --corner tt --at lg=N``. Box drift in ppm/C: N = 18 315, 20 209, 22 101,
+  23 92, 24 73, 25 71.5, 26 103, 30 166, 33 239. CLK at 27 C went from 4.87 kHz (N = 18)
+  to 8.36 kHz (N = 33), and the end-point slope changed sign between N = 22 and 24. With 16 um
+  segments in place of 18 um the least drift moved to lower N (N = 23 98, 24 103, 25 139,
+  27 180 ppm/C), which shows that it follows IB, near 5.9 nA, rather than N itself.
+- **IB at the nominal code.** IB of the bias at 27 C (MN4, same runs) was 4.29 nA at
+  N = 18, 5.32 at 22, 5.81 at 24, 6.03 at 25 and 7.64 at 33, against 6.43 nA for the first
+  cut at its nominal code. N0 = 17 puts the least drift at LG = 8, with IB 6% below the
+  first cut's, inside the 10% allowed. The present table of drift and CLK at every LG code,
+  on the extracted bias and core, is the characterisation table below.
+- **Start-up at LG = 0.** IB at LG = 0 is 57% of the first cut's, so the kick's overshoot
+  decays more slowly. See Bias layout and start-up for the fix.
 
-   * - Code
-     - Core period, us
-     - CLK, kHz
-     - Model CLK, kHz
-   * - 000
-     - 111.20
-     - 4.496
-     - 4.333
-   * - 001
-     - 99.07
-     - 5.047
-     - 4.888
-   * - 010
-     - 75.87
-     - 6.590
-     - 6.431
-   * - 011
-     - 70.75
-     - 7.067
-     - 6.899
-   * - 100
-     - 62.86
-     - 7.954
-     - 7.790
-   * - 101
-     - 50.54
-     - 9.892
-     - 9.734
-   * - 110
-     - 39.28
-     - 12.728
-     - 12.548
-   * - 111
-     - 35.60
-     - 14.047
-     - 13.841
+Bias redrawn with the LG groups
+-------------------------------
 
-Every code gave one reset a cycle. A code step therefore moves the frequency far outside
-8 kHz +-10%, as the review's tenth case expected, and a later trim must pair each loop-gain
-step with a step of C. The model runs 2 to 4% slow across the codes, with its trip, width and
-capacitances held at the nominal code's.
+layout/sictock_bias.tcl draws the bias in one NMOS and one PMOS guard ring, with the PMOS
+array on the north edge. The N array is 7 x 5 units about the vbn diode, each unit paired
+with its point reflection, the LG groups of 1, 2, 4 and 8 units inside it and a dummy at
+each row end. MN1 and MN2 are interleaved 3 to 2 in three rows. The cell is 102.8 x 121.4
+um, 12,508 um2, where the first cut took 35,642 um2 (review case RV7): the metal2 tracks run
+over the devices, the metal3 trunks run over the rows and share columns where their spans
+are apart, in place of a 40 um channel, and the MIM capacitors sit over the east side of the
+rings. ``signoff run signoff/bias.toml`` ends SIGNOFF PASS (DRC in Magic and KLayout, LVS
+with 90 devices and 11 ports matched, extraction, and both start-up rows at five corners),
+in 265 s of CPU.
+
+- **Start-up tail at LG = 0.** With N = 17 the loop gain at LG = 0 is nearest 1, and the
+  kick leaves the loop far above its working point. On the schematics the tail from above
+  took 513 us at ss_cold. 3 pF on vx removed it there, but on the extracted bias the hot
+  corners then undershot and climbed back slowly: 515.5 us at fs_hot, LG 0 (signoff/bias.toml,
+  extracted). A sweep of the vx capacitor on the extracted netlist (work deck, the startup
+  deck with the capacitor rescaled) gave the worst start in us:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - vx capacitor
+       - tt
+       - ss_cold
+       - ff_hot
+       - sf_cold
+       - fs_hot
+     * - 1.0 pF
+       - 341
+       - 468
+       - 199
+       - 441
+       - 254
+     * - 1.8 pF
+       - 228
+       - 401
+       - 304
+       - 397
+       - 402
+     * - 3.0 pF
+       - 411
+       - 292
+       - 429
+       - 220
+       - 515
+     * - 4.0 pF
+       - 497
+       - 460
+       - 478
+       - 333
+       - 558
+
+  Fix: 1.8 pF (two 30 x 15 um units), the least worst case. The capacitor only trades the
+  cold corners' tail from above against the hot corners' undershoot, so the margin is about
+  20%. A start-up that lands the loop near its working point would be the real cure and was
+  not tried. A second MNrun unit moved the starts by less than 30 us.
+- **Dead state with a steady supply (design review RV8).** benches/restart.sp starts the
+  bias at LG 0 with its real loads from vbn = 0, vbp = VDD, vg = vx = idle = 0 and every
+  other node at its value for that state, supply steady and PD low. The first cut's bias
+  did not restart at any corner: IB was 0.7 fA to 0.24 pA 2 ms later and the kick never
+  rose above 11 nV (restart bench on commit cb54d9d, extracted). The deck sets gmin to
+  1 fS, because at the default 1 pS gmin alone regrew the dead loop in 60 to 220 ms.
+  A leakage-level pull-up on the memory did not work: an off pfet of L of 0.35 um or more
+  leaks by gate-induced drain current, which dies as its drain rises, so it lifts a node
+  only about 0.5 V, and an L=0.15 pfet leaks 2 to 3.3 nA at the hot corners, 40 to 60 times
+  the startup_static row. Fix: MPra (W=0.42, L=20) from vbp to idle, gate on vg. In the
+  dead state vbp is at VDD and vg at VSS, so MPra lifts idle and the kick fires within 1 to
+  3 us. While the loop runs vg is above vbp minus 0.5 V and MPra is deep in subthreshold,
+  adding about 2 pA to the start-up's static current. The restart bench, with its row
+  bias_restart (500 us) in signoff/bias.toml, gives 86.7, 400.0, 330.3, 395.1 and 430.9 us
+  at tt, ss_cold, ff_hot, sf_cold and fs_hot, and startup_static stays 0.0104 nA at ff_hot,
+  its worst corner.
+
+Frequency trim
+--------------
+
+The timing capacitance is a fixed part (two 14.2 um MIM squares) and 382 units of one
+2.12 um MIM cell. FT6..FT0 switch 64 to 1 units, FT7 switches 128 coarse units, and a
+second set of 64 to 1 units is switched by FTk AND FT7, so the step doubles in the upper
+half, where the period is longer, and no step exceeds 0.7% over 0.55 to 1.5 times the
+nominal frequency. Each unit's bottom plate goes to VSS through a stacked pair of nfets
+whose gates are driven at VDD level. The ft bench measures the range, the steps at the
+first code of each half and at the coarse carry, and VC at the ramp start at the top code.
+
+- **Series switches for the second set.** The first cut of the second fine set put an FTk
+  nfet and an FT7 nfet in series. With FT7 low and FTk high, the channel of the upper
+  device, on under an off one, loaded the open unit's plate with about 7 fF, near the
+  unit's own 9 fF, so units counted 1.44 times their size (codes bench, schematics). Fix:
+  both devices of every switch take one gate, and the second set's gates come from a static
+  NAND and inverter of FTk and FT7.
+- **Reset at the top code (design review TP4).** The top code has 1.9 times the nominal
+  capacitance, and MN16 (W=1, L=0.5 then) did not empty it within the generator's minimum
+  width. A wider MN16 (W=3) emptied it but left 2.35 mV at the ramp start through its
+  channel charge (ft bench, tt, schematics), too close to the 2.5 mV row. Fix: MN16A/B at
+  W=1.5, and the generator's minimum width 1.6 times longer (XMP12A..C at L=16).
+- **Switch leakage.** With each switch's width in step with its units (0.42 um a unit,
+  L=2), the fifteen switches leaked 106 pA at FT 0, 1.70% of IB, at ff_hot (leakage bench,
+  schematics), against 0.1% allowed. A single W=0.42, L=2 nfet with its gate at VSS leaks
+  1.04 pA at ff and 70 C in subthreshold, and a W=53.76 stack 29.7 pA (work deck), so width
+  was the lever. Fix: L=4 stacks of W=0.42 for up to 32 units, 0.84 for 64 and 1.68 for
+  128, which bring their units' plates back to VSS with a time constant of about 40 ns at
+  tt, well inside the reset width of 0.87 us. The switches then leak 5.34 pA, 0.086%
+  of IB, at FT 0 and ff_hot (leakage bench, schematics).
+- **Charge of the reset switch with narrow FT switches.** With the narrow switches VC read
+  -2.52 mV at the ramp start at tt (ft bench, schematics), over the 2.5 mV row. As rst
+  falls, MN16A's channel charge lands on the fixed part alone for the first nanoseconds,
+  because the narrow switches hold the units' plates only with a time constant of about
+  40 ns, and VC recovers over 130 ns. Fix: MN16A at L=0.15, which leaves a third of the
+  charge, with MN16B at L=0.5 so that the stack still leaks 3.2 pA at ff_hot. VC at the
+  ramp start is then 1.36 mV at the nominal code and 0.97 mV at the top code, and L=0.25
+  gave 1.70 and 1.23 mV (ft bench, tt, schematics).
 
 Crossings
 ---------

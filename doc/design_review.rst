@@ -7,7 +7,11 @@ second review of the plan found two more cases (R1 and R2). The first cut change
 five places, and a reviewer with no part in the design reviewed those changes by hand
 calculation against the specification and the plan (C1 to C5). The fix of C3 added a sixth
 change, the kick and run ports. The landed first cut was then reviewed once more (FC1 to FC11),
-and the later changes to the plan once (PC1 to PC3). The table gives each case, its
+and the later changes to the plan once (PC1 to PC3). The landed macro was reviewed again
+(RV1 to RV8), and so was the plan of the trim and the macro top (TP1 to TP5). RV4 to RV8 and
+TP4 are in the table. RV1 to RV3, TP1, TP2, TP3 and TP5 bear on the production trim, the
+model that follows temperature and code, and the macro's layout, which are not built yet.
+The table gives each case, its
 severity, the fix in the design or the reason for none, and the test or run that covers it.
 Where that test is not built yet, the table says so, and the item is on signoff/pending.
 
@@ -264,3 +268,36 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - The review of the first cut read the landed netlists, these ports included, and its
        cases FC1, FC2 and FC10 bear on them. Each is fixed above.
      - The modes benches above.
+   * - RV5
+     - low
+     - The comments of MN16A/B said they discharge C in a few nanoseconds, where the
+       fitted switch gives a 24 ns time constant, and called MP31/MN31 long at L = 1.
+     - The comments say what the devices do, with the discharge measured at the top FT
+       code.
+     - Reading of xschem/src/sictock_core.cir.
+   * - RV7
+     - low
+     - The drawn bias took 35,642 um2, 3.3 times the core, mostly a channel of wires.
+     - The bias is redrawn with the LG groups in its N array and its trunks over the rows:
+       12,508 um2.
+     - The area printed by signoff/bias.toml (sictock_bias.area_um2), in the README.
+   * - RV8
+     - low
+     - The reference has a zero-current state with a steady supply and PD low in which the
+       start-up stays disarmed, and nothing but a supply rise or a PD release re-armed it.
+       Started from that state, the first cut's bias did not restart at any corner.
+     - MPra, a long pfet from vbp to the start-up memory gated by vg, lifts the memory
+       whenever the loop is dead, so the kick fires within 1 to 3 us. While the loop runs it
+       is deep in subthreshold, and startup_static stays under its row.
+     - The restart bench (benches/restart.sp) at five corners, row bias_restart in
+       signoff/bias.toml, and startup_static.
+   * - TP4
+     - medium
+     - A 7-bit FT array cannot meet the step, the range and the reset at once, and at the
+       top code MN16 could not empty C within the minimum reset width.
+     - FT7 switches 128 coarse units and a second set of fine units, over 0.55 to 1.5 times
+       the nominal frequency with no step above 0.7%. MN16A/B are 1.5 times wider and the
+       generator's minimum width 1.6 times longer.
+     - The ft bench at every corner, rows ft_range_bottom, ft_range_top, ft_step,
+       ft_ramp_start, ramp_start and reset_per_cycle.
+
