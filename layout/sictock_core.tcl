@@ -303,7 +303,7 @@ via1 $xv $yc
 vwire metal2 $xv $yjoin $yc
 
 # NMOS ROW
-# clamps, reset switch, first gate and the logic of the kick stretch
+# clamps, first gate and the logic of the kick stretch
 set yn [expr {$cy2 + 0.72 + 0.5 + 1.2 + 0.94}]
 set xvcomp [px XMN14 R]
 dev XMN19 nfet 0.42 4 [expr {$xvcomp + 2.145}] $yn
@@ -313,9 +313,7 @@ dev XMN17 nfet 0.42 0.5 [expr {[px XMN19 R] + 0.86 + 0.395}] $yn
 dev XMN18 nfet 0.42 4 [expr {[px XMN17 R] + 0.115 + 1.5 + 0.175 + 2.29}] $yn
 dev XMN20 nfet 0.42 4 [expr {[px XMN18 R] + 0.86 + 2.145}] $yn
 dev XMN21 nfet 0.42 4 [expr {[px XMN20 R] + 0.86 + 2.145}] $yn
-dev XMN16A nfet 1 0.5 [expr {[px XMN21 R] + 0.145 + 1.5 + 0.54}] $yn
-dev XMN16B nfet 1 0.5 [expr {[px XMN16A R] + 0.86 + 0.395}] $yn
-dev XMN30 nfet 0.42 1 [expr {[px XMN16B R] + 0.145 + 1.5 + 0.79}] $yn
+dev XMN30 nfet 0.42 1 [expr {[px XMN21 R] + 0.145 + 1.5 + 0.79}] $yn
 dev XMN30P nfet 0.42 1 [expr {[px XMN30 R] + 0.86 + 0.645}] $yn
 dev XMN31 nfet 0.42 1 [expr {[px XMN30P R] + 0.86 + 0.645}] $yn
 dev XMN32A nfet 0.42 1 [expr {[px XMN31 R] + 0.145 + 1.5 + 0.79}] $yn
@@ -332,19 +330,16 @@ bridge XMN18K XMN19K
 bridge XMN19K XMN19
 bridge XMN19 XMN17
 bridge XMN18 XMN20
-bridge XMN16A XMN16B
 bridge XMN30 XMN30P
 bridge XMN30P XMN31
 bridge XMN32A XMN32B
 gatebus XMN18K XMN19K T
 gatebus XMN18 XMN21 T
-gatebus XMN16A XMN16B T
 bridgetie XMN18K XMN19K $ytap
 bridgetie XMN19 XMN17 $ytap
 bridgetie XMN18 XMN20 $ytap
 bridgetie XMN30P XMN31 $ytap
 tie XMN21 R $ytap 0.45
-tie XMN16B R $ytap 0.45
 tie XMN30 L $ytap -0.45
 tie XMN32A L $ytap -0.45
 tie XMN32B R $ytap 0.45
@@ -366,8 +361,6 @@ pinstub vc XMN18 L
 pinstub PD XMN18 T
 pinstub g XMN20 R
 pinstub vg13 XMN21 L
-pinstub vc XMN16A L
-pinstub rst XMN16A T [expr {([px XMN16A R] + [px XMN16B L]) / 2.0}]
 pinstub kick XMN30 T
 pinstub kick_b XMN30 R [expr {([px XMN30 R] + [px XMN30P L]) / 2.0}]
 pinstub PD XMN30P T
@@ -474,51 +467,9 @@ pinstub PD XMP32A B
 pinstub hold XMP32B B
 pinstub run XMP32B R
 
-# TIMING CAPACITOR
-# four equal units in a 2 x 2, the left column flipped so that both bottom-plate
-# strips face outwards and the top plates meet in the middle on metal4
-set cw 15.58
-set ch [expr {$cw / 2.0}]
-load scratch
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 tmpc w $cw l $cw nx 1 ny 1
-set cdef [instance list celldef tmpc]
-load sictock_core
-
-proc mim {name def x y {orient 0}} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $def $orient child 0 0
-    identify $name
-}
-
-set xl [expr {$cx2 + 1.8 + $ch + 0.93}]
-set xr [expr {$xl + 2 * ($ch + 0.93) + 2.0}]
-set yb [expr {0.5 + $ch + 0.2}]
-set yt [expr {$yb + 2 * ($ch + 0.2) + 2.0}]
-mim XC1A $cdef $xl $yt h
-mim XC1B $cdef $xr $yt
-mim XC1C $cdef $xl $yb h
-mim XC1D $cdef $xr $yb
-pr metal3 [expr {$xl - $ch - 0.93}] [expr {$yb - $ch - 0.2}] [expr {$xr + $ch + 0.93}] [expr {$yt + $ch + 0.2}]
-pr metal4 [expr {$xl + $ch - 1.0}] [expr {$yt - 1.0}] [expr {$xr - $ch + 1.0}] [expr {$yt + 1.0}]
-pr metal4 [expr {$xl + $ch - 1.0}] [expr {$yb - 1.0}] [expr {$xr - $ch + 1.0}] [expr {$yb + 1.0}]
-pr metal4 [expr {$xl + 2.0}] [expr {$yb}] [expr {$xl + 4.0}] [expr {$yt}]
-pr metal4 [expr {$xr - 4.0}] [expr {$yb}] [expr {$xr - 2.0}] [expr {$yt}]
-set xvc [expr {($xl + $xr) / 2.0}]
-vwire metal4 $xvc [ty vc] $yt 0.6
-via3 $xvc [ty vc]
-
-# bottom plates to the comparator's guard ring
-set xring [expr {$cx2 - 0.25}]
-set y [expr {$cy1 + 1.5}]
-via1 $xring $y
-vwire metal2 $xring $y [expr {$y + 0.7}]
-via2 $xring [expr {$y + 0.7}]
-hwire metal3 [expr {$y + 0.7}] $xring [expr {$xl - $ch}] 0.6
-
 # KICK CAPACITORS
-# C2 (g) above C3 (vg13), both on PDB with their bottom-plate strips in line, and C30
-# (kick_b) beside the timing capacitor, whose bottom plate it shares
+# C2 (g), C3 (vg13) and C30 (kick_b) in a row east of the comparator, top edges in line
+# under the reset switch, so that each top plate rises straight to its track on metal4
 load scratch
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 tmp2 w 16 l 16 nx 1 ny 1
@@ -529,30 +480,322 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 tmp30 w 14 l 14 nx 1 ny 1
 set c30def [instance list celldef tmp30]
 load sictock_core
 
-set xk1 [expr {$xr + $ch + 0.93 + 1.3}]
-set xk2 [expr {$xk1 + 1.2}]
-set xc2 [expr {$xk2 + 1.5 + 8.93}]
-set yc2 [expr {[ty vc] - 0.6 - 8.2}]
-set xc3 [expr {$xc2 + 2.5}]
-set yc3 [expr {$yc2 - 8.2 - 2.0 - 5.7}]
-set xc30 [expr {$xc2 + 1.0}]
-set yc30 [expr {$yc3 - 5.7 - 2.0 - 7.2}]
+proc mim {name def x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $def child 0 0
+    identify $name
+}
+
+set ykt 38.0
+set xc2 [expr {$cx2 + 1.9 + 8.93}]
+set yc2 [expr {$ykt - 8.2}]
+set xc3 [expr {$xc2 + 8.93 + 1.5 + 6.43}]
+set yc3 [expr {$ykt - 5.7}]
+set xc30 [expr {$xc3 + 6.43 + 1.5 + 7.93}]
+set yc30 [expr {$ykt - 7.2}]
 mim XC2 $c2def $xc2 $yc2
 mim XC3 $c3def $xc3 $yc3
 mim XC30 $c30def $xc30 $yc30
-set xpdb [expr {$xc2 + 8.67}]
-pr metal4 [expr {$xpdb - 0.24}] [expr {$yc3}] [expr {$xpdb + 0.24}] [expr {$yc2}]
-vwire metal4 $xpdb [ty PDB] $yc2 0.48
-via3 $xpdb [ty PDB]
-vwire metal4 [expr {$xc2 - 1.0}] [ty g] $yc2 0.6
-via3 [expr {$xc2 - 1.0}] [ty g]
-vwire metal4 $xk2 [ty vg13] $yc3 0.6
-hwire metal4 $yc3 $xk2 $xc3 0.6
-via3 $xk2 [ty vg13]
-vwire metal4 $xk1 [ty kick_b] $yc30 0.6
-hwire metal4 $yc30 $xk1 $xc30 0.6
-via3 $xk1 [ty kick_b]
-pr metal3 [expr {$xr + $ch}] [expr {$yc30 - 2.0}] [expr {$xc30 - 7.0}] [expr {$yc30 + 2.0}]
+set xg4 [expr {$xc2 - 1.0}]
+set xvg4 [expr {$xc3 - 1.0}]
+set xkb4 [expr {$xc30 - 1.0}]
+set xpdb2 [expr {$xc2 + 8.67}]
+set xpdb3 [expr {$xc3 + 6.17}]
+vwire metal4 $xg4 [ty g] $yc2 0.6
+via3 $xg4 [ty g]
+vwire metal4 $xvg4 [ty vg13] $yc3 0.6
+via3 $xvg4 [ty vg13]
+vwire metal4 $xkb4 [ty kick_b] $yc30 0.6
+via3 $xkb4 [ty kick_b]
+vwire metal4 $xpdb2 [ty PDB] $yc2 0.48
+via3 $xpdb2 [ty PDB]
+vwire metal4 $xpdb3 [ty PDB] $yc3 0.48
+via3 $xpdb3 [ty PDB]
+
+# RESET SWITCH
+# MN16A/B in their own ring over the timing capacitor's bottom plate, next to the NMOS row
+set rx1 [expr {$nx2 + 1.3}]
+set rx2 [expr {$xc30 + 7.93 + 0.5}]
+set ry1 [expr {$yn - 1.19 - 1.7}]
+set ry2 [expr {$yn + 1.19 + 1.7}]
+dev XMN16A nfet 1.5 0.5 [expr {$rx1 + 0.5 + 1.2 + 0.54 + 1.2}] $yn
+dev XMN16B nfet 1.5 0.5 [expr {[px XMN16A R] + 0.86 + 0.395}] $yn
+tapring p $rx1 $ry1 $rx2 $ry2
+bridge XMN16A XMN16B
+gatebus XMN16A XMN16B T
+tie XMN16B R [expr {$ry1 + 0.25}] 0.45
+pinstub vc XMN16A L
+pinstub rst XMN16A T [expr {([px XMN16A R] + [px XMN16B L]) / 2.0}]
+pr metal1 [expr {$nx2 - 0.25}] [expr {$yn - 0.25}] [expr {$rx1 + 0.25}] [expr {$yn + 0.25}]
+
+# C30's bottom plate (VSS) up to the ring
+set xb30 [expr {$xc30 + 5.0}]
+pr metal3 [expr {$xb30 - 1.0}] [expr {$ykt - 0.3}] [expr {$xb30 + 1.0}] [expr {$ry1 + 0.55}]
+via2 $xb30 [expr {$ry1 + 0.25}]
+via1 $xb30 [expr {$ry1 + 0.25}]
+
+# TIMING CAPACITOR
+# The fixed part is two 14.2 um MIM squares on one VSS plate, under the kick capacitors.
+# The FT units are one 2.12 um MIM cell repeated in an array east of it, a column of 16
+# units a switch finger: F4, F5, F6, C, D6, D5 and D4 from west to east, one plate a bit.
+# The edge columns stack F3..F0 and D3..D0, each segment leaving sideways on metal3 to a
+# finger of its own. The top plates are vc on metal4 strips, joined by one bar along the
+# bottom row and by a bar to the fixed part.
+proc capunit {x y w} {
+    set h [expr {$w / 2.0}]
+    pr mimcap [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    pr mimcc [expr {$x - $h + 0.2}] [expr {$y - $h + 0.2}] [expr {$x + $h - 0.2}] [expr {$y + $h - 0.2}]
+    pr metal4 [expr {$x - $h + 0.1}] [expr {$y - $h + 0.1}] [expr {$x + $h - 0.1}] [expr {$y + $h - 0.1}]
+}
+
+# fixed part
+set yf 7.8
+set xfa [expr {$xc3 + 0.2}]
+set xfb [expr {$xfa + 14.2 + 1.2}]
+pr metal3 [expr {$xfa - 7.3}] [expr {$yf - 7.3}] [expr {$xfb + 7.3}] [expr {$yf + 7.3}]
+capunit $xfa $yf 14.2
+capunit $xfb $yf 14.2
+pr metal4 $xfa [expr {$yf - 6.0}] $xfb [expr {$yf + 6.0}]
+# its plate joins C30's
+pr metal3 [expr {$xfb + 1.0}] [expr {$yf + 7.0}] [expr {$xfb + 6.0}] [expr {$yc30 - 7.0}]
+
+# units
+set pitch 3.4
+set ypitch 3.02
+set y0 1.76
+set ytop [expr {$y0 + 15 * $ypitch + 1.06}]
+set xs0 [expr {$xfb + 7.3 + 6.4}]
+set gaps {3 0.6 4 0.6 6 0.6 10 0.6 18 0.6 22 0.6 24 0.6 25 0.6 26 0.5}
+set x $xs0
+for {set s 0} {$s < 30} {incr s} {
+    set xslot($s) $x
+    set x [expr {$x + $pitch}]
+    if {[dict exists $gaps $s]} {set x [expr {$x + [dict get $gaps $s]}]}
+}
+set groups {F4 {4} F5 {5 6} F6 {7 8 9 10} C {11 12 13 14 15 16 17 18} D6 {19 20 21 22} D5 {23 24} D4 {25}}
+set plate(F4) bf4; set plate(F5) bf5; set plate(F6) bf6; set plate(C) bc
+set plate(D6) bd6; set plate(D5) bd5; set plate(D4) bd4
+set yv [expr {$ytop + 0.8}]
+set yvtop [expr {$yv + 0.3}]
+
+foreach {group slots} $groups {
+    set first [lindex $slots 0]
+    set last [lindex $slots end]
+    pr metal3 [expr {$xslot($first) - 1.26}] [expr {$y0 - 1.26}] [expr {$xslot($last) + 1.26}] $yvtop
+    foreach s $slots {
+        for {set r 0} {$r < 16} {incr r} {
+            capunit $xslot($s) [expr {$y0 + $r * $ypitch}] 2.12
+        }
+    }
+}
+
+# edge columns: F3/D3 on top, straight to its finger, the others out sideways
+proc segment {x ybottom n} {
+    global ypitch
+    for {set i 0} {$i < $n} {incr i} {
+        capunit $x [expr {$ybottom + 1.06 + $i * $ypitch}] 2.12
+    }
+    return [expr {$ybottom + ($n - 1) * $ypitch + 2.12}]
+}
+foreach {col side traces} {3 -1 {2 1 0} 26 1 {27 28 29}} {
+    set x $xslot($col)
+    set yb [expr {$ytop - 7 * $ypitch - 2.12}]
+    segment $x $yb 8
+    pr metal3 [expr {$x - 1.26}] [expr {$yb - 0.2}] [expr {$x + 1.26}] $yvtop
+    set n 4
+    foreach s $traces {
+        set yt [expr {$yb - 1.63}]
+        set yb [expr {$yt - ($n - 1) * $ypitch - 2.12}]
+        segment $x $yb $n
+        pr metal3 [expr {$x - 1.26}] [expr {$yb - 0.2}] [expr {$x + 1.26}] [expr {$yt + 0.2}]
+        set ym [expr {($yb + $yt) / 2.0}]
+        set xt [expr {$xslot($s) + 0.2 - 1.145}]
+        hwire metal3 $ym [expr {$x - $side * 1.0}] $xt 0.5
+        vwire metal3 $xt $ym $yvtop 0.5
+        set n [expr {$n / 2}]
+    }
+}
+
+# top plates
+for {set s 3} {$s <= 26} {incr s} {
+    pr metal4 [expr {$xslot($s) - 0.96}] [expr {$y0 - 0.96}] [expr {$xslot($s) + 0.96}] [expr {$ytop - 0.1}]
+}
+pr metal4 [expr {$xfb}] [expr {$y0 - 0.5}] [expr {$xslot(26) + 0.96}] [expr {$y0 + 0.5}]
+set xvc [expr {$xslot(0) + 0.2 - 1.145 - 2.3}]
+vwire metal4 $xvc [ty vc] $y0 0.6
+via3 $xvc [ty vc]
+
+# FT SWITCHES
+# Every bit is a stacked pair of W=0.42 x units L=2 fingers: A (plate to mid) in the
+# lower row under its column, B (mid to VSS) above it, one gate for both.
+set fingers {F0 0 F1 1 F2 2 F3 3 F4 4 F5 {5 6} F6 {7 8 9 10} C {11 12 13 14 15 16 17 18} D6 {19 20 21 22} D5 {23 24} D4 25 D3 26 D2 27 D1 28 D0 29}
+set width {F0 0.42 F1 0.84 F2 1.68 F3 3.36 F4 6.72 F5 6.72 F6 6.72 C 6.72 D6 6.72 D5 6.72 D4 6.72 D3 3.36 D2 1.68 D1 0.84 D0 0.42}
+set gatenet {F0 FT0 F1 FT1 F2 FT2 F3 FT3 F4 FT4 F5 FT5 F6 FT6 C FT7 D6 dn6 D5 dn5 D4 dn4 D3 dn3 D2 dn2 D1 dn1 D0 dn0}
+set devname {F0 F0 F1 F1 F2 F2 F3 F3 F4 F4 F5 F5 F6 F6 C C D6 D6 D5 D5 D4 D4 D3 D3 D2 D2 D1 D1 D0 D0}
+set ysr1 [expr {$yvtop + 0.4}]
+set yA [expr {$ysr1 + 1.7 + 3.8}]
+set yB [expr {$yA + 8.6}]
+set ysr2 [expr {$yB + 3.8 + 1.7}]
+set xsr1 [expr {$xslot(0) + 0.2 - 1.29 - 1.7}]
+set xsr2 [expr {$xslot(29) + 0.2 + 1.29 + 1.7}]
+tapring p $xsr1 $ysr1 $xsr2 $ysr2
+set ymid [expr {($yA + $yB) / 2.0}]
+
+foreach {bit slots} $fingers {
+    set w [dict get $width $bit]
+    set i 0
+    foreach s $slots {
+        set x [expr {$xslot($s) + 0.2}]
+        set a XMS[dict get $devname $bit]A_$i
+        set b XMS[dict get $devname $bit]B_$i
+        dev $a nfet $w 2 $x $yA
+        dev $b nfet $w 2 $x $yB
+        # gate link, plate, mid and VSS
+        vwire metal1 $x [py $a T] [py $b B] 0.23
+        via1 [px $a L] $yA
+        vwire metal2 [px $a L] $yA $yv
+        via2 [px $a L] $yv
+        via1 [px $a R] $yA
+        via1 [px $b R] $yB
+        vwire metal2 [px $a R] $yA $yB
+        tie $b L [expr {$ysr2 - 0.25}] -0.555
+        lappend fingerdevs($bit) $a $b
+        incr i
+    }
+    set firstA [lindex $fingerdevs($bit) 0]
+    set lastA [lindex $fingerdevs($bit) end-1]
+    if {[llength $slots] > 1} {
+        gatebus $firstA $lastA B
+        hwire metal2 $ymid [px $firstA R] [px $lastA R] 0.26
+    }
+}
+
+# COARSE-BIT GATES
+# Static ANDs above the gate tracks, one column of three devices a bit: NAND inputs
+# a (FTk) and b (FT7), inverter c. pfets over nfets, taps only on the outer edges, so the
+# gate links cross between the rows on metal1.
+set ysub [expr {$ysr2 + 1.0 + 8 * 0.9 + 0.6}]
+set yN [expr {$ysub + 0.5 + 1.2 + 0.65}]
+set yP [expr {$yN + 3.0}]
+set ynt [expr {$yP + 0.7 + 1.2}]
+set xand0 [expr {$xslot(7) + 0.2}]
+for {set k 0} {$k < 7} {incr k} {
+    set xa [expr {$xand0 + $k * 7.09}]
+    set xb [expr {$xa + 2.15}]
+    set xc [expr {$xb + 2.15}]
+    dev XMPa$k pfet 0.42 1 $xa $yP
+    dev XMPb$k pfet 0.42 1 $xb $yP
+    dev XMPc$k pfet 0.42 1 $xc $yP
+    dev XMNa$k nfet 0.42 1 $xa $yN
+    dev XMNb$k nfet 0.42 1 $xb $yN
+    dev XMNc$k nfet 0.42 1 $xc $yN
+    bridge XMPa$k XMPb$k
+    bridge XMPb$k XMPc$k
+    bridge XMNa$k XMNb$k
+    bridge XMNb$k XMNc$k
+    foreach d {a b c} {
+        vwire metal1 [px XMN$d$k T] [py XMN$d$k T] [py XMP$d$k B] 0.23
+    }
+    tie XMPa$k L [expr {$ynt + 0.25}] -0.43
+    bridgetie XMPb$k XMPc$k [expr {$ynt + 0.25}]
+    bridgetie XMNb$k XMNc$k [expr {$ysub + 0.25}]
+    # dn_b from the NAND's output to MNa and to the inverter's gate
+    set ym [expr {([py XMNa$k T] + [py XMPa$k B]) / 2.0}]
+    set xab [expr {([px XMPa$k R] + [px XMPb$k L]) / 2.0}]
+    via1 $xab $yP
+    vwire metal2 $xab $yP $ym 0.26
+    hwire metal2 $ym [px XMNa$k L] $xc 0.26
+    vwire metal2 [px XMNa$k L] $ym $yN 0.26
+    via1 [px XMNa$k L] $yN
+    via1 $xc $ym
+    # dn down the inverter's drains
+    via1 [px XMPc$k R] $yP
+    via1 [px XMNc$k R] $yN
+    vwire metal2 [px XMPc$k R] $yP $yN 0.26
+}
+set xand1 [expr {$xand0 - 0.645 - 0.43 - 0.65}]
+set xand2 [expr {$xand0 + 6 * 7.09 + 4.3 + 0.645 + 0.65}]
+tapstrip p $xand1 $ysub $xand2 [expr {$ysub + 0.5}]
+tapstrip n $xand1 $ynt $xand2 [expr {$ynt + 0.5}]
+pr nwell [expr {$xand1 - 0.4}] [expr {($yN + $yP) / 2.0 + 0.2}] [expr {$xand2 + 0.4}] [expr {$ynt + 0.9}]
+
+# GATE TRACKS
+# FTk and dnk share track k, FTk west of its AND and dnk east of it; FT7 has the last.
+# Stubs from the switches below and the ANDs above keep 0.6 um apart as in the channel.
+set gy0 [expr {$ysr2 + 1.0}]
+set gstubs {}
+proc grow {net} {
+    if {$net == "FT7"} {return 7}
+    return [string index $net end]
+}
+proc gty {net} {
+    global gy0
+    return [expr {$gy0 + 0.9 * [grow $net]}]
+}
+proc gfree {x} {
+    global gstubs
+    foreach {other ox} $gstubs {
+        if {abs($ox - $x) < 0.6} {return 0}
+    }
+    return 1
+}
+proc gstub {net x y} {
+    global gstubs
+    if {![gfree $x]} {error "gate stub of $net at $x meets another"}
+    lappend gstubs $net $x
+    vwire metal2 $x $y [gty $net] 0.26
+    via2 $x [gty $net]
+}
+for {set k 0} {$k < 7} {incr k} {
+    via1 [px XMNa$k B] [py XMNa$k B]
+    gstub FT$k [px XMNa$k B] [py XMNa$k B]
+    via1 [px XMNb$k B] [py XMNb$k B]
+    gstub FT7 [px XMNb$k B] [py XMNb$k B]
+    gstub dn$k [px XMNc$k R] $yN
+}
+# each bit's stub from the B device of its outer finger (west for F, east for D)
+foreach {bit slots} $fingers {
+    set net [dict get $gatenet $bit]
+    if {[string index $bit 0] == "D"} {set b [lindex $fingerdevs($bit) end]} else {set b [lindex $fingerdevs($bit) 1]}
+    set placed 0
+    foreach d {0 0.45 -0.45 0.8 -0.8} {
+        set x [expr {[px $b T] + $d}]
+        if {[gfree $x]} {
+            via1 $x [py $b T]
+            gstub $net $x [py $b T]
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {error "no room for the gate stub of $bit"}
+}
+set gnets {FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 dn0 dn1 dn2 dn3 dn4 dn5 dn6}
+foreach net $gnets {
+    set xs_net {}
+    foreach {name x} $gstubs {
+        if {$name == $net} {lappend xs_net $x}
+    }
+    set lo($net) [tcl::mathfunc::min {*}$xs_net]
+    set hi($net) [tcl::mathfunc::max {*}$xs_net]
+}
+for {set k 0} {$k < 7} {incr k} {
+    if {$hi(FT$k) + 1.0 > $lo(dn$k)} {error "FT$k and dn$k overlap on their track"}
+}
+foreach net $gnets {
+    hwire metal3 [gty $net] [expr {$lo($net) - 0.3}] [expr {$hi($net) + 0.3}] 0.4
+}
+
+# SUPPLIES
+# the switch ring, the ANDs' tap and the reset ring share VSS; the ANDs' n-tap runs west
+# along the top to the PMOS block's ring for VDD
+set x [expr {$rx2 - 0.25}]
+vwire metal1 $x [expr {$ry2 - 0.25}] [expr {$ysr1 + 0.25}]
+hwire metal1 [expr {$ysr1 + 0.25}] $x [expr {$xsr1 + 0.25}]
+set x [expr {$xand1 + 0.25}]
+vwire metal1 $x [expr {$ysr2 - 0.25}] [expr {$ysub + 0.25}]
+set x [expr {$px2 - 0.25}]
+vwire metal1 $x [expr {$py2 - 0.25}] [expr {$ynt + 0.25}]
+hwire metal1 [expr {$ynt + 0.25}] $x $xand1
 
 # TRACKS AND PORTS
 foreach net $tracks {
@@ -561,19 +804,19 @@ foreach net $tracks {
     foreach {name x} $stubs {
         if {$name == $net} {lappend xs_net $x}
     }
-    set lo [tcl::mathfunc::min {*}$xs_net]
-    set hi [tcl::mathfunc::max {*}$xs_net]
     switch $net {
-        vc {set hi $xvc}
-        g {set hi [expr {$xc2 - 1.0}]}
-        vg13 {set hi $xk2}
-        kick_b {set hi $xk1}
-        PDB {set hi $xpdb}
+        vc {lappend xs_net $xvc}
+        g {lappend xs_net $xg4}
+        vg13 {lappend xs_net $xvg4}
+        kick_b {lappend xs_net $xkb4}
+        PDB {lappend xs_net $xpdb2 $xpdb3}
     }
+    set lo_t [tcl::mathfunc::min {*}$xs_net]
+    set hi_t [tcl::mathfunc::max {*}$xs_net]
     # a port with one pin still gets a short track, for the metal3 minimum area
-    if {$hi - $lo < 1.0} {set hi [expr {$lo + 1.0}]}
-    track $net $lo $hi
-    set trackstart($net) $lo
+    if {$hi_t - $lo_t < 1.0} {set hi_t [expr {$lo_t + 1.0}]}
+    track $net $lo_t $hi_t
+    set trackstart($net) $lo_t
 }
 
 # Labels sit on plain metal, clear of the vias: 0.3 um along a track from its first stub,
@@ -585,8 +828,13 @@ proc pinlabel {name layer x y {index 0}} {
 }
 pinlabel VDD metal1 [expr {$x0 - 6.47 - 1.0}] $ypu 1
 pinlabel VSS metal1 40.5 [expr {($ay2 + $cy1) / 2.0}] 2
-set i 3
-foreach net {PD PDB vbp rst trip_b kick run} {
+pinlabel PD metal3 [expr {$trackstart(PD) + 0.3}] [ty PD] 3
+pinlabel PDB metal3 [expr {$trackstart(PDB) + 0.3}] [ty PDB] 4
+for {set k 0} {$k < 8} {incr k} {
+    pinlabel FT$k metal3 $lo(FT$k) [gty FT$k] [expr {5 + $k}]
+}
+set i 13
+foreach net {vbp rst trip_b kick run} {
     pinlabel $net metal3 [expr {$trackstart($net) + 0.3}] [ty $net] $i
     incr i
 }
@@ -595,6 +843,7 @@ foreach net {vc g vg13} {
 }
 pinlabel vcomp metal2 $xvcomp [expr {$ypu - 3.0}]
 pinlabel vref metal2 $xv [expr {$yc - 3.5}]
+pinlabel cs metal2 [expr {([lindex $xcs 0] + [lindex $xcs 1]) / 2.0}] $ycs
 
 # OUTPUT
 select top cell
