@@ -541,11 +541,12 @@ via1 $xb30 [expr {$ry1 + 0.25}]
 # The edge columns stack F3..F0 and D3..D0, each segment leaving sideways on metal3 to a
 # finger of its own. The top plates are vc on metal4 strips, joined by one bar along the
 # bottom row and by a bar to the fixed part.
-proc capunit {x y w} {
+proc capunit {x y w {contact 0.6}} {
     set h [expr {$w / 2.0}]
+    set c [expr {$contact / 2.0}]
     pr mimcap [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    pr mimcc [expr {$x - $h + 0.2}] [expr {$y - $h + 0.2}] [expr {$x + $h - 0.2}] [expr {$y + $h - 0.2}]
-    pr metal4 [expr {$x - $h + 0.1}] [expr {$y - $h + 0.1}] [expr {$x + $h - 0.1}] [expr {$y + $h - 0.1}]
+    pr mimcc [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    pr metal4 [expr {$x - $c - 0.1}] [expr {$y - $c - 0.1}] [expr {$x + $c + 0.1}] [expr {$y + $c + 0.1}]
 }
 
 # fixed part
@@ -555,7 +556,6 @@ set xfb [expr {$xfa + 14.2 + 1.2}]
 pr metal3 [expr {$xfa - 7.3}] [expr {$yf - 7.3}] [expr {$xfb + 7.3}] [expr {$yf + 7.3}]
 capunit $xfa $yf 14.2
 capunit $xfb $yf 14.2
-pr metal4 $xfa [expr {$yf - 6.0}] $xfb [expr {$yf + 6.0}]
 # its plate joins C30's
 pr metal3 [expr {$xfb + 1.0}] [expr {$yf + 7.0}] [expr {$xfb + 6.0}] [expr {$yc30 - 7.0}]
 
@@ -618,11 +618,12 @@ foreach {col side traces} {3 -1 {2 1 0} 26 1 {27 28 29}} {
 
 # top plates
 for {set s 3} {$s <= 26} {incr s} {
-    pr metal4 [expr {$xslot($s) - 0.96}] [expr {$y0 - 0.96}] [expr {$xslot($s) + 0.96}] [expr {$ytop - 0.1}]
+    pr metal4 [expr {$xslot($s) - 0.2}] 0 [expr {$xslot($s) + 0.2}] [expr {$ytop - 0.1}]
 }
-pr metal4 [expr {$xfb}] [expr {$y0 - 0.5}] [expr {$xslot(26) + 0.96}] [expr {$y0 + 0.5}]
 set xvc [expr {$xslot(0) + 0.2 - 1.145 - 2.3}]
-vwire metal4 $xvc [ty vc] $y0 0.6
+vwire metal4 $xvc [ty vc] 0 0.6
+hwire metal4 0 $xvc [expr {$xslot(26) + 0.2}] 0.4
+hwire metal4 $yf $xfa $xvc 0.4
 via3 $xvc [ty vc]
 
 # FT SWITCHES
