@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xdut.osc) v(xdut.xcore.vc) v(xdut.xcore.vref) v(xdut.xcore.vcomp) v(xdut.trip_b) v(xdut.rst)
-tran 1u 600u
+tran 1u 720u
 let osc = v(xdut.osc)
 let vc = v(xdut.xcore.vc)
 let vref = v(xdut.xcore.vref)
