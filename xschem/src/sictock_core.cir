@@ -506,7 +506,7 @@ XMNb6 an6 FT7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static NAND, lon
 XMPc6 dn6 dn6_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; inverter, drives the switch at VDD level
 XMNc6 dn6 dn6_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; inverter, drives the switch at VDD level
 * RESET SWITCH
-XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ; stacked, 1.5 times the first cut, which with the longer minimum reset width empties the top FT code
+XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ; stacked, empties C at FT 255 with a 36 ns time constant at tt, to 1 mV in about 190 ns of the 1.1 us reset
 XMN16B rs rst VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ; stacked, no wider, so the charge it injects leaves VC within 2.5 mV of zero
 * POWER-DOWN CLAMPS
 XMN18 vc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C discharged
@@ -531,8 +531,8 @@ XMP30E sk4 kick sk5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ; stack of five
 XMP30F sk5 PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; cuts the stack in power-down, so MN30P draws nothing
 XMN30P kick_b PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; hold is high through power-down, so run cannot rise before it at release
 XC30 kick_b VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF sets the stretch with the stack
-XMP31 hold kick_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; long, kick_b ramps slowly through it once a release
-XMN31 hold kick_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; long, kick_b ramps slowly through it once a release
+XMP31 hold kick_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; inverter, hold is high while kick_b is low; L=1 keeps the through current small as kick_b ramps
+XMN31 hold kick_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; inverter, hold falls once kick_b has risen; L=1 keeps the through current small as kick_b ramps
 XMP32A rn PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
 XMP32B run hold rn VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
 XMN32A run hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; NOR of hold and PD, run lets the level shifter pass pulses
