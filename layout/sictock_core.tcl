@@ -535,12 +535,13 @@ via2 $xb30 [expr {$ry1 + 0.25}]
 via1 $xb30 [expr {$ry1 + 0.25}]
 
 # TIMING CAPACITOR
-# The fixed part is two 14.2 um MIM squares on one VSS plate, under the kick capacitors.
-# The FT units are one 2.12 um MIM cell repeated in an array east of it, a column of 16
-# units a switch finger: F4, F5, F6, C, D6, D5 and D4 from west to east, one plate a bit.
-# The edge columns stack F3..F0 and D3..D0, each segment leaving sideways on metal3 to a
-# finger of its own. The top plates are vc on metal4 strips, joined by one bar along the
-# bottom row and by a bar to the fixed part.
+# The fixed part is two 11.8 um MIM squares on one VSS plate, under the kick capacitors.
+# The FT units are one 2 um MIM cell on a 2.12 um grid, repeated in an array east of it, a
+# column of 16 units a switch finger (the coarse set has one fewer): F4, F5, F6, C, D6, D5
+# and D4 from west to east, one plate a bit. The edge columns stack F3..F0 and D3..D0, each
+# segment leaving sideways on metal3 to a finger of its own. The top plates are vc on thin
+# metal4 strips from small contacts, joined by a bar under the array and a link to the
+# fixed part, because metal4 over a plate loads VC by about 0.5 fF a unit even so.
 proc capunit {x y w {contact 0.6}} {
     set h [expr {$w / 2.0}]
     set c [expr {$contact / 2.0}]
@@ -554,8 +555,8 @@ set yf 7.8
 set xfa [expr {$xc3 + 0.2}]
 set xfb [expr {$xfa + 14.2 + 1.2}]
 pr metal3 [expr {$xfa - 7.3}] [expr {$yf - 7.3}] [expr {$xfb + 7.3}] [expr {$yf + 7.3}]
-capunit $xfa $yf 14.2
-capunit $xfb $yf 14.2
+capunit $xfa $yf 11.8
+capunit $xfb $yf 11.8
 # its plate joins C30's
 pr metal3 [expr {$xfb + 1.0}] [expr {$yf + 7.0}] [expr {$xfb + 6.0}] [expr {$yc30 - 7.0}]
 
@@ -584,7 +585,9 @@ foreach {group slots} $groups {
     pr metal3 [expr {$xslot($first) - 1.26}] [expr {$y0 - 1.26}] [expr {$xslot($last) + 1.26}] $yvtop
     foreach s $slots {
         for {set r 0} {$r < 16} {incr r} {
-            capunit $xslot($s) [expr {$y0 + $r * $ypitch}] 2.12
+            # the coarse set's last unit is left out
+            if {$s == 18 && $r == 15} continue
+            capunit $xslot($s) [expr {$y0 + $r * $ypitch}] 2.0
         }
     }
 }
@@ -593,7 +596,7 @@ foreach {group slots} $groups {
 proc segment {x ybottom n} {
     global ypitch
     for {set i 0} {$i < $n} {incr i} {
-        capunit $x [expr {$ybottom + 1.06 + $i * $ypitch}] 2.12
+        capunit $x [expr {$ybottom + 1.06 + $i * $ypitch}] 2.0
     }
     return [expr {$ybottom + ($n - 1) * $ypitch + 2.12}]
 }
