@@ -574,8 +574,6 @@ for {set s 0} {$s < 30} {incr s} {
     if {[dict exists $gaps $s]} {set x [expr {$x + [dict get $gaps $s]}]}
 }
 set groups {F4 {4} F5 {5 6} F6 {7 8 9 10} C {11 12 13 14 15 16 17 18} D6 {19 20 21 22} D5 {23 24} D4 {25}}
-set plate(F4) bf4; set plate(F5) bf5; set plate(F6) bf6; set plate(C) bc
-set plate(D6) bd6; set plate(D5) bd5; set plate(D4) bd4
 set yv [expr {$ytop + 0.8}]
 set yvtop [expr {$yv + 0.3}]
 
@@ -598,7 +596,6 @@ proc segment {x ybottom n} {
     for {set i 0} {$i < $n} {incr i} {
         capunit $x [expr {$ybottom + 1.06 + $i * $ypitch}] 2.1
     }
-    return [expr {$ybottom + ($n - 1) * $ypitch + 2.12}]
 }
 foreach {col side traces} {3 -1 {2 1 0} 26 1 {27 28 29}} {
     set x $xslot($col)
@@ -635,7 +632,6 @@ via3 $xvc [ty vc]
 set fingers {F0 0 F1 1 F2 2 F3 3 F4 4 F5 {5 6} F6 {7 8 9 10} C {11 12 13 14 15 16 17 18} D6 {19 20 21 22} D5 {23 24} D4 25 D3 26 D2 27 D1 28 D0 29}
 set width {F0 0.42 F1 0.84 F2 1.68 F3 3.36 F4 6.72 F5 6.72 F6 6.72 C 6.72 D6 6.72 D5 6.72 D4 6.72 D3 3.36 D2 1.68 D1 0.84 D0 0.42}
 set gatenet {F0 FT0 F1 FT1 F2 FT2 F3 FT3 F4 FT4 F5 FT5 F6 FT6 C FT7 D6 dn6 D5 dn5 D4 dn4 D3 dn3 D2 dn2 D1 dn1 D0 dn0}
-set devname {F0 F0 F1 F1 F2 F2 F3 F3 F4 F4 F5 F5 F6 F6 C C D6 D6 D5 D5 D4 D4 D3 D3 D2 D2 D1 D1 D0 D0}
 set ysr1 [expr {$yvtop + 0.4}]
 set yA [expr {$ysr1 + 1.7 + 3.8}]
 set yB [expr {$yA + 8.6}]
@@ -650,8 +646,8 @@ foreach {bit slots} $fingers {
     set i 0
     foreach s $slots {
         set x [expr {$xslot($s) + 0.2}]
-        set a XMS[dict get $devname $bit]A_$i
-        set b XMS[dict get $devname $bit]B_$i
+        set a XMS${bit}A_$i
+        set b XMS${bit}B_$i
         dev $a nfet $w 2 $x $yA
         dev $b nfet $w 2 $x $yB
         # gate link, plate, mid and VSS
