@@ -27,12 +27,15 @@ def test_units_on_count_both_fine_sets_and_the_coarse_group():
     assert units_on(128) == 128
     assert units_on(129) == 130
     assert units_on(255) == 382
+    assert units_on(128, coarse=127) == 127
+    assert units_on(255, coarse=127) == 381
 
 
 def test_capacitor_sizes_from_the_device_list():
-    fixed, unit = capacitor_sizes(CORE)
+    fixed, unit, coarse = capacitor_sizes(CORE)
     assert fixed == pytest.approx(400e-15)
     assert unit == pytest.approx(8e-15)
+    assert coarse == 1
     with pytest.raises(TableError, match="more than one FT unit size"):
         capacitor_sizes(CORE.replace("XCC_0 vc bc sky130_fd_pr__cap_mim_m3_1 W=2 L=2",
                                      "XCC_0 vc bc sky130_fd_pr__cap_mim_m3_1 W=3 L=2"))
@@ -48,7 +51,7 @@ def test_lg_rows_read_every_code_and_sign_the_slope():
 
 
 def test_ft_rows_give_the_frequency_slope_against_capacitance():
-    rows = ft_rows(CASES / "trim_logs", 400e-15, 8e-15)
+    rows = ft_rows(CASES / "trim_logs", 400e-15, 8e-15, 128)
     assert [row[0] for row in rows] == [0, 109, 128, 255]
     expected = math.log(7.88 / 12.676) / math.log((400 + 8 * 109) / 400)
     assert float(rows[0][4]) == pytest.approx(expected, abs=1e-4)

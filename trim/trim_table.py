@@ -58,15 +58,16 @@ def capacitor_sizes(text):
             sizes[words[0]] = float(params["w"]) * float(params["l"]) * MIM_AREA_CAP
     fixed = [value for name, value in sizes.items() if name.startswith("XC1")]
     units = {value for name, value in sizes.items() if name.startswith(("XCF", "XCD", "XCC"))}
-    if not fixed or len(units) != 1:
-        raise TableError("the core's device list has no fixed capacitor or more than one FT unit size")
-    return sum(fixed), units.pop()
+    coarse = sum(1 for name in sizes if name.startswith("XCC"))
+    if not fixed or len(units) != 1 or coarse == 0:
+        raise TableError("the core's device list has no fixed capacitor, no coarse unit or more than one FT unit size")
+    return sum(fixed), units.pop(), coarse
 
 
-def units_on(code):
+def units_on(code, coarse=128):
     """FT units switched onto VC: the fine set, its second set with FT7, and the coarse group."""
     fine = code & 127
-    return fine + (fine + 128 if code & 128 else 0)
+    return fine + (fine + coarse if code & 128 else 0)
 
 
 def lg_rows(folder):
@@ -83,7 +84,7 @@ def lg_rows(folder):
     return rows
 
 
-def ft_rows(folder, fixed, unit):
+def ft_rows(folder, fixed, unit, coarse):
     points = {}
     for path in sorted(folder.glob("ft_*.log")):
         code, values = figures(path, "ft_point", "ft")
@@ -95,14 +96,14 @@ def ft_rows(folder, fixed, unit):
     codes = sorted(points)
     rows = []
     for index, code in enumerate(codes):
-        capacitance = fixed + unit * units_on(code)
+        capacitance = fixed + unit * units_on(code, coarse)
         slope = ""
         if index + 1 < len(codes):
             after = codes[index + 1]
-            ratio = math.log((fixed + unit * units_on(after)) / capacitance)
+            ratio = math.log((fixed + unit * units_on(after, coarse)) / capacitance)
             if ratio > 0:
                 slope = f"{math.log(points[after] / points[code]) / ratio:.4f}"
-        rows.append([code, units_on(code), f"{capacitance * 1e12:.4f}", f"{points[code]:.4f}", slope])
+        rows.append([code, units_on(code, coarse), f"{capacitance * 1e12:.4f}", f"{points[code]:.4f}", slope])
     return rows
 
 
@@ -117,9 +118,9 @@ def main(argv):
         return 2
     logs, out = Path(argv[1]), Path(argv[2])
     try:
-        fixed, unit = capacitor_sizes(CORE.read_text())
+        fixed, unit, coarse = capacitor_sizes(CORE.read_text())
         lg = lg_rows(logs)
-        ft = ft_rows(logs, fixed, unit)
+        ft = ft_rows(logs, fixed, unit, coarse)
     except (TableError, OSError) as error:
         print(f"trim_table.py: {error}", file=sys.stderr)
         return 1
