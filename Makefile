@@ -122,13 +122,14 @@ leakage: all
 BINNED_LIB := $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-binned: all
+binned: netlists seq
 	@mkdir -p $(BUILD)/binned
 	{ echo "Sictock power-on with the kit's binned library"; \
 	  echo ".lib $(BINNED_LIB) tt"; \
 	  echo ".include $(CELL_SPICE)"; \
 	  for cell in $(CELLS) sictock_seq; do echo ".include $(CURDIR)/$(BUILD)/spice/$$cell.spice"; done; \
 	  echo ".include $(CURDIR)/spice/sictock.spice"; \
+	  echo ".include $(CURDIR)/benches/trim.inc"; \
 	  echo ".include $(CURDIR)/benches/binned.sp"; } > $(BUILD)/binned/run.sp
 	cd $(BUILD)/binned && ngspice -b run.sp > run.log 2>&1; status=$$?; \
 	  grep -E '^binned:|rror|too small' run.log; exit $$status

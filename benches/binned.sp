@@ -3,10 +3,13 @@
 * ahead of this file, because signoff always loads the continuous models.
 
 * SUPPLY AND INPUTS
-* VDD ramps from 0 V in 10 us with PD held low, as an integrator's first testbench would.
-.param vdd=1.8
-Vdd vdd 0 PWL(0 0 10u {vdd})
-Vpdin pdin 0 PWL(0 0 10u {vdd})
+* VDD ramps in 10 us with PD held low, as an integrator's first testbench would. The ramp
+* starts from 50 mV, not 0 V: with the binned models, two off nfets of L = 12 um or more in
+* series (the start-up's kick stack) leave their middle node without a usable solution at
+* zero bias, and the run crawls or stalls in its first picoseconds.
+.param vdd=1.8 vstart=50m
+Vdd vdd 0 PWL(0 {vstart} 10u {vdd})
+Vpdin pdin 0 PWL(0 {vstart} 10u {vdd})
 Xpdinv pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
 
 * MACRO

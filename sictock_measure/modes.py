@@ -12,15 +12,22 @@ COLUMNS = ["vdd", "pd", "clk", "ready", "osc", "vc", "restart"]
 CHARGES_TO_READY = 8
 SETTLED_PERIODS = 2
 HELD_PERIODS = 1
-# VDD below this share of its highest value is a supply event, and a record that starts
-# below a tenth of it starts with a supply ramp.
+# VDD is judged against its working level, its value at the end of the record. VDD more than
+# STEP_BAND away from it is an excursion: a supply step while VDD stays above STEP_FLOOR of the
+# level, else a supply event, which lasts while VDD is below SUPPLY_LOW of it. A record that
+# starts below a tenth of the highest VDD starts with a supply ramp.
 SUPPLY_LOW = 0.9
+STEP_BAND = 0.05
+STEP_FLOOR = 0.75
 RAMP_START = 0.1
+# A step from below the level to above it passes through the band in a sample or two, so
+# excursions less than this apart are one.
+STEP_GAP = 1e-6
 
 
 @dataclass
 class Event:
-    kind: str           # release, ramp, pulse or supply
+    kind: str           # release, ramp, pulse, supply or step
     start: float
     end: float
     must_restart: bool
@@ -30,33 +37,42 @@ class Event:
             return f"PD pulse of {(self.end - self.start) * 1e9:.3g} ns at {self.start * 1e6:.1f} us"
         if self.kind == "supply":
             return f"supply event from {self.start * 1e6:.1f} to {self.end * 1e6:.1f} us"
+        if self.kind == "step":
+            return f"supply step from {self.start * 1e6:.1f} to {self.end * 1e6:.1f} us"
         if self.kind == "ramp":
             return "supply ramp"
         return f"release at {self.start * 1e6:.1f} us"
 
 
 # EVENTS
+def runs(flags):
+    """(start, stop) index pairs of the runs of True in flags, stop excluded."""
+    edges = np.diff(np.concatenate(([0], flags.astype(int), [0])))
+    return list(zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0]))
+
+
 def supply_events(time, vdd):
-    """Intervals with VDD below SUPPLY_LOW of its highest value, after it first got there."""
-    level = SUPPLY_LOW * np.max(vdd)
-    up = np.nonzero(vdd >= level)[0]
-    if len(up) == 0:
-        raise MeasureError("VDD never reaches its working level")
-    low = vdd < level
-    low[:up[0]] = False
+    """Supply steps and supply events after VDD first reaches its working level."""
+    level = vdd[-1]
+    if level < STEP_FLOOR * np.max(vdd):
+        raise MeasureError(f"VDD ends at {level:.3g} V and does not come back to its highest "
+                           f"{np.max(vdd):.3g} V")
+    away = np.abs(vdd - level) > STEP_BAND * level
+    away[:np.argmin(away)] = False
+    excursions = []
+    for start, stop in runs(away):
+        if excursions and time[start] - time[excursions[-1][1]] < STEP_GAP:
+            excursions[-1] = (excursions[-1][0], stop)
+        else:
+            excursions.append((start, stop))
     events = []
-    index = up[0]
-    while True:
-        starts = np.nonzero(low[index:])[0]
-        if len(starts) == 0:
-            return events
-        start = index + starts[0]
-        ends = np.nonzero(~low[start:])[0]
-        if len(ends) == 0:
-            raise MeasureError(f"VDD does not come back after {time[start] * 1e6:.1f} us")
-        end = start + ends[0]
-        events.append(Event("supply", float(time[start]), float(time[end]), False))
-        index = end
+    for start, stop in excursions:
+        if np.min(vdd[start:stop]) >= STEP_FLOOR * level:
+            events.append(Event("step", float(time[start]), float(time[stop]), False))
+            continue
+        low = np.nonzero(vdd[start:stop] < SUPPLY_LOW * level)[0]
+        events.append(Event("supply", float(time[start + low[0]]), float(time[start + low[-1] + 1]), False))
+    return events
 
 
 def find_events(wave):
@@ -65,7 +81,7 @@ def find_events(wave):
     pd_falls = logic_edges(wave, "pd", "falling")
 
     if vdd[0] < RAMP_START * np.max(vdd):
-        level = SUPPLY_LOW * np.max(vdd)
+        level = SUPPLY_LOW * vdd[-1]
         index = int(np.argmax(vdd >= level))
         ramp_end = np.interp(level, vdd[index - 1:index + 1], time[index - 1:index + 1])
         events = [Event("ramp", float(time[0]), float(ramp_end), True)]
@@ -131,6 +147,15 @@ def released_charge(wave, start, release):
     return float(max(np.max(np.abs(vc[inside]), initial=0.0), abs(np.interp(release, time, vc))))
 
 
+def spanning_period(clk_rises, event):
+    """The CLK rising edges before and after an event that stopped CLK."""
+    before = clk_rises[clk_rises <= event.start]
+    after = clk_rises[clk_rises >= event.end]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasureError(f"no CLK rising edge on either side of the {event.describe()}")
+    return before[-1], after[0]
+
+
 def measure(path):
     wave = read(path, COLUMNS)
     time = wave["time"]
@@ -144,12 +169,14 @@ def measure(path):
     restart_falls = logic_edges(wave, "restart", "falling")
 
     # OUTCOMES
-    wakes, held = [], []
+    wakes, held, dropped = [], [], []
     checked_until = events[-1].end
     for number, event in enumerate(events):
         horizon = events[number + 1].start if number + 1 < len(events) else time[-1]
         falls = ready_falls[(ready_falls >= event.start) & (ready_falls < horizon)]
         rises = ready_rises[(ready_rises > event.start) & (ready_rises < horizon)]
+        if event.kind == "step" and (len(falls) or len(rises)):
+            dropped.append((event, spanning_period(clk_rises, event)))
         if event.must_restart or len(falls) or len(rises):
             if len(falls):
                 rises = rises[rises > falls[0]]
@@ -211,10 +238,16 @@ def measure(path):
         notes.append(f"modes: the {event.describe()} restarts the macro, READY {ready_times[-1]:.1f} us "
                      f"after it ends, first CLK period {error:.3g}% off")
 
+    # supply steps are judged apart, with READY high throughout
+    step_errors = []
     for event, index, stop in held:
         error = max(period_error(clk_rises, number, settled) for number in range(index, stop))
-        errors.append(error)
+        (step_errors if event.kind == "step" else errors).append(error)
         notes.append(f"modes: the {event.describe()} leaves READY high, CLK periods at most {error:.3g}% off")
+    for event, (before, after) in dropped:
+        step_errors.append(abs(after - before - settled) / settled * 100)
+        notes.append(f"modes: READY falls in the {event.describe()}, CLK stops from {before * 1e6:.1f} "
+                     f"to {after * 1e6:.1f} us")
 
     worst_count = max(counts, key=lambda count: abs(count - CHARGES_TO_READY))
     figures = [
@@ -227,6 +260,8 @@ def measure(path):
     ]
     if wrong == 0:
         figures.append(("ready_us", max(ready_times)))
+    if step_errors:
+        figures += [("step_ready_drops", len(dropped)), ("step_period_pct", max(step_errors))]
     return figures, notes
 
 

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from sictock_measure.modes import measure
+import numpy as np
+
+from sictock_measure.modes import measure, supply_events
 from sictock_measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,6 +110,61 @@ def test_power_cycle_that_keeps_ready():
     assert values["period_err_pct"] == pytest.approx(expected("modes_cycle_kept")["held_pct"][0], abs=1e-3)
     assert values["period_err_pct"] > 5
     assert any("supply event" in note and "leaves READY high" in note for note in notes)
+
+
+# SUPPLY STEPS
+@pytest.mark.parametrize("case", ["modes_step_up", "modes_step_down", "modes_step_through"])
+def test_step_that_keeps_ready(case):
+    values, notes = figures(case)
+    assert values["step_ready_drops"] == 0
+    assert values["step_period_pct"] == pytest.approx(expected(case)["step_pct"][0], abs=1e-6)
+    assert values["restarts"] == 1
+    assert any("supply step" in note and "leaves READY high" in note for note in notes)
+
+
+@pytest.mark.parametrize("levels, kinds", [
+    ([2.0, 2.0, 1.6, 1.6, 2.0, 2.0], ["step"]),              # down and back at 2.0 V
+    ([1.6, 1.6, 2.0, 2.0, 1.6, 1.6], ["step"]),              # up and back at 1.6 V
+    ([1.6, 1.6, 0.7, 0.7, 1.6, 1.6], ["supply"]),            # dip below the range
+    ([2.0, 1.6, 2.0, 2.0, 0.0, 2.0], ["step", "supply"]),
+    ([1.8, 1.6, 1.6, 1.8, 2.0, 1.6, 1.6, 1.8], ["step", "step"]),
+])
+def test_step_or_supply_event(levels, kinds):
+    time = np.arange(len(levels)) * 2e-6
+    assert [event.kind for event in supply_events(time, np.array(levels))] == kinds
+
+
+def test_step_through_the_level_is_one_event():
+    # 1.6 V to 2.0 V in 100 ns passes 1.8 V in one sample
+    time = np.array([0, 10, 20, 20.05, 20.1, 40, 40.1, 50, 60]) * 1e-6
+    vdd = np.array([1.8, 1.6, 1.6, 1.8, 2.0, 2.0, 1.6, 1.6, 1.8])
+    events = supply_events(time, vdd)
+    assert [event.kind for event in events] == ["step"]
+    assert events[0].end == pytest.approx(60e-6)
+
+
+def test_step_is_kept_out_of_the_other_figures():
+    values, _ = figures("modes_step_through")
+    # the step stretches a CLK period by 4%, the first period after READY is 1% off
+    assert values["step_period_pct"] == pytest.approx(4, abs=1e-6)
+    assert values["period_err_pct"] == pytest.approx(1, abs=1e-6)
+    assert values["clk_khz"] == pytest.approx(1 / SETTLED / 1e3, rel=1e-6)
+
+
+def test_step_that_drops_ready():
+    values, notes = figures("modes_step_drop")
+    assert values["step_ready_drops"] == 1
+    assert values["step_period_pct"] > 100
+    assert values["restarts"] == 2
+    assert values["charges_to_ready"] == 8
+    assert any("READY falls in the supply step" in note for note in notes)
+
+
+@pytest.mark.parametrize("case", ["modes_pulses_a", "modes_cycle", "modes_ramp_ok"])
+def test_no_step_figures_without_a_step(case):
+    values, _ = figures(case)
+    assert "step_ready_drops" not in values
+    assert "step_period_pct" not in values
 
 
 def test_printed_figures():

@@ -376,6 +376,29 @@ class ModesRecord:
         self.restart.to(back, VDD)
         self.release(back + HOLD, back, **wake)
 
+    def supply_step(self, time, levels, delay=0.0, drop=False):
+        """VDD through levels, (time after the start, volts) pairs, with PD low. The outputs stay
+        at VDD. delay stretches the osc period in progress, and drop takes READY low and restarts
+        the macro once VDD is back."""
+        self.run(time)
+        back = time + levels[-1][0]
+        if back >= self.next_edge - 50e-9:
+            raise ValueError(f"the step from {time} to {back} reaches the osc edge at {self.next_edge}")
+        for offset, level in levels:
+            self.vdd.to(time + offset, level)
+        self.vdd.to(back, VDD)
+        if not drop:
+            self.next_edge += delay
+            self.summary["step_pct"] = [delay / (SHORT + LONG) * 100]
+            return
+        fall = time + levels[1][0]
+        for name in ("clk", "ready"):
+            if self.waves[name].value(fall) > VDD / 2:
+                self.waves[name].step(fall + DELAY, 0.0)
+        self.restart.step(fall, VDD)
+        self.vc.step(fall, 0.0, 0.2e-6)
+        self.release(back + HOLD, back)
+
     def end(self, stop, folder, columns=None):
         self.run(stop)
         for name in self.NAMES:
@@ -413,6 +436,30 @@ def modes_supply(folder, kept):
     record.release(10e-6, 10e-6)
     record.supply_event(770e-6, 10e-6, kept=kept, first_error=0.02)
     record.end(1800e-6, folder)
+
+
+# VDD as (time, volts) for the three kinds of 0.4 V step: up and back from the bottom of the
+# supply range, down and back from its top, and from 1.8 V through the bottom of the range
+STEP_EDGE = 100e-9
+STEP_HOLD = 20e-6
+STEP_SHAPES = {
+    "up": [(0, VDD), (STEP_EDGE, VDD + 0.4), (STEP_EDGE + STEP_HOLD, VDD + 0.4),
+           (2 * STEP_EDGE + STEP_HOLD, VDD)],
+    "down": [(0, VDD), (STEP_EDGE, VDD - 0.4), (STEP_EDGE + STEP_HOLD, VDD - 0.4),
+             (2 * STEP_EDGE + STEP_HOLD, VDD)],
+    "through": [(0, VDD), (10e-6, 1.6), (15e-6, 1.6), (15e-6 + STEP_EDGE, 2.0),
+                (15e-6 + STEP_EDGE + STEP_HOLD, 2.0), (15e-6 + 2 * STEP_EDGE + STEP_HOLD, 1.6),
+                (20e-6 + 2 * STEP_EDGE + STEP_HOLD, 1.6), (30e-6 + 2 * STEP_EDGE + STEP_HOLD, VDD)],
+}
+
+
+def modes_step(folder, shape, delay=0.0, drop=False):
+    """Release, READY, a supply step between osc edges 13 and 14, settled CLK periods."""
+    record = ModesRecord()
+    record.pd.step(10e-6, 0.0)
+    record.release(10e-6, 10e-6, first_error=0.01)
+    record.supply_step(830e-6, STEP_SHAPES[shape], delay=delay, drop=drop)
+    record.end(2000e-6 if drop else 1400e-6, folder)
 
 
 def datasheet_values(folder):
@@ -486,6 +533,10 @@ def main():
     modes_ramp("modes_ramp_seven", ready_edge=7)
     modes_supply("modes_cycle", kept=False)
     modes_supply("modes_cycle_kept", kept=True)
+    modes_step("modes_step_up", "up")
+    modes_step("modes_step_down", "down", delay=3e-6)
+    modes_step("modes_step_through", "through", delay=5e-6)
+    modes_step("modes_step_drop", "through", drop=True)
 
     # modes records that cannot be measured
     modes_pulses("modes_no_restart", delays=(5e-6, 5e-6), errors=(0.0, 0.0), steps=(0.0, 0.0),
