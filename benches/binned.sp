@@ -4,9 +4,9 @@
 
 * SUPPLY AND INPUTS
 * VDD ramps in 10 us with PD held low, as an integrator's first testbench would. The ramp
-* starts from 50 mV, not 0 V: with the binned models, two off nfets of L = 12 um or more in
-* series (the start-up's kick stack) leave their middle node without a usable solution at
-* zero bias, and the run crawls or stalls in its first picoseconds.
+* starts from 50 mV, not 0 V: with the binned models, two large off nfets in series (the
+* start-up's kick stack, W = 0.5 L = 20) leave their middle node without a usable solution
+* at zero bias, and the run crawls or stalls in its first picoseconds.
 .param vdd=1.8 vstart=50m
 Vdd vdd 0 PWL(0 {vstart} 10u {vdd})
 Vpdin pdin 0 PWL(0 {vstart} 10u {vdd})

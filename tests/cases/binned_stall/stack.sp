@@ -1,8 +1,8 @@
 * Two off nfets in series on a supply ramp from 0 V, with the kit's binned ngspice library
 * The run command writes the title line and the .lib line of the binned library ahead of this
 * file. With the binned models the transient stops at its first time point ("Timestep too
-* small"). It runs with the continuous models, with L = 11 um or less, with 1 fF from mid to
-* ground, and with the ramp started from 50 mV.
+* small"). It runs with the continuous models, with W = 0.5 um and L = 12 um, with 1 fF from
+* mid to ground, and with the ramp started from 50 mV (not from 1 mV).
 
 Vdd vdd 0 PWL(0 0 10u 1.8)
 
