@@ -5,7 +5,7 @@ Sictock modes: PD pulses of 3 ns, 30 ns, 300 ns and 3 us and a 0.4 V supply step
 * SUPPLY AND INPUTS
 * PD is high from the start and released at trel. Once READY is high, PD is pulsed for
 * 3, 30 and 300 ns within about one CLK period and for 3 us later on. READY comes about
-* 570 us after the release at ss_cold, the slowest corner.
+* 580 us after the release at ss_cold, the slowest corner.
 .param trel=10u tp1=670u tp2=700u tp3=730u tp4=1370u
 
 * Between the short pulses and the long one, VDD steps by 0.4 V in 100 ns and back after
