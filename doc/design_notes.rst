@@ -1022,12 +1022,28 @@ Binned model library
 --------------------
 
 Every figure of the project comes from the kit's continuous models (libs.tech/combined),
-which signoff loads. ``make binned`` runs the macro's power-on (VDD from 0 V in 10 us, PD
-low) with the kit's binned library (libs.tech/ngspice/sky130.lib.spice), as an integrator's
-first testbench would. It stalls: after its first 1000 steps it had reached only 6.6 ps, and
-the target stops there with a failure. The cause has not been found, so it is listed in
-signoff/pending. The first cut's review saw the macro run from a steady 1.8 V with that
-library, 1.6% above the continuous models' frequency, which was not rerun here.
+which signoff loads. ``make binned`` runs the macro's power-on (VDD from 50 mV to 1.8 V in
+10 us, PD low) with the kit's binned library (libs.tech/ngspice/sky130.lib.spice), as an
+integrator's first testbench would. On commit 7fba0b9 (schematics) it reached 14.3 us after
+its first 1000 steps, READY came at 465 us and CLK ran at 7.99 kHz, 1.4% above the
+continuous models at tt (modes_pulse, tt, schematics), in 258 s of CPU.
+
+- **Stall from 0 V (design review RV6).** From exactly 0 V the run crawls (0.36 us after
+  1000 steps at commit 0d81de9), and with the start-up of 39272ab, whose memory capacitor
+  went to VSS, it stalled after 6.6 ps. The cause is the binned models at zero bias, not the
+  design. Two nfets of W = 0.5 um and L = 20 um in series with their gates low, the
+  start-up's kick stack, leave their middle node k1 with no usable solution when every node
+  is near 0 V: at the stall VDD was 1.2 uV and k1 -4.0 mV, with steps of a few femtoseconds.
+  The same pair alone on a ramp from 0 V stops at the first time point ("Timestep too
+  small") whenever each device has more than about 7 um2 of gate (W = 0.5 um with L = 15 to
+  20 um, W = 3 um with L = 11 to 20 um), and runs with the continuous models, with 1 fF from
+  k1 to ground, or from a 50 mV ramp. One device alone does not stall, nor does the pair
+  with default abstol, reltol or trap integration. tests/cases/binned_stall/stack.sp is that
+  deck. The earlier note here, that the macro stalled after 6.6 ps at 422da39, repeated the
+  result of 39272ab: 422da39 and 0341ac3 reached 14.3 us after 1000 steps on this machine.
+- **Workaround.** A supply ramp from 50 mV (now in benches/binned.sp), or
+  ``.option cshunt=1e-15``, which puts 1 fF on every node and moves the period by about
+  0.23% a femtofarad on vcomp.
 
 Sequencer bench and flow
 ------------------------

@@ -149,10 +149,18 @@ this is behaviour we record and hold by rows, not a limit of the specification.
 ## Model set
 
 Every figure comes from the kit's continuous models (libs.tech/combined), which `signoff`
-loads. With the kit's binned ngspice library (libs.tech/ngspice/sky130.lib.spice), which an
-integrator's xschem testbench includes by default, the macro stalls within its first
-picoseconds when powered up from 0 V (`make binned`, recorded in doc/design_notes.rst). An
-integrator should simulate the macro with the continuous models until that is resolved.
+loads. The macro also runs with the kit's binned ngspice library
+(libs.tech/ngspice/sky130.lib.spice), which an integrator's xschem testbench includes by
+default, when the supply ramp starts from a small voltage rather than 0 V, for example
+
+    Vdd vdd 0 PWL(0 50m 10u 1.8)
+
+From exactly 0 V, the binned models of large transistors (above about 7 um2 of gate) give
+the middle node of two off transistors in series no usable solution, and the run crawls
+through its first microsecond or stalls. `.option cshunt=1e-15` avoids it too, but puts
+1 fF on every node and moves the period. `make binned` runs the power-on from 50 mV, and
+tests/cases/binned_stall/stack.sp is the smallest deck that shows the stall (two off nfets of
+W=0.5, L=20 in series on a ramp from 0 V).
 
 ## Drawn cells
 
@@ -193,7 +201,7 @@ Runs kept outside CI, with their results in doc/design_notes.rst:
 | make flow | the sequencer's stock OpenROAD flow alone (the flow bench runs the same script) |
 | make datasheet | the datasheet's plots and table from the output of the last `make signoff` (installs matplotlib) |
 | make leakage | the current of every off clamp and trim switch against IB, tt and ff_hot |
-| make binned | the power-on case with the kit's binned ngspice library |
+| make binned | the power-on case with the kit's binned ngspice library, from a 50 mV supply |
 | make plots | the pictures of the drawn cells (needs KLayout's Python module, PYTHON_EXE) |
 
 `signoff` is the project's sign-off command and a tool this project needs. Its last line is
