@@ -96,7 +96,7 @@ FT_TABLE := 0 16 32 48 64 80 96 109 112 127 128 144 160 176 192 208 224 240 255
 
 .PHONY: trim_table $(LG_CODES:%=trim_lg_%) $(FT_TABLE:%=trim_ft_%)
 trim_table: $(LG_CODES:%=trim_lg_%) $(FT_TABLE:%=trim_ft_%)
-	$(PYTHON) trim/trim_table.py $(BUILD)/trim trim
+	$(PYTHON) trim/trim_table.py $(BUILD)/trim trim doc/datasheet_trim.rst
 
 $(LG_CODES:%=trim_lg_%): trim_lg_%: all
 	@mkdir -p $(BUILD)/trim

@@ -15,7 +15,7 @@ Block diagram
 
    VDD ──┬─────────────────┬────────────────────┬──────────────────────────┐
          │                 │                    │                          │
-   CODE ─▶ sictock_bias ───┼─ vbp, kick ───────▶ sictock_core             │
+     LG ─▶ sictock_bias ───┼─ vbp, kick ───────▶ sictock_core ◀─ FT      │
    PD ──▶ sictock_pdfilt ──▶ pdi, pdib to every block (reference pair,    │
          │                 │                     comparator, first gate,   │
          │                 └─ vbp, vbn ─┐        MIM capacitor, reset)     │
@@ -53,9 +53,14 @@ Pins
    * - PD
      - input
      - Power-down, active high. Filtered before every block (see Power-down).
-   * - CODE2, CODE1, CODE0
+   * - LG3 to LG0
      - input
-     - Loop-gain code of the reference, static. Nominal 100.
+     - Loop-gain trim of the reference, static, changed only in power-down. Nominal 1000
+       (8).
+   * - FT7 to FT0
+     - input
+     - Frequency trim of the timing capacitor, static, changed only in power-down. Nominal
+       in benches/trim.inc (see Trim pins).
    * - CLK
      - output
      - 8 kHz, 50% duty. Low until READY.
@@ -90,7 +95,7 @@ Operating conditions
      - one inv_1 and 50 fF
      -
      - 
-   * - PD and CODE drive (as simulated)
+   * - PD, LG and FT drive (as simulated)
      -
      - inv_2 from VDD
      -
@@ -190,59 +195,23 @@ more restarts the macro at every corner, holding every block in power-down for a
 depends on the corner, but it is always one of the two. In power-down the macro draws about
 0.35 nA at tt.
 
-Loop-gain code
---------------
+Trim pins
+---------
 
-CODE2..CODE0 set the loop gain of the reference, and so IB and the frequency. The nominal
-code is 100. The codes are static pins, and a change takes effect through the reference's own
-settling. Each step moves CLK far more than the 10% band, so the code is meant for the later
-trim of temperature drift, paired with a trim of C, and not for frequency selection.
+LG3..LG0 set the loop gain of the reference: N = 17 + LG units of its NMOS mirror, so IB,
+the frequency and the temperature drift move with the code. The nominal LG = 1000 (8) sits
+at the least drift at tt. FT7..FT0 add units of one MIM cell to the timing capacitor: FT6..FT0
+switch 64 to 1 units, FT7 a coarse group and a second set of fine units, so CLK spans 0.55 to
+1.5 times its nominal value with no step above 0.7%. Both are static pins, changed only in
+power-down. Every figure of this datasheet is at the nominal codes, untrimmed. The
+two-temperature production read that sets LG and FT for a part is not part of this release.
 
-.. list-table::
-   :header-rows: 1
+The tables below are ``make trim_table``: CLK at 0, 27 and 70 C at every LG code (nominal
+FT), and CLK at 27 C against FT (nominal LG), on the macro at tt with the bias and core
+extracted. The slope is the end-point slope from 0 to 70 C over the 27 C frequency, and the
+drift is the box method's.
 
-   * - CODE
-     - CLK at tt, kHz (transistors)
-     - CLK at tt, kHz (model)
-     - Model drift 0 to 70 C, ppm/C
-   * - 000
-     - 4.496
-     - 4.333
-     - 1337
-   * - 001
-     - 5.047
-     - 4.888
-     - 1142
-   * - 010
-     - 6.590
-     - 6.431
-     - 741
-   * - 011
-     - 7.067
-     - 6.899
-     - 644
-   * - 100
-     - 7.954
-     - 7.790
-     - 484
-   * - 101
-     - 9.892
-     - 9.734
-     - 224
-   * - 110
-     - 12.728
-     - 12.548
-     - -36
-   * - 111
-     - 14.047
-     - 13.841
-     - -130
-
-The transistor column is the core bench at each code (``make codes``), and the model
-columns are ``make model_drift``, which holds the trip, reset width and capacitances at the
-nominal code's values. Both ran at tt with the bias and core extracted. The model's drift at
-the nominal code (484 ppm/C) is above the transistors' (335 ppm/C, drift bench), so its drift
-column shows the trend with code, which changes sign between 101 and 110.
+.. include:: datasheet_trim.rst
 
 Verilog-A model
 ---------------

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Write the trim tables from the logs of `make trim_table`.
 
-usage: trim_table.py LOGS OUT
+usage: trim_table.py LOGS OUT [RST]
 
 LOGS holds lg_N.log (the drift3 bench at LG N) and ft_N.log (the ft_point bench at FT N),
-each the output of `signoff sim` at tt. OUT gets lg_table.csv and ft_table.csv.
+each the output of `signoff sim` at tt. OUT gets lg_table.csv and ft_table.csv, and RST,
+where given, the same rows as the datasheet's tables.
 """
 
 import math
@@ -112,11 +113,34 @@ def write(path, header, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
+def rst_table(header, rows):
+    """An RST list-table of the rows under the header."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {value}" for value in row[1:]]
+    return lines
+
+
+def write_rst(path, lg, ft):
+    """The datasheet's trim tables, from the same rows as the CSV files."""
+    lines = [f".. {STAMP}", ""]
+    lines += rst_table(["LG", "CLK at 0 C, kHz", "CLK at 27 C, kHz", "CLK at 70 C, kHz", "Drift, ppm/C",
+                        "Slope, ppm/C"],
+                       [[code, *(f"{value:.3f}" for value in values[:3]), f"{values[3]:.0f}", f"{values[4]:.0f}"]
+                        for code, values in sorted(lg.items())])
+    lines += ["", ""]
+    lines += rst_table(["FT", "Units on", "C drawn, pF", "CLK at 27 C, kHz", "d ln f / d ln C to the next"],
+                       [[row[0], row[1], row[2], f"{float(row[3]):.3f}", row[4] or "-"] for row in ft])
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     logs, out = Path(argv[1]), Path(argv[2])
+    rst = Path(argv[3]) if len(argv) == 4 else None
     try:
         fixed, unit, coarse = capacitor_sizes(CORE.read_text())
         lg = lg_rows(logs)
@@ -129,6 +153,9 @@ def main(argv):
            for code, values in sorted(lg.items())])
     write(out / "ft_table.csv", ["ft", "units_on", "c_drawn_pf", "clk_27c_khz", "dlnf_dlnc_to_next"], ft)
     print(f"wrote {out / 'lg_table.csv'} and {out / 'ft_table.csv'}")
+    if rst:
+        write_rst(rst, lg, ft)
+        print(f"wrote {rst}")
     return 0
 
 
