@@ -15,8 +15,11 @@ proc vwire {layer x y1 y2 {w 0.3}} {
 }
 
 # rectangle of half sizes hx, hy about (x, y)
+# the centre is put on the 5 nm grid first, so that a via keeps its full size and its cut
 proc sq {layer x y hx {hy {}}} {
     if {$hy == ""} {set hy $hx}
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     pr $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
@@ -518,11 +521,12 @@ set rx1 [expr {$nx2 + 1.3}]
 set rx2 [expr {$xc30 + 7.93 + 0.5}]
 set ry1 [expr {$yn - 1.19 - 1.7}]
 set ry2 [expr {$yn + 1.19 + 1.7}]
-dev XMN16A nfet 1.5 0.5 [expr {$rx1 + 0.5 + 1.2 + 0.54 + 1.2}] $yn
+dev XMN16A nfet 1.5 0.15 [expr {$rx1 + 0.5 + 1.2 + 0.54 + 1.2}] $yn
 dev XMN16B nfet 1.5 0.5 [expr {[px XMN16A R] + 0.86 + 0.395}] $yn
 tapring p $rx1 $ry1 $rx2 $ry2
 bridge XMN16A XMN16B
 gatebus XMN16A XMN16B T
+gatebus XMN16A XMN16B B
 tie XMN16B R [expr {$ry1 + 0.25}] 0.45
 pinstub vc XMN16A L
 pinstub rst XMN16A T [expr {([px XMN16A R] + [px XMN16B L]) / 2.0}]
@@ -627,47 +631,52 @@ hwire metal4 $yf $xfa $xvc 0.4
 via3 $xvc [ty vc]
 
 # FT SWITCHES
-# Every bit is a stacked pair of W=0.42 x units L=2 fingers: A (plate to mid) in the
-# lower row under its column, B (mid to VSS) above it, one gate for both.
-set fingers {F0 0 F1 1 F2 2 F3 3 F4 4 F5 {5 6} F6 {7 8 9 10} C {11 12 13 14 15 16 17 18} D6 {19 20 21 22} D5 {23 24} D4 25 D3 26 D2 27 D1 28 D0 29}
-set width {F0 0.42 F1 0.84 F2 1.68 F3 3.36 F4 6.72 F5 6.72 F6 6.72 C 6.72 D6 6.72 D5 6.72 D4 6.72 D3 3.36 D2 1.68 D1 0.84 D0 0.42}
+# Every bit is one stacked pair of L=4 devices turned upright, so that each fits under a
+# single column: A (plate to mid) in the lower row, B (mid to VSS) above it, one gate for
+# both. A bit of several columns has its pair under its outer column (west for F, east for D).
+set slot {F0 0 F1 1 F2 2 F3 3 F4 4 F5 5 F6 7 C 11 D6 22 D5 24 D4 25 D3 26 D2 27 D1 28 D0 29}
+set width {F0 0.42 F1 0.42 F2 0.42 F3 0.42 F4 0.42 F5 0.42 F6 0.84 C 1.68 D6 0.84 D5 0.42 D4 0.42 D3 0.42 D2 0.42 D1 0.42 D0 0.42}
 set gatenet {F0 FT0 F1 FT1 F2 FT2 F3 FT3 F4 FT4 F5 FT5 F6 FT6 C FT7 D6 dn6 D5 dn5 D4 dn4 D3 dn3 D2 dn2 D1 dn1 D0 dn0}
+set swl 4
 set ysr1 [expr {$yvtop + 0.4}]
-set yA [expr {$ysr1 + 1.7 + 3.8}]
-set yB [expr {$yA + 8.6}]
-set ysr2 [expr {$yB + 3.8 + 1.7}]
+set yA [expr {$ysr1 + 1.7 + $swl / 2.0 + 0.29}]
+set yB [expr {$yA + $swl + 0.58 + 0.6}]
+set ysr2 [expr {$yB + $swl / 2.0 + 0.29 + 1.7}]
 set xsr1 [expr {$xslot(0) + 0.2 - 1.29 - 1.7}]
 set xsr2 [expr {$xslot(29) + 0.2 + 1.29 + 1.7}]
 tapring p $xsr1 $ysr1 $xsr2 $ysr2
-set ymid [expr {($yA + $yB) / 2.0}]
 
-foreach {bit slots} $fingers {
+# upright device: diffusion strips below (L) and above (R), gate strips west and east
+proc updev {name w l x y} {
+    global pins
+    set def [devtype nfet $w $l]
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $def 90 child 0 0
+    identify $name
+    set s [expr {$l / 2.0 + 0.145}]
+    set g [expr {$w / 2.0 + 0.275}]
+    dict set pins $name [list $x $y $w $l $s $g]
+}
+
+set dy [expr {$swl / 2.0 + 0.145}]
+foreach {bit s} $slot {
     set w [dict get $width $bit]
-    set i 0
-    foreach s $slots {
-        set x [expr {$xslot($s) + 0.2}]
-        set a XMS${bit}A_$i
-        set b XMS${bit}B_$i
-        dev $a nfet $w 2 $x $yA
-        dev $b nfet $w 2 $x $yB
-        # gate link, plate, mid and VSS
-        vwire metal1 $x [py $a T] [py $b B] 0.23
-        via1 [px $a L] $yA
-        vwire metal2 [px $a L] $yA $yv
-        via2 [px $a L] $yv
-        via1 [px $a R] $yA
-        via1 [px $b R] $yB
-        vwire metal2 [px $a R] $yA $yB
-        tie $b L [expr {$ysr2 - 0.25}] -0.555
-        lappend fingerdevs($bit) $a $b
-        incr i
-    }
-    set firstA [lindex $fingerdevs($bit) 0]
-    set lastA [lindex $fingerdevs($bit) end-1]
-    if {[llength $slots] > 1} {
-        gatebus $firstA $lastA B
-        hwire metal2 $ymid [px $firstA R] [px $lastA R] 0.26
-    }
+    set x [expr {$xslot($s) + 0.2}]
+    set a XMS${bit}A
+    set b XMS${bit}B
+    updev $a $w $swl $x $yA
+    updev $b $w $swl $x $yB
+    set g($bit) [expr {$w / 2.0 + 0.275}]
+    # gate link, plate, mid and VSS
+    vwire metal1 [expr {$x + $g($bit)}] $yA $yB 0.23
+    set xp [expr {$x - 1.145}]
+    via2 $xp $yv
+    vwire metal2 $xp $yv [expr {$yA - $dy}]
+    hwire metal2 [expr {$yA - $dy}] $xp $x
+    via1 $x [expr {$yA - $dy}]
+    vwire metal1 $x [expr {$yA + $dy}] [expr {$yB - $dy}] 0.26
+    vwire metal1 $x [expr {$yB + $dy}] [expr {$ysr2 - 0.25}]
+    set swx($bit) $x
 }
 
 # COARSE-BIT GATES
@@ -753,19 +762,25 @@ for {set k 0} {$k < 7} {incr k} {
     gstub FT7 [px XMNb$k B] [py XMNb$k B]
     gstub dn$k [px XMNc$k R] $yN
 }
-# each bit's stub from the B device of its outer finger (west for F, east for D)
-foreach {bit slots} $fingers {
+# each bit's stub from a gate strip of its B device, stepping out on metal1 where the
+# strip is too close to another stub
+foreach {bit s} $slot {
     set net [dict get $gatenet $bit]
-    if {[string index $bit 0] == "D"} {set b [lindex $fingerdevs($bit) end]} else {set b [lindex $fingerdevs($bit) 1]}
+    set x $swx($bit)
     set placed 0
-    foreach d {0 0.45 -0.45 0.8 -0.8} {
-        set x [expr {[px $b T] + $d}]
-        if {[gfree $x]} {
-            via1 $x [py $b T]
-            gstub $net $x [py $b T]
-            set placed 1
-            break
+    foreach side {1 -1} {
+        foreach d {0 0.45 0.8} {
+            set xg [expr {$x + $side * $g($bit)}]
+            set xt [expr {$xg + $side * $d}]
+            if {[gfree $xt]} {
+                if {$d > 0} {hwire metal1 $yB $xg $xt 0.26}
+                via1 $xt $yB
+                gstub $net $xt $yB
+                set placed 1
+                break
+            }
         }
+        if {$placed} break
     }
     if {!$placed} {error "no room for the gate stub of $bit"}
 }

@@ -52,19 +52,22 @@ XC1B vc VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 ; fixed part, one of two, put
 * The coarse set is one unit short of 128 because the fine plates, all off at the carry, load
 * VC through their switches and wiring with about one unit more than the coarse plate does, so
 * a full set would make the step from 127 to 128 about two units.
+* The switches are L=4 stacks no wider than 0.42 um up to 32 units, 0.84 um for 64 and 1.68 um
+* for the coarse set, because their off channels are the largest leak on VC. They still bring
+* an open unit's plate back to VSS within about 40 ns at tt, well inside the reset.
 XCF0_0 vc bf0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT0
-XMSF0A bf0 FT0 f0_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
-XMSF0B f0_m FT0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
+XMSF0A bf0 FT0 f0_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
+XMSF0B f0_m FT0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 XCF1_0 vc bf1 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT1
 XCF1_1 vc bf1 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT1
-XMSF1A bf1 FT1 f1_m VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
-XMSF1B f1_m FT1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
+XMSF1A bf1 FT1 f1_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
+XMSF1B f1_m FT1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 XCF2_0 vc bf2 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT2
 XCF2_1 vc bf2 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT2
 XCF2_2 vc bf2 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT2
 XCF2_3 vc bf2 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT2
-XMSF2A bf2 FT2 f2_m VSS sky130_fd_pr__nfet_01v8 W=1.68 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
-XMSF2B f2_m FT2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
+XMSF2A bf2 FT2 f2_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
+XMSF2B f2_m FT2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 XCF3_0 vc bf3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT3
 XCF3_1 vc bf3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT3
 XCF3_2 vc bf3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT3
@@ -73,8 +76,8 @@ XCF3_4 vc bf3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT3
 XCF3_5 vc bf3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT3
 XCF3_6 vc bf3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT3
 XCF3_7 vc bf3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT3
-XMSF3A bf3 FT3 f3_m VSS sky130_fd_pr__nfet_01v8 W=3.36 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
-XMSF3B f3_m FT3 VSS VSS sky130_fd_pr__nfet_01v8 W=3.36 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
+XMSF3A bf3 FT3 f3_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
+XMSF3B f3_m FT3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 XCF4_0 vc bf4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT4
 XCF4_1 vc bf4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT4
 XCF4_2 vc bf4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT4
@@ -91,8 +94,8 @@ XCF4_12 vc bf4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT4
 XCF4_13 vc bf4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT4
 XCF4_14 vc bf4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT4
 XCF4_15 vc bf4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT4
-XMSF4A bf4 FT4 f4_m VSS sky130_fd_pr__nfet_01v8 W=6.72 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
-XMSF4B f4_m FT4 VSS VSS sky130_fd_pr__nfet_01v8 W=6.72 L=2 nf=1 ; stacked, width in step with its units so the off capacitance scales too
+XMSF4A bf4 FT4 f4_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
+XMSF4B f4_m FT4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 XCF5_0 vc bf5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT5
 XCF5_1 vc bf5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT5
 XCF5_2 vc bf5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT5
@@ -125,8 +128,8 @@ XCF5_28 vc bf5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT5
 XCF5_29 vc bf5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT5
 XCF5_30 vc bf5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT5
 XCF5_31 vc bf5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT5
-XMSF5A bf5 FT5 f5_m VSS sky130_fd_pr__nfet_01v8 W=13.44 L=2 nf=2 ; stacked, width in step with its units so the off capacitance scales too
-XMSF5B f5_m FT5 VSS VSS sky130_fd_pr__nfet_01v8 W=13.44 L=2 nf=2 ; stacked, width in step with its units so the off capacitance scales too
+XMSF5A bf5 FT5 f5_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
+XMSF5B f5_m FT5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 XCF6_0 vc bf6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT6
 XCF6_1 vc bf6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT6
 XCF6_2 vc bf6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT6
@@ -191,21 +194,21 @@ XCF6_60 vc bf6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT6
 XCF6_61 vc bf6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT6
 XCF6_62 vc bf6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT6
 XCF6_63 vc bf6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT6
-XMSF6A bf6 FT6 f6_m VSS sky130_fd_pr__nfet_01v8 W=26.88 L=2 nf=4 ; stacked, width in step with its units so the off capacitance scales too
-XMSF6B f6_m FT6 VSS VSS sky130_fd_pr__nfet_01v8 W=26.88 L=2 nf=4 ; stacked, width in step with its units so the off capacitance scales too
+XMSF6A bf6 FT6 f6_m VSS sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
+XMSF6B f6_m FT6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 XCD0_0 vc bd0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT0, on with FT7
-XMSD0A bd0 dn0 d0_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ; stacked, width in step with its units, on with FT0 and FT7
-XMSD0B d0_m dn0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ; stacked, width in step with its units, on with FT0 and FT7
+XMSD0A bd0 dn0 d0_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT0 and FT7
+XMSD0B d0_m dn0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT0 and FT7
 XCD1_0 vc bd1 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT1, on with FT7
 XCD1_1 vc bd1 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT1, on with FT7
-XMSD1A bd1 dn1 d1_m VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 nf=1 ; stacked, width in step with its units, on with FT1 and FT7
-XMSD1B d1_m dn1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 nf=1 ; stacked, width in step with its units, on with FT1 and FT7
+XMSD1A bd1 dn1 d1_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT1 and FT7
+XMSD1B d1_m dn1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT1 and FT7
 XCD2_0 vc bd2 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT2, on with FT7
 XCD2_1 vc bd2 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT2, on with FT7
 XCD2_2 vc bd2 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT2, on with FT7
 XCD2_3 vc bd2 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT2, on with FT7
-XMSD2A bd2 dn2 d2_m VSS sky130_fd_pr__nfet_01v8 W=1.68 L=2 nf=1 ; stacked, width in step with its units, on with FT2 and FT7
-XMSD2B d2_m dn2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=2 nf=1 ; stacked, width in step with its units, on with FT2 and FT7
+XMSD2A bd2 dn2 d2_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT2 and FT7
+XMSD2B d2_m dn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT2 and FT7
 XCD3_0 vc bd3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT3, on with FT7
 XCD3_1 vc bd3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT3, on with FT7
 XCD3_2 vc bd3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT3, on with FT7
@@ -214,8 +217,8 @@ XCD3_4 vc bd3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT3, 
 XCD3_5 vc bd3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT3, on with FT7
 XCD3_6 vc bd3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT3, on with FT7
 XCD3_7 vc bd3 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT3, on with FT7
-XMSD3A bd3 dn3 d3_m VSS sky130_fd_pr__nfet_01v8 W=3.36 L=2 nf=1 ; stacked, width in step with its units, on with FT3 and FT7
-XMSD3B d3_m dn3 VSS VSS sky130_fd_pr__nfet_01v8 W=3.36 L=2 nf=1 ; stacked, width in step with its units, on with FT3 and FT7
+XMSD3A bd3 dn3 d3_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT3 and FT7
+XMSD3B d3_m dn3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT3 and FT7
 XCD4_0 vc bd4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT4, on with FT7
 XCD4_1 vc bd4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT4, on with FT7
 XCD4_2 vc bd4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT4, on with FT7
@@ -232,8 +235,8 @@ XCD4_12 vc bd4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT4,
 XCD4_13 vc bd4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT4, on with FT7
 XCD4_14 vc bd4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT4, on with FT7
 XCD4_15 vc bd4 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT4, on with FT7
-XMSD4A bd4 dn4 d4_m VSS sky130_fd_pr__nfet_01v8 W=6.72 L=2 nf=1 ; stacked, width in step with its units, on with FT4 and FT7
-XMSD4B d4_m dn4 VSS VSS sky130_fd_pr__nfet_01v8 W=6.72 L=2 nf=1 ; stacked, width in step with its units, on with FT4 and FT7
+XMSD4A bd4 dn4 d4_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT4 and FT7
+XMSD4B d4_m dn4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT4 and FT7
 XCD5_0 vc bd5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT5, on with FT7
 XCD5_1 vc bd5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT5, on with FT7
 XCD5_2 vc bd5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT5, on with FT7
@@ -266,8 +269,8 @@ XCD5_28 vc bd5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT5,
 XCD5_29 vc bd5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT5, on with FT7
 XCD5_30 vc bd5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT5, on with FT7
 XCD5_31 vc bd5 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT5, on with FT7
-XMSD5A bd5 dn5 d5_m VSS sky130_fd_pr__nfet_01v8 W=13.44 L=2 nf=2 ; stacked, width in step with its units, on with FT5 and FT7
-XMSD5B d5_m dn5 VSS VSS sky130_fd_pr__nfet_01v8 W=13.44 L=2 nf=2 ; stacked, width in step with its units, on with FT5 and FT7
+XMSD5A bd5 dn5 d5_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT5 and FT7
+XMSD5B d5_m dn5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT5 and FT7
 XCD6_0 vc bd6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT6, on with FT7
 XCD6_1 vc bd6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT6, on with FT7
 XCD6_2 vc bd6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT6, on with FT7
@@ -332,8 +335,8 @@ XCD6_60 vc bd6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT6,
 XCD6_61 vc bd6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT6, on with FT7
 XCD6_62 vc bd6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT6, on with FT7
 XCD6_63 vc bd6 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; second fine unit of FT6, on with FT7
-XMSD6A bd6 dn6 d6_m VSS sky130_fd_pr__nfet_01v8 W=26.88 L=2 nf=4 ; stacked, width in step with its units, on with FT6 and FT7
-XMSD6B d6_m dn6 VSS VSS sky130_fd_pr__nfet_01v8 W=26.88 L=2 nf=4 ; stacked, width in step with its units, on with FT6 and FT7
+XMSD6A bd6 dn6 d6_m VSS sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT6 and FT7
+XMSD6B d6_m dn6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ; stacked, narrow and long for leakage, on with FT6 and FT7
 XCC_0 vc bc sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; coarse unit of FT7
 XCC_1 vc bc sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; coarse unit of FT7
 XCC_2 vc bc sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; coarse unit of FT7
@@ -461,8 +464,8 @@ XCC_123 vc bc sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; coarse unit of FT7
 XCC_124 vc bc sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; coarse unit of FT7
 XCC_125 vc bc sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; coarse unit of FT7
 XCC_126 vc bc sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; coarse unit of FT7
-XMSCA bc FT7 c_m VSS sky130_fd_pr__nfet_01v8 W=53.76 L=2 nf=8 ; stacked, width in step with its units
-XMSCB c_m FT7 VSS VSS sky130_fd_pr__nfet_01v8 W=53.76 L=2 nf=8 ; stacked, width in step with its units
+XMSCA bc FT7 c_m VSS sky130_fd_pr__nfet_01v8 W=1.68 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
+XMSCB c_m FT7 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 * COARSE-BIT GATES
 * static AND of each fine bit with FT7 for the second fine set
 XMPa0 dn0_b FT0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; static NAND, long for leakage
@@ -508,8 +511,8 @@ XMNb6 an6 FT7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static NAND, lon
 XMPc6 dn6 dn6_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; inverter, drives the switch at VDD level
 XMNc6 dn6 dn6_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; inverter, drives the switch at VDD level
 * RESET SWITCH
-XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ; stacked, empties C at FT 255 with a 32 to 33 ns time constant at tt, to 1 mV in about 170 ns of the 1.1 us reset
-XMN16B rs rst VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ; stacked, no wider, so the charge it injects leaves VC within 2.5 mV of zero
+XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; shortest, so little channel charge lands on VC as rst falls, before the narrow FT switches hold the units' plates
+XMN16B rs rst VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ; longer, keeps the stack's off leakage low under the short MN16A
 * POWER-DOWN CLAMPS
 XMN18 vc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C discharged
 XMN19 vcomp PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, keeps the first gate off
