@@ -539,7 +539,7 @@ via2 $xb30 [expr {$ry1 + 0.25}]
 via1 $xb30 [expr {$ry1 + 0.25}]
 
 # TIMING CAPACITOR
-# The fixed part is two 9.8 um MIM squares on one VSS plate, under the kick capacitors.
+# The fixed part is two 12.5 um MIM squares on one VSS plate, under the kick capacitors.
 # The FT units are one 2.1 um MIM cell on a 2.12 um grid, repeated in an array east of it, a
 # column of 16 units a switch finger (the coarse set has one fewer): F4, F5, F6, C, D6, D5
 # and D4 from west to east, one plate a bit. The edge columns stack F3..F0 and D3..D0, each
@@ -559,8 +559,8 @@ set yf 7.8
 set xfa [expr {$xc3 + 0.2}]
 set xfb [expr {$xfa + 14.2 + 1.2}]
 pr metal3 [expr {$xfa - 7.3}] [expr {$yf - 7.3}] [expr {$xfb + 7.3}] [expr {$yf + 7.3}]
-capunit $xfa $yf 9.8
-capunit $xfb $yf 9.8
+capunit $xfa $yf 12.5
+capunit $xfb $yf 12.5
 # its plate joins C30's
 pr metal3 [expr {$xfb + 1.0}] [expr {$yf + 7.0}] [expr {$xfb + 6.0}] [expr {$yc30 - 7.0}]
 

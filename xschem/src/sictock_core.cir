@@ -41,8 +41,8 @@ XMN17 trip_b vcomp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; smallest 
 XMP17 trip_b vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ; about 2 IB pull-up, flows only while vcomp is high
 * TIMING CAPACITOR
 * The fixed part and the FT units. Every FT unit is one 2.1 um MIM cell, so a weight is a count.
-XC1A vc VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 ; fixed part, one of two, puts FT 0 near 1.7 times the nominal frequency at tt
-XC1B vc VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 ; fixed part, one of two, puts FT 0 near 1.7 times the nominal frequency at tt
+XC1A vc VSS sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 ; fixed part, one of two, puts FT 0 near 1.7 times the nominal frequency at tt
+XC1B vc VSS sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 ; fixed part, one of two, puts FT 0 near 1.7 times the nominal frequency at tt
 * FREQUENCY TRIM
 * FT6..FT0 switch 64 to 1 fine units. FT7 adds 127 coarse units and a second set of fine units
 * beside the first, so the step doubles where the period is longer and the range reaches 0.55
