@@ -521,15 +521,20 @@ set rx1 [expr {$nx2 + 1.3}]
 set rx2 [expr {$xc30 + 7.93 + 0.5}]
 set ry1 [expr {$yn - 1.19 - 1.7}]
 set ry2 [expr {$yn + 1.19 + 1.7}]
-dev XMN16A nfet 1.5 0.15 [expr {$rx1 + 0.5 + 1.2 + 0.54 + 1.2}] $yn
+dev XMN16A nfet 0.75 0.15 [expr {$rx1 + 0.5 + 1.2 + 0.54 + 1.2}] $yn
 dev XMN16B nfet 1.5 0.5 [expr {[px XMN16A R] + 0.86 + 0.395}] $yn
 tapring p $rx1 $ry1 $rx2 $ry2
 bridge XMN16A XMN16B
-gatebus XMN16A XMN16B T
-gatebus XMN16A XMN16B B
+# MN16A is narrower, so its gate strips step out to MN16B's
+foreach side {T B} {
+    vwire metal1 [px XMN16A $side] [py XMN16A $side] [py XMN16B $side] 0.23
+    hwire metal1 [py XMN16B $side] [px XMN16A $side] [px XMN16B $side] 0.23
+}
 tie XMN16B R [expr {$ry1 + 0.25}] 0.45
 pinstub vc XMN16A L
-pinstub rst XMN16A T [expr {([px XMN16A R] + [px XMN16B L]) / 2.0}]
+set xrst [expr {([px XMN16A R] + [px XMN16B L]) / 2.0}]
+via1 $xrst [py XMN16B T]
+stub rst $xrst [py XMN16B T]
 pr metal1 [expr {$nx2 - 0.25}] [expr {$yn - 0.25}] [expr {$rx1 + 0.25}] [expr {$yn + 0.25}]
 
 # C30's bottom plate (VSS) up to the ring

@@ -511,7 +511,7 @@ XMNb6 an6 FT7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static NAND, lon
 XMPc6 dn6 dn6_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; inverter, drives the switch at VDD level
 XMNc6 dn6 dn6_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; inverter, drives the switch at VDD level
 * RESET SWITCH
-XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; shortest, so little channel charge lands on VC as rst falls, before the narrow FT switches hold the units' plates
+XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ; short and narrow, its channel charge lands on the fixed part alone as rst falls, before the narrow FT switches hold the units' plates
 XMN16B rs rst VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ; longer, keeps the stack's off leakage low under the short MN16A
 * POWER-DOWN CLAMPS
 XMN18 vc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C discharged
