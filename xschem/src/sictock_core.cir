@@ -50,11 +50,12 @@ XC1B vc VSS sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 ; fixed part, one of two, p
 * gate, because the channel of an on device under an off one would load the open unit's
 * plate with about 7 fF, near a unit's own 10.4 fF.
 * The coarse set is one unit short of 128 because the fine plates, all off at the carry, load
-* VC through their switches and wiring with about one unit more than the coarse plate does, so
-* a full set would make the step from 127 to 128 about two units.
+* VC through their wiring with about one and a half units more than the coarse plate does, so
+* a full set would make the step from 127 to 128 about two and a half units.
 * The switches are L=4 stacks no wider than 0.42 um up to 32 units, 0.84 um for 64 and 1.68 um
-* for the coarse set, because their off channels are the largest leak on VC. They still bring
-* an open unit's plate back to VSS within about 40 ns at tt, well inside the reset.
+* for the coarse set, because the off channels leak in proportion to width and together must
+* stay under 0.1% of IB at 70 C. They still bring the units' plates back to VSS well inside
+* the reset.
 XCF0_0 vc bf0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; fine unit of FT0
 XMSF0A bf0 FT0 f0_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
 XMSF0B f0_m FT0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; stacked, narrow and long so the off channel leaks under 0.1% of IB at 70 C
@@ -511,7 +512,7 @@ XMNb6 an6 FT7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; static NAND, lon
 XMPc6 dn6 dn6_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; inverter, drives the switch at VDD level
 XMNc6 dn6 dn6_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; inverter, drives the switch at VDD level
 * RESET SWITCH
-XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ; short and narrow, its channel charge lands on the fixed part alone as rst falls, before the narrow FT switches hold the units' plates
+XMN16A vc rst rs VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ; short and narrow for little channel charge, which lands on the fixed part alone as rst falls; empties C at FT 255 with a 37 ns time constant at tt, to 1 mV in about 245 ns of the 1.1 us reset
 XMN16B rs rst VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ; longer, keeps the stack's off leakage low under the short MN16A
 * POWER-DOWN CLAMPS
 XMN18 vc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C discharged
