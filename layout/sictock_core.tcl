@@ -507,10 +507,31 @@ vwire metal4 $xvg4 [ty vg13] $yc3 0.6
 via3 $xvg4 [ty vg13]
 vwire metal4 $xkb4 [ty kick_b] $yc30 0.6
 via3 $xkb4 [ty kick_b]
-vwire metal4 $xpdb2 [ty PDB] $yc2 0.48
-via3 $xpdb2 [ty PDB]
-vwire metal4 $xpdb3 [ty PDB] $yc3 0.48
-via3 $xpdb3 [ty PDB]
+
+# lift switch
+# The bottom plates meet on metal3 over the reset ring and rise on metal2 to MPlift, which
+# sits east of the PMOS block in a well merged with the block's and tapped on its own.
+set ylift 41.5
+vwire metal4 $xpdb2 $ylift $yc2 0.48
+via3 $xpdb2 $ylift
+vwire metal4 $xpdb3 $ylift $yc3 0.48
+via3 $xpdb3 $ylift
+set xlift [expr {$px2 + 2.2}]
+set xlt [expr {$px2 + 4.37}]
+dev XMPlift pfet 0.42 1 $xlift $yps
+tapstrip n $xlt [expr {$yps - 1.5}] [expr {$xlt + 0.5}] [expr {$yps + 1.5}]
+pr nwell $px2 [expr {$yps - 1.9}] [expr {$xlt + 0.9}] [expr {$yps + 1.9}]
+hwire metal1 [expr {$yps - 1.2}] [expr {$px2 - 0.25}] [expr {$xlt + 0.25}]
+pinstub PDB XMPlift L
+pinstub run XMPlift B
+set xld [px XMPlift R]
+via1 $xld $yps
+vwire metal2 $xld $yps $ylift
+via2 $xld $ylift
+lappend stubs lift $xld
+hwire metal3 $ylift $xpdb2 $xld 0.4
+box [format %.3fum [expr {$xpdb3 + 1.0}]] [format %.3fum $ylift] [format %.3fum [expr {$xpdb3 + 1.0}]] [format %.3fum $ylift]
+label lift c metal3
 
 # RESET SWITCH
 # MN16A/B in their own ring over the timing capacitor's bottom plate, next to the NMOS row
@@ -809,7 +830,6 @@ foreach net $tracks {
         g {lappend xs_net $xg4}
         vg13 {lappend xs_net $xvg4}
         kick_b {lappend xs_net $xkb4}
-        PDB {lappend xs_net $xpdb2 $xpdb3}
     }
     set lo_t [tcl::mathfunc::min {*}$xs_net]
     set hi_t [tcl::mathfunc::max {*}$xs_net]

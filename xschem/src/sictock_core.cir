@@ -519,8 +519,11 @@ XMN18K vc hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, holds C d
 XMN19K vcomp hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; long, sinks the charging source's surge while hold is high
 XMP18 trip_b PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; long, reports vcomp low while powered down
 * START-UP KICK
-XC2 g PDB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; PDB's rise at release lifts the pair gate near its level
-XC3 vg13 PDB sky130_fd_pr__cap_mim_m3_1 W=11 L=11 ; PDB's rise at release lifts VG13 near its level
+* The plates hang from PDB only while run is low, so a supply step in operation
+* cannot reach g and vg13 through them.
+XC2 g lift sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; PDB's rise at release lifts the pair gate near its level
+XC3 vg13 lift sky130_fd_pr__cap_mim_m3_1 W=11 L=11 ; PDB's rise at release lifts VG13 near its level
+XMPlift lift run PDB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; passes PDB to the plates until run rises, then leaves them floating near VDD
 * KICK STRETCH
 * vbp stays low for a few microseconds after the kick ends, and vdig comes up in that time,
 * so hold outlasts the kick, and run keeps the level shifter quiet while the logic rail ramps.
