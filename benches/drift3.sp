@@ -3,6 +3,10 @@ Sictock frequency at 0, 27 and 70 C at one trim code
 * record is longer, so that LG 0 still gives seven osc periods.
 .include benches/running.inc
 
+* The table's CLK sets FT, so it is read as the ft bench reads it: at ngspice's default
+* reltol it came out 2% above the wake bench's figure at tt.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,9 +1,9 @@
 * Trim pins at fixed codes
 * LG and FT are static inputs, each driven by a kit inverter from the bench's supply. The
-* codes are parameters, so one deck runs at any code (nominal LG 8 and FT 109).
-.param lg=8 ft=109
+* codes are parameters, so one deck runs at any code (nominal LG 8 and FT 115).
+.param lg=8 ft=115
 
-.subckt sictock_trim_pins vs gnd lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 lgcode=8 ftcode=109
+.subckt sictock_trim_pins vs gnd lg0 lg1 lg2 lg3 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 lgcode=8 ftcode=115
 * each inverter's input follows the supply where its bit is 0
 Elg0 lg0_n gnd vs gnd {1 - (floor(lgcode/1) - 2*floor(lgcode/2))}
 Elg1 lg1_n gnd vs gnd {1 - (floor(lgcode/2) - 2*floor(lgcode/4))}

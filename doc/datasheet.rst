@@ -195,6 +195,19 @@ more restarts the macro at every corner, holding every block in power-down for a
 depends on the corner, but it is always one of the two. In power-down the macro draws about
 0.35 nA at tt.
 
+Restarts
+--------
+
+Three things restart the macro: a PD release, a supply ramp or a return of the supply after
+a dip with PD low, and a stop of the reference with the supply steady. A self-biased
+reference also has a state with no current, and a disturbance that takes IB to zero could
+leave it there. In that state the re-arm device of the start-up lifts its memory and the
+kick fires within a few microseconds, and the bias is back within 2% of its current 87 to
+431 us later at LG 0 over the five corners (restart bench, bias extracted, alone with its
+loads). The kick also holds the core and resets the sequencer, as at a supply ramp, so READY
+falls and then follows eight full charges. That last step was not simulated on the whole
+macro from the dead state.
+
 Trim pins
 ---------
 

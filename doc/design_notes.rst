@@ -246,8 +246,8 @@ Core layout
 
 The core is drawn by layout/sictock_core.tcl and checked by its own configuration,
 signoff/core.toml, which passes DRC (Magic and the kit's KLayout deck), netgen LVS and the
-reset row on the extracted netlist at the five corners. The cell is 150.3 um by 71.2 um
-(10704 um2). Its wire-load estimates have left the schematic.
+reset row on the extracted netlist at the five corners. With the FT array the cell is
+20,298 um2 (the first cut's core was 10,704 um2). Its wire-load estimates have left the schematic.
 
 - The unit sources from vbp sit in one PMOS row along the top edge of the cell, which must
   abut the bias's PMOS array: a dummy, MP11, MP14A, MP14C, MP14D, MP14B, MP13, MP17 and a
@@ -256,16 +256,15 @@ reset row on the extracted netlist at the five corners. The cell is 150.3 um by 
 - The reference pair is a 7 by 7 array of the W=2, L=10 unit in a p+ guard ring, with MN11 at
   the centre, the 24 MN12 units around it and 24 dummies on the outer ring. MN13 and MN14 sit
   side by side between two dummies in a guard ring of their own above it.
-- The four timing capacitor units form a 2 x 2 at the bottom right, the left column
-  mirrored so that the top plates (vc) meet in the middle on metal4. The reset switch
-  MN16A/MN16B is in the NMOS row just above them.
+- The FT units are one hand-drawn MIM cell repeated in a 16-row array east of the fixed
+  capacitor, one metal3 plate a bit, each column's top plates on one thin metal4 strip. The
+  switch pairs stand under their columns, and the FT and AND-gate tracks and the AND gates
+  lie above them. The reset switch MN16A/B has its own tap ring over the fixed capacitor's
+  VSS plate.
 - vcomp is one straight metal2 line from MN14's drain through MN19's drain to the charging
-  source, with a short tap on the channel to MN17's gate. In the extracted netlist it
-  carries 7.8 fF, trip_b 8.8 fF and vref 29 fF, against estimates of 3, 2 and 5 fF.
-- Nets that leave their group run on metal3 tracks in one channel between the NMOS rows
-  and the PMOS block. The capacitors are reached on metal4. The port labels (VDD, VSS, PD,
-  PDB, vbp, rst, trip_b, kick, run) lie on the guard rings and on the channel tracks, not on
-  the cell's edge.
+  source, with a short tap on the channel to MN17's gate (7.8 fF extracted).
+- Every port is labelled on metal, and so are vc, vref, vcomp, g, vg13 and cs, which the
+  benches probe by name.
 
 Failures met while drawing it:
 
@@ -298,6 +297,34 @@ Failures met while drawing it:
   estimates and 63.92 us on the extracted core (core bench, tt). Fix: the units are
   15.73 um a side, which gives 62.52 us on the extracted core (CLK 8.00 kHz) and 57.93 us
   on the schematic. If the overlap term is dropped, the units must grow by about 2% a side.
+
+- **CLK 11% low on the first extracted FT array.** With 2.12 um units and 14.2 um fixed
+  squares the core period was 63.45 us on the schematic and 70.22 us extracted, CLK 7.13
+  kHz at FT 109 (core and ft benches, tt). Magic counts metal4 over a MIM plate as wiring,
+  up to 0.8 fF a unit, and the fine plates' traces and the switch fingers loaded the off
+  units more. Fix: 0.6 um top-plate contacts and 0.4 um metal4 strips (vc wiring 357 to
+  237 fF), and the capacitors resized on the extracted core.
+- **Carry step 0.713%.** At FT 127 all fine plates are on and at 128 all are off, and the off
+  fine plates, with their longer metal3 traces, loaded vc by about one unit more than the
+  off coarse plate, so the step from 127 to 128 was 2.2 units (ft bench, tt, extracted).
+  Fix: the coarse group has 127 units.
+- **FT range at ff_hot.** With 11.8 um fixed squares range_bottom was 1.497 and range_top
+  0.567 at ff_hot (ft bench, extracted), because the comparator's overhead, a quarter of the
+  period, does not scale with C and the MIM is 11% low there. Fix: less fixed capacitance
+  and larger units.
+- **Narrow FT switches.** With the switches narrowed for leakage (see Frequency trim) the
+  off units loaded vc far less: CLK at FT 0 rose from 14.11 to 16.20 kHz and at FT 109 to
+  8.72 kHz, the step from FT 0 to 1 was 0.665% and VC at the ramp start 2.41 mV at tt (ft
+  bench, extracted), with no margin for the other corners. Fix: fixed squares of 12.5 um.
+  The switch pairs now stand upright under their columns, and the cell shrank from 21,931
+  to 20,298 um2.
+- **Ramp start at sf_cold.** With MN16A at W=1.5, L=0.15, VC dipped to -2.54 mV as rst fell
+  at sf_cold (ft bench, extracted). Fix: MN16A at W=0.75, which halves its channel charge:
+  1.70 mV at sf_cold.
+- **A via between grid points.** After the switch ring got shorter, a via1 at an AND gate's
+  inverter landed between two 5 nm grid points, Magic rounded the pad and wrote no cut, and
+  LVS found every NAND output open. Fix: the via procedure puts every centre on the 5 nm
+  grid first.
 
 Bias
 ----
@@ -666,6 +693,31 @@ margin that the review found.
   first CLK period 0.045% and 0.061% off (modes_dip, ss_cold and tt, extracted bias and
   core). The dip rows are held at ss_cold and fs_hot.
 
+Supply steps with PD low
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PD pulse bench (modes_pulse) also steps VDD by 0.4 V in 100 ns with PD low while the
+macro runs, holds it 20 us and steps back: up from 1.6 V at the 1.6 V corners, down from
+2.0 V at the 2.0 V corners, and at tt from 1.6 to 2.0 V and back after a 10 us move from
+1.8 to 1.6 V. step_wakes counts READY drops and step_period is the worst CLK period error
+from the period that holds the step to the next one (design review RV4). The step has its
+own two CLK periods, so a failure cannot show through a PD pulse's rows, and the record grew
+from 2250 to 2520 us (12% more solver points at tt). The short PD pulses moved 50 us earlier
+to make room, which leaves 84 us between READY at ss_cold and the first pulse.
+
+- **Lift capacitors on PDB.** READY stayed high, but step_period was 28.1% at tt and 11.7%
+  at ff_hot, and 3.4% at ss_cold only because the step landed just after a reset
+  (modes_pulse, schematics). The core's start-up lift capacitors, XC2 from the pair gate g
+  and XC3 from VG13, had their bottom plates on PDB, which is VDD while the macro runs. A
+  diagnosis deck at tt (work deck) showed vbp following VDD within 2 mV, so IB was not
+  disturbed, but the down step took VREF from 128 to 15 mV with C part charged, so the
+  comparator tripped at once, and VREF took 20 to 40 us to recover. Even the 20 mV/us move
+  at tt puts XC2 dV/dt = 10 nA, about IB, into g. The start-up memory was not involved: the
+  kick peaked at 19 mV. Fix: the plates are joined to PDB through a pfet (XMPlift) whose
+  gate is run, so PDB's rise still lifts g and VG13 at a release or a supply ramp, and the
+  plates float once the core runs. step_period was then 0.23% at tt, with every pulse row
+  met (modes_pulse, tt, schematics).
+
 Benches
 -------
 
@@ -911,8 +963,14 @@ first code of each half and at the coarse carry, and VC at the ramp start at the
   because the narrow switches hold the units' plates only with a time constant of about
   40 ns, and VC recovers over 130 ns. Fix: MN16A at L=0.15, which leaves a third of the
   charge, with MN16B at L=0.5 so that the stack still leaks 3.2 pA at ff_hot. VC at the
-  ramp start is then 1.36 mV at the nominal code and 0.97 mV at the top code, and L=0.25
-  gave 1.70 and 1.23 mV (ft bench, tt, schematics).
+  ramp start was then 1.36 mV at the nominal code and 0.97 mV at the top code, and L=0.25
+  gave 1.70 and 1.23 mV (ft bench, tt, schematics). On the extracted core MN16A also went
+  to W=0.75 for sf_cold (see Core layout). At the top code VC now falls from its 138 mV peak
+  with a time constant of 36.5 ns, then settles with the units' plates (54 ns), and is
+  within 1 mV of zero 244 ns after the peak, inside the 1.1 us reset (ft bench, tt,
+  extracted).
+- **Nominal code.** FT 109 gives CLK 8.002 kHz at tt on the extracted bias and core
+  (model bench's transistor run, reltol 1e-5), and 108 gives 8.025 kHz.
 
 Crossings
 ---------

@@ -166,13 +166,15 @@ W=0.5, L=20 in series on a ramp from 0 V).
 
 | Cell | Size | Area | Picture |
 |---|---|---|---|
-| sictock_bias | 247.0 x 144.3 um | 35,642 um2 | doc/sictock_bias.png |
-| sictock_core | 150.0 x 71.2 um | 10,683 um2 | doc/sictock_core.png |
+| sictock_bias | 102.8 x 121.4 um | 12,508 um2 | doc/sictock_bias.png |
+| sictock_core | 253.6 x 80.0 um | 20,298 um2 | doc/sictock_core.png |
 
 Both pass Magic's and the kit's KLayout DRC with no error and match in netgen
-(signoff/bias.toml and signoff/core.toml). The bias's PMOS array lies along its north edge
-and the core's PMOS row along its own north edge, so the core is to be placed mirrored above
-the bias for the two to face each other. The macro's own layout is not drawn yet. The pictures are written by `make plots` (scripts/layout_png.py).
+(signoff/bias.toml and signoff/core.toml, which print the areas). The bias's PMOS array lies
+along its north edge and the core's PMOS row along its own north edge, so the core is to be
+placed mirrored above the bias for the two to face each other. The regulator, clock-form
+generator, level shifter and PD filter and the macro's own layout are not drawn yet. The
+pictures are written by `make plots` (scripts/layout_png.py).
 
 ## Use
 
