@@ -92,7 +92,7 @@ crossings: all
 # The trim tables at tt: CLK at 0, 27 and 70 C at every LG code (nominal FT), and CLK at
 # 27 C against FT (nominal LG). Each point is its own target, so make -j runs them side by side.
 LG_CODES := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-FT_TABLE := 0 16 32 48 64 80 96 109 112 127 128 144 160 176 192 208 224 240 255
+FT_TABLE := 0 16 32 48 64 80 96 112 115 127 128 144 160 176 192 208 224 240 255
 
 .PHONY: trim_table $(LG_CODES:%=trim_lg_%) $(FT_TABLE:%=trim_ft_%)
 trim_table: $(LG_CODES:%=trim_lg_%) $(FT_TABLE:%=trim_ft_%)

@@ -3,8 +3,8 @@ Sictock frequency at 0, 27 and 70 C at one trim code
 * record is longer, so that LG 0 still gives seven osc periods.
 .include benches/running.inc
 
-* The table's CLK sets FT, so it is read as the ft bench reads it: at ngspice's default
-* reltol it came out 2% above the wake bench's figure at tt.
+* The table's CLK sets FT, so it is read at the ft_point bench's reltol. At ngspice's
+* default reltol CLK at LG 8 read 0.11% below ft_point's figure at the same codes.
 .option reltol=1e-4
 
 .control

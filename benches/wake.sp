@@ -4,7 +4,9 @@ Sictock wake-up: supply ramp, two releases, READY and settled CLK
 
 * SUPPLY AND INPUTS
 * The supply ramps with PD high, PD is released, pulsed high mid-cycle, and released again.
-.param tramp=50u trel1=60u tpd=1300u tpdw=40u
+* At ss_cold the first CLK period after the first READY ends near 880 us, and the sixth CLK
+* period after the second READY near 2650 us, inside the 2.8 ms record.
+.param tramp=50u trel1=60u tpd=1000u tpdw=40u
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vpd pdsrc 0 PWL(0 0 {trel1} 0 {trel1+20n} {vdd} {tpd} {vdd} {tpd+20n} 0 {tpd+tpdw} 0 {tpd+tpdw+20n} {vdd})
 Xpdinv pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
@@ -27,7 +29,7 @@ Cready ready 0 50f
 set num_threads=1
 option abstol=1e-15
 save v(vdd) v(pd) v(clk) v(ready) v(xdut.osc) v(xdut.xcore.vc) v(xdut.vdig)
-tran 1u 3300u
+tran 1u 2800u
 let osc = v(xdut.osc)
 let vc = v(xdut.xcore.vc)
 let vdig = v(xdut.vdig)

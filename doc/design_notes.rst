@@ -716,7 +716,18 @@ to make room, which leaves 84 us between READY at ss_cold and the first pulse.
   kick peaked at 19 mV. Fix: the plates are joined to PDB through a pfet (XMPlift) whose
   gate is run, so PDB's rise still lifts g and VG13 at a release or a supply ramp, and the
   plates float once the core runs. step_period was then 0.23% at tt, with every pulse row
-  met (modes_pulse, tt, schematics).
+  met (modes_pulse, tt, schematics), and on the extracted bias and core (with the 9.8 um
+  fixed squares of that commit) 0.467% at tt and 0.795% at ff_hot, with every pulse row
+  met and READY at 582.7 us in the wake bench at ss_cold.
+- **Lift left half-way in power-down.** In power-down PDB and run are both low, so XMPlift
+  lets the lift node down only to about a pfet threshold above VSS, and a release after a
+  running period lifts g and VG13 by about half as much as a first power-up. The benches
+  with a second release (wake, and the 3 us pulse of modes_pulse) still meet ready_time and
+  the charge counts. A pull-down on the lift node in power-down would restore the full lift.
+- **Frequency with the plates floating.** With the plates floating, XC3 no longer loads VG13
+  while the core runs, each reset pulls the comparator gate further through MN14, and CLK at
+  FT 109 rose from 8.000 to 8.173 kHz at tt (ft_point, extracted). The nominal FT code moved
+  to 115, which gives 8.002 kHz (ft_point, tt, extracted, reltol 1e-4).
 
 Benches
 -------
@@ -969,8 +980,36 @@ first code of each half and at the coarse carry, and VC at the ramp start at the
   with a time constant of 36.5 ns, then settles with the units' plates (54 ns), and is
   within 1 mV of zero 244 ns after the peak, inside the 1.1 us reset (ft bench, tt,
   extracted).
-- **Nominal code.** FT 109 gives CLK 8.002 kHz at tt on the extracted bias and core
-  (model bench's transistor run, reltol 1e-5), and 108 gives 8.025 kHz.
+- **Nominal code.** Before the lift switch, FT 109 gave CLK 8.002 kHz at tt on the
+  extracted bias and core (model bench's transistor run, reltol 1e-5) and 108 gave
+  8.025 kHz. With the lift switch (see Supply steps with PD low) the nominal code is 115:
+  113, 114, 115 and 116 gave 8.052, 8.021, 8.002 and 7.962 kHz (ft_point bench of
+  signoff/once/sictock_once.toml, tt, extracted, reltol 1e-4).
+
+Characterisation table
+----------------------
+
+``make trim_table`` runs the drift3 bench (0, 27 and 70 C) at every LG code with the nominal
+FT, and the ft_point bench at 19 FT codes with the nominal LG, on the macro at tt with the
+bias and core extracted, both at reltol 1e-4, and trim/trim_table.py writes
+trim/lg_table.csv, trim/ft_table.csv and the datasheet's doc/datasheet_trim.rst from their
+logs. The run on the circuit of commit bcdd282 (make -j7, about 15 minutes on 8 shared
+cores) gave:
+
+- CLK at 27 C from 5.456 kHz at LG 0 to 9.760 kHz at LG 15, about 4% a step near the
+  nominal code, and 8.002 kHz at LG 8.
+- Box drift from 561 ppm/C at LG 0 down to 37 ppm/C at LG 11 and up again to 92 ppm/C at
+  LG 15, where the end-point slope is -92 ppm/C. LG 8 drifts 104 ppm/C. The least drift on
+  the extracted macro is therefore three codes above the nominal one, where the schematic
+  sweep of the loop-gain section put it near LG 7.5. The frequency against temperature is
+  bowed: at LG 11 the slope is +6 ppm/C but the box drift 37 ppm/C. The nominal code stays
+  at 8 in this release, and the reason is in signoff/pending.
+- CLK at 27 C from 14.156 kHz at FT 0 to 4.122 kHz at FT 255, 1.77 and 0.52 times its value
+  at the nominal FT 115. d ln f / d ln C, taken from the drawn unit count, runs from -0.52
+  near FT 0 to -0.79 near FT 255, because the comparator's overhead, which does not scale
+  with C, is a larger share of the short periods.
+- The first LG points ran at ngspice's default reltol: CLK at LG 8 read 0.11% below
+  ft_point's figure at the same codes, so drift3 now runs at 1e-4 like ft_point.
 
 Crossings
 ---------
@@ -1066,15 +1105,39 @@ per charge in both.
 Leakage of clamps and switches
 ------------------------------
 
-``make leakage`` runs the macro from its operating point and reads the drain current of
-every clamp and CODE switch that is off while it runs (the vbp, vbn and vg clamps, the four
-open CODE gate switches, the 19 N units that code 100 turns off, the core's clamps on VC,
-vcomp, the pair gate and VG13, and the reset switch 20 us into a ramp). It runs on the
-schematics, because the probes need the schematic's device names, and it ran on commit
-ce8eb2d, before the PD filter. Together they take
-8.98 pA, 0.13% of IB, at ff_hot and 1.79 pA, 0.03% of IB, at tt. The largest part is the
-reset switch (1.85 pA at ff_hot). This is well under the 0.5% of IB that the drift budget
-allows, so no run with the clamps taken out was needed to bound their effect.
+``make leakage`` runs the macro from its operating point at the nominal codes and reads the
+drain current of every clamp and switch that is off while it runs: the vbp, vbn and vg
+clamps, the LG gate switches of the groups that LG 8 turns off and the pull-down of the
+group it turns on, one N unit of each group that is off (counted for its group), the core's
+clamps on VC, vcomp, the pair gate and VG13, and the reset switch 20 us into a ramp. A
+second record at FT 0 reads every FT switch off, at its upper device. The deck probes the
+schematic's device names, so it runs on the schematics. On commit bcdd282:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IB (MP11), nA
+     - Clamps, LG switches and reset, pA
+     - Share of IB
+     - FT switches at FT 0, pA
+     - Share of IB
+   * - ff_hot
+     - 6.24
+     - 7.97
+     - 0.128%
+     - 5.40
+     - 0.086%
+   * - tt
+     - 5.04
+     - 0.80
+     - 0.016%
+     - 0.38
+     - 0.0076%
+
+The reset switch is the largest single part (1.30 pA at ff_hot). Every share is under the
+0.5% of IB that the drift budget allows, and the FT switches stay under the 0.1% of IB that
+the trim allows at 70 C.
 
 Binned model library
 --------------------

@@ -112,7 +112,8 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - high
      - The reference pair's gate (25 units) is charged by one IB after release, so VREF and
        the first periods are wrong for about 1 ms.
-     - MIM capacitors from PDB lift the pair gate and VG13 near their levels at release.
+     - MIM capacitors from PDB lift the pair gate and VG13 near their levels at release,
+       through a pfet that leaves their plates floating once the core runs (see RV4).
        The pair's units were cut to 20 um2.
      - Startup and wake benches at every corner (ready_us, first_err_pct).
    * - R2
@@ -268,6 +269,16 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - The review of the first cut read the landed netlists, these ports included, and its
        cases FC1, FC2 and FC10 bear on them. Each is fixed above.
      - The modes benches above.
+   * - RV4
+     - low
+     - A fast supply step with PD low while the macro runs was driven by no bench. Once
+       driven (0.4 V in 100 ns both ways), READY stayed high but a CLK period moved by 28.1%
+       at tt and 11.7% at ff_hot: the core's start-up lift capacitors on PDB carried the step
+       into the pair gate and VG13, and VREF fell to 15 mV.
+     - The lift capacitors hang from PDB through a pfet that run turns off once the core
+       runs, so their plates float and a supply step no longer reaches the reference.
+     - The supply step case of modes_pulse at every corner, rows step_wakes and
+       step_period.
    * - RV5
      - low
      - The comments of MN16A/B said they discharge C in a few nanoseconds, where the
@@ -275,6 +286,16 @@ Where that test is not built yet, the table says so, and the item is on signoff/
      - The comments say what the devices do, with the discharge measured at the top FT
        code.
      - Reading of xschem/src/sictock_core.cir.
+   * - RV6
+     - low
+     - With the kit's binned ngspice library the macro stalled or crawled from a 0 V supply,
+       with no cause found.
+     - None in the design. The binned models of large nfets at zero bias give the middle
+       node of two off devices in series (the start-up's kick stack) no usable solution; the
+       continuous models do not. The README gives a supply ramp from 50 mV as the
+       integrator's workaround, which runs to READY and CLK.
+     - ``make binned`` from 50 mV, and tests/cases/binned_stall/stack.sp, which shows the
+       stall with two devices. It stays in signoff/pending as a fault of the kit's models.
    * - RV7
      - low
      - The drawn bias took 35,642 um2, 3.3 times the core, mostly a channel of wires.

@@ -146,6 +146,14 @@ both with PD low, the start-up fires and READY again comes on the eighth full ch
 (modes_cycle and modes_dip, at ss_cold and fs_hot). The dip is below the supply range, so
 this is behaviour we record and hold by rows, not a limit of the specification.
 
+A supply step of 0.4 V in 100 ns inside the supply range, with PD low and READY high, leaves
+READY high and moves no CLK period by more than 5% (modes_pulse bench, rows step_wakes and
+step_period). The step goes up from 1.6 V and back at the 1.6 V corners, down from 2.0 V
+and back at the 2.0 V corners, and from 1.6 to 2.0 V and back at 1.8 V.
+
+If the reference stops with the supply steady and PD low, its start-up re-arms itself and
+the bias is back within 500 us at every corner (restart bench in signoff/bias.toml).
+
 ## Model set
 
 Every figure comes from the kit's continuous models (libs.tech/combined), which `signoff`
