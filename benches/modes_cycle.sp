@@ -5,7 +5,7 @@ Sictock modes: power cycle to 0 V for 10 us with PD low and READY high
 * SUPPLY AND INPUTS
 * PD is high from the start and released at trel. Once READY is high, VDD falls to 0 V in
 * 1 us, stays there for 10 us and ramps back in 10 us, with PD low throughout.
-.param trel=10u tcut=850u
+.param trel=10u tcut=950u
 Vdd vdd 0 PWL(0 {vdd} {tcut} {vdd} {tcut+1u} 0 {tcut+11u} 0 {tcut+21u} {vdd})
 Vpd pdsrc 0 PWL(0 0 {trel} 0 {trel+2n} {vdd})
 Xpdinv pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
@@ -28,7 +28,7 @@ Cready ready 0 50f
 set num_threads=1
 option abstol=1e-15
 save v(vdd) v(pd) v(clk) v(ready) v(xdut.osc) v(xdut.xcore.vc) v(xdut.restart)
-tran 1u 2050u
+tran 1u 2150u
 let osc = v(xdut.osc)
 let vc = v(xdut.xcore.vc)
 let restart = v(xdut.restart)

@@ -5,7 +5,7 @@ Sictock modes: supply dip to 0.7 V for 1 ms with PD low and READY high
 * SUPPLY AND INPUTS
 * PD is high from the start and released at trel. Once READY is high, VDD falls to 0.7 V in
 * 1 us, stays there for 1 ms and ramps back in 10 us, with PD low throughout.
-.param trel=10u tdip=850u
+.param trel=10u tdip=950u
 Vdd vdd 0 PWL(0 {vdd} {tdip} {vdd} {tdip+1u} 0.7 {tdip+1001u} 0.7 {tdip+1011u} {vdd})
 Vpd pdsrc 0 PWL(0 0 {trel} 0 {trel+2n} {vdd})
 Xpdinv pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
@@ -28,7 +28,7 @@ Cready ready 0 50f
 set num_threads=1
 option abstol=1e-15
 save v(vdd) v(pd) v(clk) v(ready) v(xdut.osc) v(xdut.xcore.vc) v(xdut.restart)
-tran 1u 3050u
+tran 1u 3150u
 let osc = v(xdut.osc)
 let vc = v(xdut.xcore.vc)
 let restart = v(xdut.restart)

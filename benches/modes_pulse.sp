@@ -5,16 +5,17 @@ Sictock modes: PD pulses of 3 ns, 30 ns, 300 ns and 3 us and a 0.4 V supply step
 * SUPPLY AND INPUTS
 * PD is high from the start and released at trel. Once READY is high, PD is pulsed for
 * 3, 30 and 300 ns within about one CLK period and for 3 us later on. READY comes about
-* 580 us after the release at ss_cold, the slowest corner.
-.param trel=10u tp1=670u tp2=700u tp3=730u tp4=1370u
+* 620 us after the release at ss_cold, the slowest corner, and the first CLK edge after it
+* about 80 us later.
+.param trel=10u tp1=720u tp2=750u tp3=780u tp4=1420u
 
 * Between the short pulses and the long one, VDD steps by 0.4 V in 100 ns and back after
 * thold, with PD low: up from the bottom of the supply range and down from its top. A 1.8 V
 * corner first moves to 1.6 V in 10 us, 50 times slower than the step, and returns the same
 * way afterwards. The CLK periods checked around each event take up to two CLK periods
-* after it (153 us each at ss_cold), so the step comes that long after the 300 ns pulse and
+* after it (155 us each at ss_cold), so the step comes that long after the 300 ns pulse and
 * the 3 us pulse that long after the step, and no period is checked for two events.
-.param vlow=1.6 vhigh=2.0 tstep=1040u thold=20u tedge=100n tmove=10u
+.param vlow=1.6 vhigh=2.0 tstep=1090u thold=20u tedge=100n tmove=10u
 .param vbase={vdd > vhigh - 0.1 ? vhigh : vlow}
 .param vfar={vlow + vhigh - vbase}
 .param tback={tstep + 2*tedge + thold}
@@ -46,7 +47,7 @@ Cready ready 0 50f
 set num_threads=1
 option abstol=1e-15
 save v(vdd) v(pd) v(clk) v(ready) v(xdut.osc) v(xdut.xcore.vc) v(xdut.restart) v(xdut.kick)
-tran 1u 2520u
+tran 1u 2680u
 meas tran step_kick_peak max v(xdut.kick) from=$&tstep_from to=$&tstep_to
 let step_kick_peak_mv = step_kick_peak * 1e3
 echo "step_kick_peak_mv = $&step_kick_peak_mv"

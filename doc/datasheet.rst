@@ -3,7 +3,7 @@ Sictock wake-up timer
 
 Sictock is an always-on wake-up timer for SKY130, delivered as a hard macro for a wearable
 sensor chip. It gives an 8 kHz clock (CLK) from a 16 kHz current-mode relaxation oscillator,
-draws about 73 nA from a single 1.6 to 2.0 V supply, and has a power-down input (PD) and a
+draws about 69 nA from a single 1.6 to 2.0 V supply, and has a power-down input (PD) and a
 READY flag. There is no resistor in the timing path. One bias current IB from a resistorless
 self-biased reference charges the timing capacitor, biases the comparator and sets the PTAT
 reference VREF, so the period C VREF / IB rests on mobility and a PTAT ratio.
@@ -104,9 +104,13 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of ``make test`` (the CI check) on a clean clone of
-commit 0341ac3, on 2026-12-24, and ``make datasheet`` wrote the table and the plots from that
-run's output (scripts/datasheet.py). The macro rows simulate the whole macro with the drawn
+The table and the plots below are still those of the first released macro, with its three
+CODE pins and without the trim: one run of ``make test`` (the CI check) on a clean clone of
+commit 0341ac3, on 2026-12-24, from whose output ``make datasheet`` wrote them
+(scripts/datasheet.py). They have not been remade for the LG and FT design, because its last
+whole run (commit bd33ddb) gave no value for the model row and for the mode benches at
+ss_cold, and the datasheet script takes every row from one run. That run's figures, at the
+nominal codes, are in the README's Results. The macro rows simulate the whole macro with the drawn
 bias and core extracted, the regulator, clock-form generator, level shifter and PD filter as
 schematics, and the sequencer's netlist on the kit's extracted cells. The start-up rows
 simulate the extracted bias with its real loads. The model row compares the Verilog-A model
@@ -240,8 +244,10 @@ is a bistable smooth step with hysteresis, and the reset has its own conductance
 width. osc is the 16 kHz oscillator, so CLK is half its frequency.
 
 The model bench takes every parameter from block runs at the corner, on the extracted bias
-and core, runs the model and the transistor macro, and compares CLK. The model runs slow at
-every corner, by at most the figure in the table above (model_agreement).
+and core, runs the model and the transistor macro, and compares CLK. The model's CLK is
+within the model_agreement figure of the table above of the transistors' at every corner.
+The bench fits the model at the LG and FT codes of its run, and fits the temperature terms
+about the corner's own temperature, so the model is not yet meant to predict the drift.
 
 Model set
 ---------

@@ -702,8 +702,9 @@ macro runs, holds it 20 us and steps back: up from 1.6 V at the 1.6 V corners, d
 1.8 to 1.6 V. step_wakes counts READY drops and step_period is the worst CLK period error
 from the period that holds the step to the next one (design review RV4). The step has its
 own two CLK periods, so a failure cannot show through a PD pulse's rows, and the record grew
-from 2250 to 2520 us (12% more solver points at tt). The short PD pulses moved 50 us earlier
-to make room, which leaves 84 us between READY at ss_cold and the first pulse.
+from 2250 us first to 2520 us (12% more solver points at tt), with the short PD pulses 50 us
+earlier, and then to 2680 us with the pulses back where they were, because READY at ss_cold
+came later with the final core (see CPU time of the LG and FT design).
 
 - **Lift capacitors on PDB.** READY stayed high, but step_period was 28.1% at tt and 11.7%
   at ff_hot, and 3.4% at ss_cold only because the step landed just after a reset
@@ -794,6 +795,194 @@ threaded:
 These are wall times read from each run folder's file times, for runs that shared the 8
 cores with up to seven others. By the same reading the startup bench took 236 s at tt, 19 s
 at ss_cold and 36 s at ff_hot, and the regulator and jitter runs 2 s or less.
+
+CPU time of the LG and FT design
+--------------------------------
+
+The whole run of ``make test`` on a clean clone of commit bd33ddb took 49 minutes 29 seconds
+on 8 cores and 329 CPU-minutes (user and system time of .ci/run), over the 200 CPU-minute
+budget. ``python3 scripts/bench_times.py build/signoff/sictock/spec`` read the time of each
+bench of signoff/sictock.toml from its run folders, in seconds (mismatch is the sum of its 30
+samples). signoff/bias.toml took 9.1 CPU-minutes, signoff/core.toml 8.0 and the planted
+faults 6.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_hot
+     - fs_hot
+     - sf_cold
+     - ss_cold
+     - tt
+     - all, min
+   * - drift
+     - 277
+     - 205
+     - 219
+     - 179
+     - 249
+     - 18.8
+   * - flow
+     - 
+     - 
+     - 
+     - 
+     - 64
+     - 1.1
+   * - ft
+     - 301
+     - 229
+     - 255
+     - 211
+     - 235
+     - 20.5
+   * - jitter
+     - 
+     - 
+     - 
+     - 
+     - 4
+     - 0.1
+   * - lg_ends
+     - 
+     - 
+     - 
+     - 
+     - 179
+     - 3.0
+   * - line
+     - 107
+     - 74
+     - 92
+     - 53
+     - 72
+     - 6.6
+   * - logic
+     - 
+     - 
+     - 
+     - 
+     - 1
+     - 0.0
+   * - mismatch
+     - 
+     - 
+     - 
+     - 
+     - 1073
+     - 17.9
+   * - model
+     - 160
+     - 173
+     - 151
+     - 118
+     - 147
+     - 12.5
+   * - modes_cycle
+     - 
+     - 532
+     - 
+     - 461
+     - 
+     - 16.5
+   * - modes_dip
+     - 
+     - 617
+     - 
+     - 466
+     - 
+     - 18.0
+   * - modes_filter
+     - 22
+     - 21
+     - 20
+     - 24
+     - 21
+     - 1.8
+   * - modes_pulse
+     - 1008
+     - 804
+     - 821
+     - 642
+     - 757
+     - 67.2
+   * - modes_ramp
+     - 420
+     - 308
+     - 291
+     - 308
+     - 351
+     - 28.0
+   * - modes_slow
+     - 518
+     - 508
+     - 354
+     - 331
+     - 438
+     - 35.8
+   * - regulator
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0.1
+   * - startup
+     - 54
+     - 43
+     - 54
+     - 44
+     - 45
+     - 4.0
+   * - supply
+     - 
+     - 
+     - 
+     - 
+     - 393
+     - 6.6
+   * - wake
+     - 874
+     - 703
+     - 737
+     - 673
+     - 797
+     - 63.1
+   * - all
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 321.5
+
+Against the landed CI every whole-macro bench costs about 1.7 times as much per simulated
+millisecond (wake 673 to 874 s a corner for 2.8 ms, against 450 to 620 s for 3.3 ms). The
+wake record was cut from 3.3 to 2.8 ms before the run, and the supply step added 12% to the
+PD pulse bench. The cuts that would bring CI back under budget (lighter macro netlists for
+the benches that do not look at the FT array, shorter mode records) are not made yet, and
+the item stands in signoff/pending.
+
+The run failed on three counts, each mended afterwards and checked with its bench alone:
+
+- **Lift net without a level.** The model bench stopped at every corner with "no running
+  level for net lift beside vc": the lift capacitors' plates, new in the core, float while
+  it runs. Fix: lift is read as a floating net like the FT plates. model_agreement was then
+  0.67% at tt, 0.63% at ss_cold and 1.21% at ff_hot (model bench, extracted bias and core).
+- **READY later than the first PD pulse at ss_cold.** With FT 115 and the lift switch READY
+  came 620 us after the release at ss_cold, and the first CLK edge after it fell after the
+  3 ns pulse at 670 us (modes_pulse). Fix: the short pulses back at 720 to 780 us, the step
+  at 1090 us and the 3 us pulse at 1420 us. In a 2.57 ms record the settled CLK periods at
+  ss_cold then began before the checked ones after the restart ended (2128.9 against
+  2284.3 us), so the record is 2.68 ms.
+- **Power events too early at ss_cold.** For the same reason modes_cycle and modes_dip had
+  fewer than two CLK periods after READY before their supply event at 850 us. Fix: the
+  events at 950 us, with records 100 us longer.
+
+With the events at 950 us, modes_cycle and modes_dip met every row at ss_cold (READY 620.0 us
+after the release, 8 charges to READY, period error 0.014%, VC step 1.28 mV; 525 and 484 s
+of CPU). The PD pulse bench at ss_cold with the 2.68 ms record: @PULSE_FIX@
 
 Full sign-off run
 -----------------
@@ -1351,7 +1540,7 @@ Equations as built
 ~~~~~~~~~~~~~~~~~~
 
 - Comparator and charge. C dVC/dt = I14 - VC gr Q and Cx dvcomp/dt = IB - I14, with
-  I14 = I13 exp((VREF - VC) / Ut) (1 - exp(-(vcomp - VC) / Ut)). The second factor is
+  I14 = I13 exp((VREF - VC) / (m Ut)) (1 - exp(-(vcomp - VC) / Ut)). The second factor is
   MN14 leaving saturation as vcomp falls to VC, which makes I14 the smooth minimum of IB and
   the saturated current and holds vcomp between VC and VDD (the source's own factor holds it
   below VDD). As VC falls in the reset, I14 grows and pulls vcomp down.
@@ -1361,11 +1550,11 @@ Equations as built
   pulls it down by about 55 mV and each ramp lifts it again, and the pair carries part of that
   into vref. The reference the comparator sees therefore moves through the cycle.
 - Capacitances. VC, vcomp and the three reference nodes each have their own capacitance with
-  every other net held. Between VC, vcomp and the comparator gate the model has MN14's six
-  transcapacitances, which differ each way in the kit's charge model (the one from vcomp into
-  VC is about -145 fF), each blended from its value with vcomp following VC to its saturated
-  value by a logistic step in MN14's drain-source voltage. vcomp gains cch (about 290 fF) as
-  MN14 leaves saturation.
+  every other net held. MN14's channel puts charge on VC, vcomp and the comparator gate
+  through charge functions of the three voltages, so that every node's charge is conserved
+  over a cycle. On vcomp the channel's share is the integral over the drain-source voltage of
+  a logistic fall, whose size, centre and width move with MN14's overdrive (gate minus VC)
+  as the kit's do: the fall moves about 0.38 V for each volt of overdrive.
 - Latch. t_q dq/dt = S((sd - r + h (2q - 1)) / w) - q with S a logistic step, h = 0.5 and
   w = 0.02, so q stays set or reset on its own. sd = S((vcomp - vtrip) / 5 mV). r rises once
   VC is below 10 mV and a width state, which ramps from 0 to 1 in twidth while Q is high and
@@ -1394,15 +1583,17 @@ The defaults are the tt figures below.
      - the same run, through one unit with its drain at 0.55 V
    * - vref, vref_exp
      - the same run, vref of the core
-   * - n
-     - the pair: VREF over Ut ln 48, since MN11 carries 2 IB in one unit and MN12 IB in 24
-   * - c, cx, cch, vch, vchw, cgg, cggs, the MN14 transcapacitances, cref, cpair, cgr, crp
+   * - n, m, m_exp
+     - copies of MN13 and MN14 in benches/model_blocks.sp: n is the gate factor (about
+       1.58) and m the source factor (about 1.24), each MN14 current falling e-fold per
+       m Ut of source, fitted over the three temperatures like IB
+   * - c, cx, cch and the channel's fall, cref, cpair, cgr, crp, MN14's charge terms
      - benches/model_caps.sp: the core's devices and wiring capacitors on each net, copied
-       from the netlist, the other nets held at their mean levels in the transistor run, a
-       1 MHz AC source on the net or on the other net, averaged over five VC levels from 0
-       to VREF with vcomp 5 mV above VC (and with vcomp at the trip for the saturated
-       values). vcomp's sweep of 16 drain-source voltages gives cx above 0.3 V and the
-       logistic cch, vch, vchw below it.
+       from the netlist, the other nets held at their time-weighted mean levels in the
+       transistor run, a 10 kHz AC source on the net or on the other net, over five VC
+       levels from 0 to VREF. vcomp's sweep of 16 drain-source voltages at each VC level
+       gives the channel's size, fall point and width as lines in MN14's overdrive, from
+       which its charges on VC, vcomp and the gate are written.
    * - vtrip
      - vcomp where rst rises through half its swing, in the transistor run, so the first
        gate's and the generator's delay are in it
@@ -1553,6 +1744,49 @@ fourth and fifth at every corner.
    equation, and MN13 and MN12 take their sources on vref by Ut as well. The current then
    falls off faster as VC passes VREF, and vcomp rises sooner. This is the model as built:
    -2.08, -1.46, -2.94, -1.42 and -2.83% (figures above).
+
+Model on the trimmed core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the FT array and the new loop gain the model of the landed commit missed
+model_agreement: 4.17% slow at tt with the wide FT switches, and with the narrow switches
+2.77% slow at tt and 4.26% slow at ff_hot (model bench, schematics). The attempts, each with
+``signoff sim signoff/sictock.toml model --corner C --schematic``:
+
+- **The channel's fall read at the top of the ramp.** A cycle of the model against the
+  transistors at ff_hot (VC and vcomp of an osc deck that saves the model's internal nodes)
+  lagged 0.35 us along the ramp and 2.2 us at its end, in the comparator's turn. vcomp's
+  capacitance table showed the channel's fall point at 108 mV with VC at 0 and 54 mV with VC
+  at VREF, and the model used one fit over the whole ramp. Read at VC = VREF, the fall gave
+  tt +1.58% (model fast), ff_hot +0.32%, sf_cold +2.56% and ss_cold +3.33%. At ss_cold the
+  model and transistors reached each VC level together up to 120 mV, but the model then
+  turned 1.85 us sooner. Making the three channel terms linear in VC inside C(V) ddt(vcomp)
+  overcorrected (4.5% fast at ff_hot), because that form does not conserve charge.
+- **Source factor.** The model let MN14's current fall e-fold for each Ut of VC. In the kit it
+  falls e-fold per about 1.24 Ut at every corner (copies of MN14 in the block run, sources
+  20 mV apart). With m from the block run ss_cold went from 3.33% to 1.97%, and VC's peak
+  matched the transistors' (133.7 against 133.9 mV). The old n, VREF over Ut ln 48, was
+  really this source factor; the gate factor n is about 1.58.
+- **Levels and frequency of the capacitance runs.** The running levels of the bias nets were
+  sample means, and ngspice takes its finest steps in the reset, where the comparator gate
+  is low, so that gate was read 18 mV low: they are now time means. At 1 MHz the narrow FT
+  switches cut part of the trim capacitance off VC (58 fF at ss_cold); readings agree from
+  100 Hz to 100 kHz, so they are taken at 10 kHz.
+- **Charges conserved.** The blended capacitances of the landed model lost or made 2.5 to
+  3.3% of IB T a cycle on each node, which had been hiding the 58 fF. MN14's charges are now
+  functions of the three voltages.
+- **Overdrive floor.** The fitted lines turned some capacitances negative far below the
+  cycle's overdrive range, and once, at sf_cold, a time step landed there and the model
+  stopped. Below -0.4 V the charges see the overdrive through a smooth floor, which changes
+  nothing inside the cycle.
+
+With all of these the model was within 0.69% of the transistors at every corner on the
+schematics (ss_cold +0.08%, sf_cold +0.32%, tt -0.39%, ff_hot -0.50%, fs_hot -0.69%), in 78
+to 148 s of CPU a corner, and 0.25% at tt on the extracted bias and core before the lift
+switch. The error still moves by about -1% from the 0 C to the 70 C corners, about
+-130 ppm/C, which matters for the model's drift. At fs_hot the remaining 0.4 us is at the end
+of the reset, where the model treats MN14 as weakly inverted near VC = 0 and the kit is in
+moderate inversion.
 
 Model drift
 ~~~~~~~~~~~

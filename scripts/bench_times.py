@@ -25,13 +25,14 @@ def span_s(folder):
 
 
 def table(root):
-    """{(bench, corner): seconds} under root/BENCH/CORNER[/...]."""
+    """{(bench, corner): seconds} under root/BENCH/CORNER[/...]; mismatch samples add to their corner."""
     seconds = defaultdict(float)
     for folder in run_folders(root):
         parts = folder.relative_to(root).parts
         if len(parts) < 2:
             continue
-        seconds[(parts[0], parts[1])] += span_s(folder)
+        corner = parts[1].split("_sample_")[0]
+        seconds[(parts[0], corner)] += span_s(folder)
     return seconds
 
 

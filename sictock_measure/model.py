@@ -50,8 +50,9 @@ LOGIC_LEVELS = {"PD": 0.0, "PDB": "vdd", "hold": 0.0, "kick": 0.0, "kick_b": "vd
                 "run": "vdd", "trip_b": "vdd", "rst": 0.0, "rs": 0.0, "VDD": "vdd"}
 RUNNING_NETS = ["vbp", "cs", "vg13", "g", "vref"]
 # The FT units' bottom plates and their switches' middle nodes float while a switch is open,
-# so VC's capacitance is read with the switches in the deck and these nets left free.
-FLOATING = re.compile(r"^(b[fd][0-6]|bc|[fd][0-6]_m|c_m)$")
+# and the lift capacitors' plates while the core runs, so the capacitances are read with
+# those devices in the deck and these nets left free.
+FLOATING = re.compile(r"^(b[fd][0-6]|bc|[fd][0-6]_m|c_m|lift)$")
 BLOCK_LINE = re.compile(r"^block\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SOURCE_LINE = re.compile(r"^source\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 # MN14's source and gate are each stepped this far from VREF and the running gate, about

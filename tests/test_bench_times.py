@@ -20,8 +20,9 @@ def test_spans_add_up_by_bench_and_corner(tmp_path):
     make_run(tmp_path / "mismatch" / "tt" / "s1", 1000, 1012)
     make_run(tmp_path / "mismatch" / "tt" / "s2", 2000, 2010)
     make_run(tmp_path / "wake" / "ss_cold", 0, 420)
+    make_run(tmp_path / "mismatch" / "tt_sample_3", 0, 30)
     seconds = bench_times.table(tmp_path)
-    assert seconds == {("wake", "tt"): 300, ("wake", "ss_cold"): 420, ("mismatch", "tt"): 22}
+    assert seconds == {("wake", "tt"): 300, ("wake", "ss_cold"): 420, ("mismatch", "tt"): 52}
 
 
 def test_empty_run_fails(tmp_path, capsys):

@@ -57,79 +57,111 @@ The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from one run of `make test` (the CI check) on a clean clone of
-commit 0341ac3, on 2026-12-24, with an empty HOME. The bias and the core were simulated from
-their extracted layouts and the other blocks from their schematics, so `signoff` labels the
-macro's rows "met on the schematic" (it says "met" only where every cell is drawn).
-bias_startup is also held on the extracted bias alone in signoff/bias.toml, and
-reset_per_cycle on the extracted core in signoff/core.toml. All three configurations ended
-SIGNOFF PASS, and the four planted faults were each caught (faults check). Where a row runs at
-fewer corners the cells are empty: the specification sets those at tt, the logic and flow
-rows bear on no corner, and the power-cycle and dip cases run at ss_cold and fs_hot. The
-table is printed by `python3 scripts/datasheet.py --results build/signoff/sictock/spec`, and
-the rows after model_clk_typical are the project's own (design review cases DR1, DR5, DR7,
-DR9, FC1, FC2, FC10 and PC3). The datasheet (doc/datasheet.rst) gives the same run as
-minimum, typical and maximum, with plots.
+The last run of `make test` (the CI check) on a clean clone of commit bd33ddb, on 2026-12-25
+with an empty HOME, did not pass. signoff/bias.toml and signoff/core.toml ended SIGNOFF PASS.
+signoff/sictock.toml ended SIGNOFF FAIL: 39 of its 55 spec items passed and the other 16 gave
+no value, and so one planted fault (the FT6 gate swap) could not be judged.
+
+- The model bench gave no figure at any corner, because the core's new lift net had no level
+  in the model's capacitance runs (model_agreement, model_clk_typical).
+- At ss_cold READY came 620 us after the release, later than the PD pulse bench's first
+  pulse and too late for two CLK periods before the power-cycle and dip events, so those
+  three benches gave no figure there (pulse_*, step_*, cycle_*, dip_*).
+
+Each was mended after the run and checked with its bench at the corners named, not by a
+whole run: the model bench gave model_agreement 0.67% at tt, 0.63% at ss_cold and 1.21% at
+ff_hot on the extracted bias and core, and the modes benches' results at ss_cold are in
+doc/design_notes.rst. The run took 49 minutes 29 seconds on 8 cores and 329 CPU-minutes, over
+the 200 CPU-minute budget (see CI time). The table is printed by `python3 scripts/datasheet.py
+--results build/signoff/sictock/spec` from that run; the rows that gave no value are left
+out. The bias and the core were simulated from their extracted layouts and the other blocks
+from their schematics, so `signoff` labels the macro's rows "met on the schematic".
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| clk_typical | at least 7.2 and at most 8.8 kHz | 7.965 |  |  |  |  |
+| clk_typical | at least 7.2 and at most 8.8 kHz | 8.003 |  |  |  |  |
 | clk_every_corner | at least 45 and at most 55 % | 50 | 50 | 50 | 50 | 50 |
-| clk_corners | none (stretch) kHz | 7.965 | 6.544 | 9.622 | 7.905 | 8 |
-| ready_time | at most 1000 us | 455.5 | 556.6 | 377.8 | 451.8 | 467.9 |
-| first_period | at most 5 % | 0.07108 | 0.06391 | 0.05689 | 0.119 | 0.02323 |
-| drift | at most 1000 ppm/C | 315.8 | 353.5 | 352.3 | 355.6 | 288.3 |
-| drift_stretch | at most 500 (stretch) ppm/C | 315.8 | 353.5 | 352.3 | 355.6 | 288.3 |
-| line_sensitivity | at most 5 %/V | 1.798 | 1.183 | 2.478 | 0.99 | 1.024 |
-| mismatch_sigma | at most 0.1 | 0.03675 |  |  |  |  |
-| jitter | none (stretch) ppm | 1471 |  |  |  |  |
-| supply_current | at most 120 nA | 73.47 |  |  |  |  |
-| supply_current_stretch | at most 60 (stretch) nA | 73.47 |  |  |  |  |
-| powerdown_current | at most 3 nA | 0.3458 |  |  |  |  |
-| regulator_phase_margin | at least 60 deg | 85.17 | 85.25 | 85.11 | 85.2 | 85.12 |
-| bias_startup | at most 500 us | 264.6 | 328.2 | 191.8 | 300.7 | 188.3 |
-| startup_static | at most 0.05 nA | 0.004669 | 0.003536 | 0.008325 | 0.003526 | 0.007555 |
-| model_agreement | at most 3 % | 2.083 | 1.463 | 2.942 | 1.42 | 2.834 |
+| clk_corners | none (stretch) kHz | 8.003 | 6.435 | 9.834 | 7.989 | 7.966 |
+| ready_time | at most 1000 us | 500.6 | 620.2 | 413 | 489.6 | 522.9 |
+| first_period | at most 5 % | 0.009124 | 0.01804 | 0.02607 | 0.04204 | 0.01221 |
+| drift | at most 1000 ppm/C | 133.3 | 91 | 111.3 | 158.6 | 91.02 |
+| drift_stretch | at most 500 (stretch) ppm/C | 133.3 | 91 | 111.3 | 158.6 | 91.02 |
+| line_sensitivity | at most 5 %/V | 2.794 | 1.27 | 0.6329 | 1.773 | 0.8496 |
+| mismatch_sigma | at most 0.1 | 0.02692 |  |  |  |  |
+| jitter | none (stretch) ppm | 1433 |  |  |  |  |
+| supply_current | at most 120 nA | 69.29 |  |  |  |  |
+| supply_current_stretch | at most 60 (stretch) nA | 69.29 |  |  |  |  |
+| powerdown_current | at most 3 nA | 0.3827 |  |  |  |  |
+| regulator_phase_margin | at least 60 deg | 85.38 | 85.44 | 85.33 | 85.39 | 85.34 |
+| bias_startup | at most 500 us | 224.5 | 414.4 | 293.1 | 406 | 396.4 |
+| startup_static | at most 0.05 nA | 0.00649 | 0.005153 | 0.01039 | 0.005145 | 0.00965 |
 | logic_bench | at most 0 | 0 |  |  |  |  |
 | logic_reset | at most 0 | 0 |  |  |  |  |
 | flow_violations | at most 0 | 0 |  |  |  |  |
 | setup_slack | at least 0 ns | 999.8 |  |  |  |  |
 | hold_slack | at least 0 ns | 0.227 |  |  |  |  |
-| model_clk_typical | at least 7.2 and at most 8.8 kHz | 7.799 |  |  |  |  |
 | osc_per_charge | exactly 1 | 1 | 1 | 1 | 1 | 1 |
 | charges_to_ready | exactly 8 | 8 | 8 | 8 | 8 | 8 |
-| vdig_dip | at most 5 % | 3.598 | 3.538 | 3.702 | 3.343 | 3.947 |
+| vdig_dip | at most 5 % | 3.375 | 3.373 | 3.506 | 3.158 | 3.697 |
 | reset_per_cycle | exactly 1 | 1 | 1 | 1 | 1 | 1 |
-| ramp_start | at most 2.5 mV | 0.7084 | 1.1 | 0.7634 | 1.083 | 0.2686 |
-| trip_margin | at least 236 mV | 474.4 | 529.7 | 389.5 | 435.8 | 481 |
+| ramp_start | at most 2.5 mV | 1.132 | 1.252 | 0.4412 | 1.695 | 0.04164 |
+| trip_margin | at least 236 mV | 475 | 531.7 | 401.7 | 440.1 | 492.6 |
+| ft_range_bottom | at least 1.5 | 1.769 | 1.851 | 1.695 | 1.761 | 1.782 |
+| ft_range_top | at most 0.55 | 0.515 | 0.5009 | 0.5306 | 0.5169 | 0.5126 |
+| ft_step | at most 0.7 % | 0.5655 | 0.6454 | 0.6653 | 0.612 | 0.5672 |
+| ft_ramp_start | at most 2.5 mV | 0.7645 | 0.922 | 0.1273 | 1.26 | 0.1985 |
+| lg_low_end | at least 0 ppm/C | 521.8 |  |  |  |  |
+| lg_high_end | at least -1000 and at most 0 ppm/C | -112.3 |  |  |  |  |
 | ramp_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 |
 | ramp_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| ramp_period | at most 5 % | 0.06545 | 0.04883 | 0.05416 | 0.1124 | 0.02031 |
-| ramp_vc_step | at most 10 mV | 2.216 | 1.373 | 2.215 | 1.415 | 2.074 |
+| ramp_period | at most 5 % | 0.002274 | 0.01219 | 0.02951 | 0.03636 | 0.01499 |
+| ramp_vc_step | at most 10 mV | 2.158 | 1.29 | 2.199 | 1.38 | 2.026 |
 | slow_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 |
 | slow_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| slow_period | at most 5 % | 0.4846 | 0.1139 | 3.842 | 0.2201 | 1.204 |
-| slow_vc_step | at most 10 mV | 3.398 | 3.521 | 3.281 | 3.367 | 3.277 |
-| pulse_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 |
-| pulse_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| pulse_period | at most 5 % | 0.0618 | 0.0487 | 0.05336 | 0.1072 | 0.01969 |
-| pulse_vc_step | at most 10 mV | 2.212 | 1.368 | 2.212 | 1.41 | 2.071 |
-| cycle_charges | exactly 8 |  | 8 |  |  | 8 |
-| cycle_wakes | at most 0 |  | 0 |  |  | 0 |
-| cycle_period | at most 5 % |  | 0.04896 |  |  | 0.02071 |
-| cycle_vc_step | at most 10 mV |  | 1.371 |  |  | 2.169 |
+| slow_period | at most 5 % | 0.2468 | 0.04417 | 2.381 | 0.1356 | 0.5622 |
+| slow_vc_step | at most 10 mV | 3.755 | 3.666 | 3.995 | 3.993 | 3.606 |
 | filter_pass | at least 0.4 and at most 3 us | 0.9 | 1.3 | 0.7 | 1 | 0.9 |
 | filter_width | at least 3 us | 6.037 | 11.1 | 3.771 | 9.309 | 4.633 |
-| dip_charges | exactly 8 |  | 8 |  |  | 8 |
-| dip_wakes | at most 0 |  | 0 |  |  | 0 |
-| dip_period | at most 5 % |  | 0.04877 |  |  | 0.02078 |
-| dip_vc_step | at most 10 mV |  | 1.384 |  |  | 2.295 |
 
-The whole run took 23 minutes on 8 cores, the three configurations side by side. The model
-runs slow at every corner and meets model_agreement with little margin at the hot corners
-(2.94% at ff_hot). The supply current misses the 60 nA stretch row because IB runs at twice
-the plan's current so that the bias settles in time. That and the stall with the kit's binned
-library are the two items of signoff/pending.
+The supply current misses the 60 nA stretch row, and the nominal LG is three codes below the
+least drift on the extracted macro: both stand in signoff/pending with the items not built
+yet.
+
+## CI time
+
+The run above spent its CPU time as below, per bench and corner in seconds, read from the run
+folders' file times by `python3 scripts/bench_times.py build/signoff/sictock/spec` (each
+ngspice run is single-threaded, so with at most one job a core this is its CPU time).
+signoff/bias.toml took 9.1 CPU-minutes, signoff/core.toml 8.0 and the three planted faults
+6.4. Every whole-macro bench now costs about 1.7 times as much per simulated millisecond as
+in the landed CI (the wake bench 673 to 874 s a corner for 2.8 ms, against 450 to 620 s for
+3.3 ms). The extracted core now carries the FT array, its 15 switches, seven AND gates and
+their wiring, and the redrawn bias its LG groups; how the added cost splits between them was
+not measured. CI is therefore over its budget, which stands in signoff/pending: on a 2-core
+machine it would take about 165 minutes, over CI's 120-minute limit.
+
+| Bench | ff_hot | fs_hot | sf_cold | ss_cold | tt | all, min |
+|---|---|---|---|---|---|---|
+| drift | 277 | 205 | 219 | 179 | 249 | 18.8 |
+| flow |  |  |  |  | 64 | 1.1 |
+| ft | 301 | 229 | 255 | 211 | 235 | 20.5 |
+| jitter |  |  |  |  | 4 | 0.1 |
+| lg_ends |  |  |  |  | 179 | 3.0 |
+| line | 107 | 74 | 92 | 53 | 72 | 6.6 |
+| logic |  |  |  |  | 1 | 0.0 |
+| mismatch |  |  |  |  | 1073 | 17.9 |
+| model | 160 | 173 | 151 | 118 | 147 | 12.5 |
+| modes_cycle |  | 532 |  | 461 |  | 16.5 |
+| modes_dip |  | 617 |  | 466 |  | 18.0 |
+| modes_filter | 22 | 21 | 20 | 24 | 21 | 1.8 |
+| modes_pulse | 1008 | 804 | 821 | 642 | 757 | 67.2 |
+| modes_ramp | 420 | 308 | 291 | 308 | 351 | 28.0 |
+| modes_slow | 518 | 508 | 354 | 331 | 438 | 35.8 |
+| regulator | 1 | 1 | 1 | 1 | 1 | 0.1 |
+| startup | 54 | 43 | 54 | 44 | 45 | 4.0 |
+| supply |  |  |  |  | 393 | 6.6 |
+| wake | 874 | 703 | 737 | 673 | 797 | 63.1 |
+| all |  |  |  |  |  | 321.5 |
 
 ## Power-down and supply events
 
