@@ -982,7 +982,10 @@ The run failed on three counts, each mended afterwards and checked with its benc
 
 With the events at 950 us, modes_cycle and modes_dip met every row at ss_cold (READY 620.0 us
 after the release, 8 charges to READY, period error 0.014%, VC step 1.28 mV; 525 and 484 s
-of CPU). The PD pulse bench at ss_cold with the 2.68 ms record: @PULSE_FIX@
+of CPU). The PD pulse bench at ss_cold with the 2.68 ms record met every row: 8 charges to
+READY, period error 0.013%, VC step 1.28 mV, no READY drop at the supply step and
+step_period 1.01% (495 s of CPU). These three runs and the model runs were on the extracted
+bias and core, one bench at a time, not a whole CI run.
 
 Full sign-off run
 -----------------
