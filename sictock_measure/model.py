@@ -148,16 +148,22 @@ def trim_levels(ft, vdd):
 
 
 # BLOCKS
-def block_points(log, temperatures):
-    """[(temperature, IB, unit IB, VREF)] from the block run's lines, one for each temperature."""
+def lines_at(log, pattern, temperatures, what, printed):
+    """The numbers of every log line that matches pattern, one line for each temperature."""
     points = []
     for line in log.splitlines():
-        match = BLOCK_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
-            points.append(tuple(number(word, "a block figure") for word in match.groups()))
+            points.append(tuple(number(word, f"a {what}") for word in match.groups()))
     found = [point[0] for point in points]
     if len(points) != len(temperatures) or any(abs(a - b) > 1e-6 for a, b in zip(found, temperatures)):
-        raise MeasureError(f"the block run printed temperatures {found}, expected {list(temperatures)}")
+        raise MeasureError(f"the block run printed {printed} {found}, expected {list(temperatures)}")
+    return points
+
+
+def block_points(log, temperatures):
+    """[(temperature, IB, unit IB, VREF)] from the block run's lines, one for each temperature."""
+    points = lines_at(log, BLOCK_LINE, temperatures, "block figure", "temperatures")
     for temperature, ib, unit, vref in points:
         if not (1e-10 < ib < 1e-6 and 1e-10 < unit < 1e-6):
             raise MeasureError(f"IB of {ib:.4g} A and {unit:.4g} A at {temperature:g} C is no bias current")
@@ -172,14 +178,7 @@ def slope_factors(log, temperatures):
     MN14's current falls e-fold as its source rises by m Ut, and rises e-fold as its gate
     rises by n Ut, each read over a STEP_V step from VREF and the running gate.
     """
-    points = []
-    for line in log.splitlines():
-        match = SOURCE_LINE.match(line.strip())
-        if match:
-            points.append(tuple(number(word, "a source figure") for word in match.groups()))
-    found = [point[0] for point in points]
-    if len(points) != len(temperatures) or any(abs(a - b) > 1e-6 for a, b in zip(found, temperatures)):
-        raise MeasureError(f"the block run printed source lines at {found}, expected {list(temperatures)}")
+    points = lines_at(log, SOURCE_LINE, temperatures, "source figure", "source lines at")
     factors = []
     for temperature, current, source, gate in points:
         if not (1e-12 < source < current < gate < 1e-6):
