@@ -736,6 +736,11 @@ Benches
 - **Print step as maximum step.** With ``tran 20n`` ngspice limits its step to 20 ns, and the
   wake bench took 8 min 23 s for 3.3 ms at tt. With ``tran 1u`` and reltol=1e-5 it takes
   about 3 min 20 s per ms at tt (300 us in 60 s).
+- **Temperature undone by reset.** The first lg_ends bench (LG 0 and 15 at 0, 27 and 70 C)
+  called ``reset`` after ``option temp`` to take each alterparam, and every point ran at the
+  corner's temperature: both ends printed a drift of exactly 0 (lg_ends, tt, schematics).
+  Fix: one ``reset`` a code before the temperature loop, and the measurement refuses a code
+  whose three frequencies are equal.
 - **Trapezoidal ringing.** With the default method, logic nodes rang by a few millivolts at
   every step. The benches use gear.
 
