@@ -203,7 +203,10 @@ Restarts
 --------
 
 Three things restart the macro: a PD release, a supply ramp or a return of the supply after
-a dip with PD low, and a stop of the reference with the supply steady. A self-biased
+a dip with PD low, and a stop of the reference into its zero-current state with the supply
+steady. A stop that leaves vbn charged, such as vbp alone held at VDD for 5 us, is not
+re-armed: the kick does not fire, and the clock stays stopped for longer than 500 us with
+READY high. A self-biased
 reference also has a state with no current, and a disturbance that takes IB to zero could
 leave it there. In that state the re-arm device of the start-up lifts its memory and the
 kick fires within a few microseconds, and the bias is back within 2% of its current 87 to
@@ -216,8 +219,8 @@ Trim pins
 ---------
 
 LG3..LG0 set the loop gain of the reference: N = 17 + LG units of its NMOS mirror, so IB,
-the frequency and the temperature drift move with the code. The nominal LG = 1000 (8) sits
-at the least drift at tt. FT7..FT0 add units of one MIM cell to the timing capacitor: FT6..FT0
+the frequency and the temperature drift move with the code. At tt the least drift is at
+LG 11, three codes above the nominal LG = 1000 (8) (table below). FT7..FT0 add units of one MIM cell to the timing capacitor: FT6..FT0
 switch 64 to 1 units, FT7 a coarse group and a second set of fine units, so CLK spans 0.55 to
 1.5 times its nominal value with no step above 0.7%. Both are static pins, changed only in
 power-down. Every figure of this datasheet is at the nominal codes, untrimmed. The
@@ -267,11 +270,11 @@ Layout
      - Size
      - Area
    * - sictock_bias
-     - 247.0 x 144.3 um
-     - 35,642 um2
+     - 102.8 x 121.4 um
+     - 12,508 um2
    * - sictock_core
-     - 150.0 x 71.2 um
-     - 10,683 um2
+     - 253.6 x 80.0 um
+     - 20,298 um2
 
 .. figure:: sictock_bias.png
 

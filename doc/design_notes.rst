@@ -725,6 +725,18 @@ came later with the final core (see CPU time of the LG and FT design).
   running period lifts g and VG13 by about half as much as a first power-up. The benches
   with a second release (wake, and the 3 us pulse of modes_pulse) still meet ready_time and
   the charge counts. A pull-down on the lift node in power-down would restore the full lift.
+- **Held supply step.** modes_pulse returns the supply 20 us after its step, so the step and
+  its return fall in one CLK period and largely cancel, which the README's sentence did not
+  say. A review's deck outside the project, not rerun here, held the step for 150 us: a CLK
+  period then moved by more than 5% at tt and ff_hot, with READY high. No bench of the
+  project holds a step that long. The README says both.
+- **Restart from a charged vbn.** The restart bench starts the bias alone from its exact
+  zero-current state, vbn and vg at VSS. A stop that leaves vbn charged, such as vbp alone
+  held at VDD for 5 us, keeps MNrun sinking the start-up memory while MPra lifts it only part
+  way, under the detector's trip, so the kick does not fire and the loop regrows on its own
+  gain with READY high. The circuit is unchanged; the README and the datasheet say which stop
+  re-arms. The case was found by a review's deck outside the project and not rerun here, and
+  no bench of the project drives it.
 - **Frequency with the plates floating.** With the plates floating, XC3 no longer loads VG13
   while the core runs, each reset pulls the comparator gate further through MN14, and CLK at
   FT 109 rose from 8.000 to 8.173 kHz at tt (ft_point, extracted). The nominal FT code moved
@@ -743,6 +755,13 @@ Benches
   whose three frequencies are equal.
 - **Trapezoidal ringing.** With the default method, logic nodes rang by a few millivolts at
   every step. The benches use gear.
+- **Drift and line read at the default reltol.** The drift and line benches ran at ngspice's
+  default reltol, where CLK read up to 0.25% off at a point, the size of what the two benches
+  measure: the drift bench at ss_cold gave 91.0 ppm/C at the default and 136.3 ppm/C at
+  reltol 1e-4, with 0 C at 6.4485 against 6.4324 kHz and 10 C below 0 C at the default only
+  (``signoff sim signoff/sictock.toml drift --corner ss_cold``, bias and core extracted, before
+  and after the change). Fix: both decks take the trim table's reltol of 1e-4. The run took
+  129 s of CPU against 92 s at the default, so the two benches cost about 40% more.
 
 CPU time
 --------

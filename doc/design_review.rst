@@ -8,8 +8,8 @@ five places, and a reviewer with no part in the design reviewed those changes by
 calculation against the specification and the plan (C1 to C5). The fix of C3 added a sixth
 change, the kick and run ports. The landed first cut was then reviewed once more (FC1 to FC11),
 and the later changes to the plan once (PC1 to PC3). The landed macro was reviewed again
-(RV1 to RV8), and so was the plan of the trim and the macro top (TP1 to TP5). RV4 to RV8 and
-TP4 are in the table. RV1 to RV3, TP1, TP2, TP3 and TP5 bear on the production trim, the
+(RV1 to RV8, and RV9 from a later reading of its documents), and so was the plan of the trim
+and the macro top (TP1 to TP5). RV4 to RV9 and TP4 are in the table. RV1 to RV3, TP1, TP2, TP3 and TP5 bear on the production trim, the
 model that follows temperature and code, and the macro's layout, which are not built yet.
 The table gives each case, its
 severity, the fix in the design or the reason for none, and the test or run that covers it.
@@ -312,6 +312,12 @@ Where that test is not built yet, the table says so, and the item is on signoff/
        is deep in subthreshold, and startup_static stays under its row.
      - The restart bench (benches/restart.sp) at five corners, row bias_restart in
        signoff/bias.toml, and startup_static.
+   * - RV9
+     - low
+     - A stop leaving vbn charged (vbp alone at VDD for 5 us) is not re-armed; the clock
+       stays stopped, READY high.
+     - None; README and datasheet say which stop re-arms.
+     - No bench; signoff/pending.
    * - TP4
      - medium
      - A 7-bit FT array cannot meet the step, the range and the reset at once, and at the

@@ -178,13 +178,18 @@ both with PD low, the start-up fires and READY again comes on the eighth full ch
 (modes_cycle and modes_dip, at ss_cold and fs_hot). The dip is below the supply range, so
 this is behaviour we record and hold by rows, not a limit of the specification.
 
-A supply step of 0.4 V in 100 ns inside the supply range, with PD low and READY high, leaves
+A supply step of 0.4 V in 100 ns that returns 20 us later, with PD low and READY high, leaves
 READY high and moves no CLK period by more than 5% (modes_pulse bench, rows step_wakes and
-step_period). The step goes up from 1.6 V and back at the 1.6 V corners, down from 2.0 V
-and back at the 2.0 V corners, and from 1.6 to 2.0 V and back at 1.8 V.
+step_period). The step goes up from 1.6 V and back at the 1.6 V corners, down from 2.0 V and
+back at the 2.0 V corners, and from 1.6 to 2.0 V and back at 1.8 V. A step that is held for a
+CLK period or more moves a CLK period by more than 5% at tt and ff_hot, while READY stays
+high.
 
-If the reference stops with the supply steady and PD low, its start-up re-arms itself and
-the bias is back within 500 us at every corner (restart bench in signoff/bias.toml).
+From its zero-current state (vbp at VDD, vbn and vg at VSS), with the supply steady and PD
+low, the start-up re-arms itself and the bias is back within 500 us at every corner (restart
+bench in signoff/bias.toml). A stop that leaves vbn charged, such as vbp alone held at VDD
+for 5 us, is not re-armed: the kick does not fire, and the clock stays stopped longer than
+that with READY high.
 
 ## Model set
 
@@ -247,9 +252,9 @@ Runs kept outside CI, with their results in doc/design_notes.rst:
 | make plots | the pictures of the drawn cells (needs KLayout's Python module, PYTHON_EXE) |
 
 `signoff` is the project's sign-off command and a tool this project needs. Its last line is
-its verdict, and only SIGNOFF PASS is signed off. Each of Sictock's three configurations ends
-SIGNOFF PASS. What the project still holds open (a stretch figure and an unexplained stall
-with the kit's binned library) is listed in signoff/pending, which CI prints.
+its verdict, and only SIGNOFF PASS is signed off. In the last whole run bias.toml and
+core.toml ended SIGNOFF PASS and sictock.toml SIGNOFF FAIL (see Results). What the project
+still holds open is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
