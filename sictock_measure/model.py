@@ -3,7 +3,9 @@
 The model's parameters come from the netlist that sign-off simulates: IB, VREF and MN14's
 source and gate factors from the bias and core as blocks at three temperatures, every
 capacitance from the core's devices, and the trip, the discharge and the reset width from
-the core's nets in the transistor run.
+the core's nets in the transistor run. The same three are also read from a block run, the
+core and its generator on a ramp of VC driven at the corner's slope, and printed beside
+the transistor run's.
 """
 
 import math
@@ -55,6 +57,11 @@ RUNNING_NETS = ["vbp", "cs", "vg13", "g", "vref"]
 FLOATING = re.compile(r"^(b[fd][0-6]|bc|[fd][0-6]_m|c_m|lift)$")
 BLOCK_LINE = re.compile(r"^block\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SOURCE_LINE = re.compile(r"^source\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+LEVEL_LINE = re.compile(r"^level\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+# The driven ramp holds VC at 0 until RAMP_START_S, and its record holds RAMP_CYCLES of
+# about C VREF / IB and 2 us each.
+RAMP_START_S = 2e-6
+RAMP_CYCLES = 6
 # MN14's source and gate are each stepped this far from VREF and the running gate, about
 # the span over which VC turns the comparator
 STEP_V = 0.02
@@ -170,6 +177,23 @@ def block_points(log, temperatures):
         if not 0.02 < vref < 0.5:
             raise MeasureError(f"VREF of {vref:.4g} V at {temperature:g} C is no reference")
     return points
+
+
+def level_points(log, temperatures):
+    """[{net: level}] at the block run's operating point, one for each temperature."""
+    points = lines_at(log, LEVEL_LINE, temperatures, "level", "level lines at")
+    return [dict(zip(RUNNING_NETS, point[1:])) for point in points]
+
+
+def with_port(text, cell, net, name):
+    """The cell's subcircuit renamed to name, with its net net brought out as a last port."""
+    lines = subcircuit(text, cell)
+    if not any(net in nodes_of(line) for line in lines):
+        raise MeasureError(f"no device of {cell} touches {net}")
+    header = next((line.split() for line in text.splitlines() if line.split()[:2] == [".subckt", cell]), None)
+    if net in header[2:]:
+        raise MeasureError(f"{net} is already a port of {cell}")
+    return "\n".join([" ".join([".subckt", name, *header[2:], net]), *lines, f".ends {name}", ""])
 
 
 def slope_factors(log, temperatures):
@@ -420,41 +444,60 @@ def clk_khz(edges):
     return 1 / (2 * period) / 1e3
 
 
-def core_cycle(time, wave, edges, capacitance):
-    """Trip, reset width and discharge conductance, each the mean over the settled cycles.
+def reset_edges(time, rst):
+    """rst's rises and falls through half its swing."""
+    swing = np.max(rst) - np.min(rst)
+    if swing < 0.5:
+        raise MeasureError(f"rst swings only {swing:.3g} V")
+    half = np.min(rst) + swing / 2
+    return crossings(time, rst, half, "rising", 0.1 * swing), crossings(time, rst, half, "falling", 0.1 * swing)
+
+
+def one_reset(time, wave, rise, falls):
+    """Trip, width and discharge time constant of the reset that starts at rise.
 
     The trip is vcomp where rst rises, so that the first gate's and the generator's delay
     are in it, as the model's latch has none. The width is rst's time above half its swing,
     and the discharge's time constant is read from VC falling from 75% to 25% of its value
     at the rise.
     """
-    rst, vc, vcomp = wave["rst"], wave["vc"], wave["vcomp"]
-    swing = np.max(rst) - np.min(rst)
-    if swing < 0.5:
-        raise MeasureError(f"rst swings only {swing:.3g} V")
-    half = np.min(rst) + swing / 2
-    rises = crossings(time, rst, half, "rising", 0.1 * swing)
-    falls = crossings(time, rst, half, "falling", 0.1 * swing)
-    trips, widths, constants = [], [], []
+    vc = wave["vc"]
+    after = falls[falls > rise]
+    if len(after) == 0:
+        raise MeasureError(f"rst does not fall after {rise * 1e6:.1f} us")
+    start_vc = float(np.interp(rise, time, vc))
+    window = (time >= rise) & (time <= after[0])
+    high = crossings(time[window], vc[window], 0.75 * start_vc, "falling", 0)
+    low = crossings(time[window], vc[window], 0.25 * start_vc, "falling", 0)
+    if len(high) < 1 or len(low) < 1 or low[0] <= high[0]:
+        raise MeasureError(f"VC does not discharge in the reset from {rise * 1e6:.1f} us")
+    return float(np.interp(rise, time, wave["vcomp"])), after[0] - rise, (low[0] - high[0]) / math.log(3)
+
+
+def core_cycle(time, wave, edges, capacitance):
+    """Trip, reset width and discharge conductance, each the mean over the settled cycles."""
+    rises, falls = reset_edges(time, wave["rst"])
+    reads = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = rises[(rises > start - (stop - start) / 2) & (rises <= stop - (stop - start) / 2)]
         if len(inside) != 1:
             raise MeasureError(f"{len(inside)} rst rises in the cycle from {start * 1e6:.1f} us")
-        rise = inside[0]
-        after = falls[falls > rise]
-        if len(after) == 0:
-            raise MeasureError(f"rst does not fall after {rise * 1e6:.1f} us")
-        trips.append(float(np.interp(rise, time, vcomp)))
-        widths.append(after[0] - rise)
-        start_vc = float(np.interp(rise, time, vc))
-        window = (time >= rise) & (time <= after[0])
-        high = crossings(time[window], vc[window], 0.75 * start_vc, "falling", 0)
-        low = crossings(time[window], vc[window], 0.25 * start_vc, "falling", 0)
-        if len(high) < 1 or len(low) < 1 or low[0] <= high[0]:
-            raise MeasureError(f"VC does not discharge in the reset from {rise * 1e6:.1f} us")
-        constants.append((low[0] - high[0]) / math.log(3))
-    tau = float(np.mean(constants))
-    return float(np.mean(trips)), float(np.mean(widths)), capacitance / tau
+        reads.append(one_reset(time, wave, inside[0], falls))
+    trip, width, tau = (float(np.mean(column)) for column in zip(*reads))
+    return trip, width, capacitance / tau
+
+
+def ramp_cycles(time, wave):
+    """Trip, reset width and discharge time constant on the driven ramp, each the mean over the
+    resets after SETTLING_PERIODS, and each running net's mean over those cycles, weighted by time."""
+    rises, falls = reset_edges(time, wave["rst"])
+    needed = SETTLING_PERIODS + 2
+    if len(rises) < needed:
+        raise MeasureError(f"{len(rises)} resets on the driven ramp, {needed} needed")
+    edges = rises[SETTLING_PERIODS:]
+    reads = [one_reset(time, wave, rise, falls) for rise in edges[:-1]]
+    trip, width, tau = (float(np.mean(column)) for column in zip(*reads))
+    return trip, width, tau, running_levels(time, wave, [edges[0], edges[-1]])
 
 
 def running_levels(time, wave, edges):
@@ -496,19 +539,34 @@ class Corner:
         for temperature in temperatures:
             control += [f"option temp={temperature:g}", "op", "let ib = i(vib)", "let unit = i(vibu)",
                         "let vref = v(xcore.vref)", f"let step = vref + {STEP_V:g}",
-                        f'echo "block {temperature:g} $&ib $&unit $&vref"', "alter vsref dc = $&vref",
+                        f'echo "block {temperature:g} $&ib $&unit $&vref"',
+                        "let lvbp = v(vbp)", "let lcs = v(xcore.cs)", "let lvg13 = v(xcore.vg13)",
+                        "let lg = v(xcore.g)",
+                        f'echo "level {temperature:g} $&lvbp $&lcs $&lvg13 $&lg $&vref"', "alter vsref dc = $&vref",
                         "alter vs14 dc = $&vref", "alter vs14h dc = $&step", "op", "let current = i(vs14)",
                         "let source = i(vs14h)", "let gate = -i(vsdrain) - current - source",
                         f'echo "source {temperature:g} $&current $&source $&gate"']
         fills = {"LG": str(self.lg if lg is None else lg), "FT": str(self.ft), "POINTS": "\n".join(control)}
         log = self.run(name, BENCHES / "model_blocks.sp", fills)
-        return block_points(log, temperatures), slope_factors(log, temperatures)
+        return block_points(log, temperatures), slope_factors(log, temperatures), level_points(log, temperatures)
 
     def capacitance(self, net, levels, points, driven=(), signed=False, tag=""):
         lines = net_lines(subcircuit(self.text, "sictock_core"), net)
         fills = cap_fills(lines, net, levels, points, driven)
         name = "_".join(["caps", net, *driven]) + tag
         return cap_values(self.run(name, BENCHES / "model_caps.sp", fills), len(points), signed)
+
+    def ramp(self, slope, vref):
+        """The core and its generator on VC driven from 0 at slope (V/s), rst restarting the ramp."""
+        core = self.folder / "core_vc.spice"
+        core.write_text(with_port(self.text, "sictock_core", "vc", "sictock_core_vc"))
+        stop = RAMP_START_S + RAMP_CYCLES * (vref / slope + 2e-6)
+        fills = {"LG": str(self.lg), "FT": str(self.ft), "START": f"{RAMP_START_S:.6g}",
+                 "SLOPE": f"{slope:.6g}", "STOP": f"{stop:.6g}"}
+        self.run("ramp", BENCHES / "model_ramp.sp", fills, [core])
+        wave = read(self.folder / "ramp.dat", ["vdd", "vc", "vcomp", "trip_b", "rst", *RUNNING_NETS])
+        time = wave.pop("time")
+        return time, wave
 
     def macro(self):
         self.run("macro", BENCHES / "model_macro.sp")
@@ -540,7 +598,7 @@ def parameters(corner):
     """Model parameters at the corner and the transistor macro's CLK."""
     temperature = corner.temperature
     temperatures = [temperature - SPAN_C, temperature, temperature + SPAN_C]
-    points, slopes = corner.blocks("blocks", temperatures)
+    points, slopes, op_levels = corner.blocks("blocks", temperatures)
     m, m_exp = power_fit([p[0] for p in slopes], [p[1] for p in slopes], temperature)
     n = float(np.interp(temperature, [p[0] for p in slopes], [p[2] for p in slopes]))
     ib, ib_exp = power_fit([p[0] for p in points], [p[1] for p in points], temperature)
@@ -568,6 +626,17 @@ def parameters(corner):
 
     vc_caps = along("vc")
     trip, width, conductance = core_cycle(time, wave, edges, float(np.mean(vc_caps)))
+
+    # The same three from the block run: the ramp's slope is IB over VC's capacitance read
+    # at the block run's operating levels, and the discharge is read against the same.
+    logic = {**{net: (corner.vdd if level == "vdd" else level) for net, level in LOGIC_LEVELS.items()},
+             **trim_levels(corner.ft, corner.vdd)}
+    start = {**logic, **op_levels[1], "vc": vref / 2, "vcomp": vref / 2 + FOLLOW_V}
+    start_caps = corner.capacitance("vc", start, [{"vc": v, "vcomp": v + FOLLOW_V, "net": v} for v in ramp],
+                                    tag="_start")
+    c_start = float(np.mean(start_caps))
+    ramp_time, ramp_wave = corner.ramp(ib / c_start, vref)
+    block_trip, block_width, block_tau, block_levels = ramp_cycles(ramp_time, ramp_wave)
     cref = float(np.mean(along("vref")))
     cpair = float(np.mean(along("g")))
     cgr = float(np.mean((along("vg13", ("vref",)) + along("vref", ("vg13",))) / 2))
@@ -593,7 +662,9 @@ def parameters(corner):
 
     values = {"tnom": temperature, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref,
               "vref_exp": vref_exp, **mos, "cref": cref, "cpair": cpair, "cgr": cgr, "crp": crp,
-              "n": n, "m": m, "m_exp": m_exp, "vtrip": trip, "gr": conductance, "twidth": width}
+              "n": n, "m": m, "m_exp": m_exp, "vtrip": trip, "gr": conductance, "twidth": width,
+              "block_vtrip": block_trip, "block_twidth": block_width,
+              "block_gr": float(np.mean(vc_caps)) / block_tau}
     return values, transistor
 
 
@@ -605,7 +676,9 @@ FIGURES = [("ib", "ib_na", 1e9), ("ib_exp", "ib_exp", 1), ("ibu", "ibu_na", 1e9)
            ("vchw", "vchw_mv", 1e3), ("kwidth", "kwidth", 1), ("cgg", "cgg_pf", 1e12),
            ("csch", "csch_ff", 1e15), ("cgch", "cgch_ff", 1e15), ("cref", "cref_pf", 1e12), ("cpair", "cpair_pf", 1e12),
            ("cgr", "cgr_ff", 1e15), ("crp", "crp_ff", 1e15), ("vtrip", "vtrip_mv", 1e3),
-           ("gr", "gr_us", 1e6), ("twidth", "twidth_us", 1e6)]
+           ("gr", "gr_us", 1e6), ("twidth", "twidth_us", 1e6),
+           ("block_vtrip", "block_vtrip_mv", 1e3), ("block_gr", "block_gr_us", 1e6),
+           ("block_twidth", "block_twidth_us", 1e6)]
 
 
 def figures(values, model, transistor):
@@ -647,7 +720,7 @@ def drift():
     values, _ = parameters(corner)
     table = {}
     for code in LG_CODES:
-        points, slopes = corner.blocks(f"blocks_lg{code}", FIT_TEMPERATURES, code)
+        points, slopes, _ = corner.blocks(f"blocks_lg{code}", FIT_TEMPERATURES, code)
         m, m_exp = power_fit([p[0] for p in slopes], [p[1] for p in slopes], corner.temperature)
         n = float(np.interp(corner.temperature, [p[0] for p in slopes], [p[2] for p in slopes]))
         temperatures = [point[0] for point in points]

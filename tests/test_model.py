@@ -29,12 +29,14 @@ from sictock_measure.model import (
     nodes_of,
     nominal_codes,
     power_fit,
+    ramp_cycles,
     running_levels,
     settled_edges,
     slope_factor,
     slope_factors,
     STEP_V,
     trim_levels,
+    with_port,
     write_deck,
 )
 from sictock_measure.wave import MeasureError
@@ -130,6 +132,33 @@ def test_flat_reset_fails():
     wave["rst"] = np.zeros_like(time)
     with pytest.raises(MeasureError, match="rst swings only"):
         core_cycle(time, wave, edges, C)
+
+
+def test_ramp_cycles_read_the_settled_resets():
+    time, wave = core_record()
+    wave.update({net: np.full_like(time, 0.5) for net in ("vbp", "cs", "vg13", "g", "vref")})
+    trip, width, tau, levels = ramp_cycles(time, wave)
+    assert trip == pytest.approx(TRIP, abs=2e-3)
+    assert width == pytest.approx(WIDTH, rel=1e-3)
+    assert tau == pytest.approx(TAU, rel=0.02)
+    assert levels["vref"] == pytest.approx(0.5)
+
+
+def test_ramp_cycles_need_settled_resets():
+    time, wave = core_record(periods=3)
+    with pytest.raises(MeasureError, match="3 resets on the driven ramp, 4 needed"):
+        ramp_cycles(time, wave)
+
+
+def test_with_port_brings_the_net_out():
+    text = ".subckt core VDD VSS rst\nX1 vc rst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends core\n"
+    lines = with_port(text, "core", "vc", "core_vc").splitlines()
+    assert lines[0] == ".subckt core_vc VDD VSS rst vc"
+    assert lines[1].startswith("X1 vc rst") and lines[2] == ".ends core_vc"
+    with pytest.raises(MeasureError, match="already a port"):
+        with_port(text, "core", "rst", "core_rst")
+    with pytest.raises(MeasureError, match="no device of core touches vg"):
+        with_port(text, "core", "vg", "core_vg")
 
 
 # BLOCK RUN
@@ -426,7 +455,8 @@ def test_missing_include_fails(tmp_path):
 def test_error_is_against_the_transistors():
     values = {key: 1.0 for key in ("ib", "ib_exp", "ibu", "vref", "vref_exp", "n", "m", "m_exp", "c", "cx",
                                    "cch", "kch", "vch", "ksat", "vchw", "kwidth", "cgg", "csch", "cgch",
-                                   "cref", "cpair", "cgr", "crp", "vtrip", "gr", "twidth")}
+                                   "cref", "cpair", "cgr", "crp", "vtrip", "gr", "twidth",
+                                   "block_vtrip", "block_gr", "block_twidth")}
     printed = dict(figures(values, 8.2, 8.0))
     assert printed["clk_khz"] == 8.2 and printed["transistor_clk_khz"] == 8.0
     assert printed["error_pct"] == pytest.approx(2.5)
