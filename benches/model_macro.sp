@@ -1,6 +1,7 @@
 Sictock model bench: the transistor macro from its operating point
-* The core's nodes and osc are written for the command, which takes the trip, the reset
-* width and the discharge from the core's nets and the settled period from osc.
+* The command takes the transistor CLK from osc's settled period. It also reads the trip,
+* the reset width and the discharge from the core's nets, and prints them beside the block
+* run's for comparison; the model takes nothing from this run.
 .include benches/running.inc
 
 * reltol as in the wake bench, whose CLK figure this run must reproduce

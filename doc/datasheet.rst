@@ -247,7 +247,11 @@ is a bistable smooth step with hysteresis, and the reset has its own conductance
 width. osc is the 16 kHz oscillator, so CLK is half its frequency.
 
 The model bench takes every parameter from block runs at the corner, on the extracted bias
-and core, runs the model and the transistor macro, and compares CLK. The model's CLK is
+and core: IB, VREF and the comparator's slope factors from the blocks at their operating
+point, the trip, the reset width, the discharge and the running levels from the core and its
+generator on a ramp of VC driven at IB / C, and the capacitances from the core's devices at
+those levels. It then runs the model and the transistor macro, whose CLK alone it uses, and
+compares CLK. The model's CLK is
 within the model_agreement figure of the table above of the transistors' at every corner.
 The bench fits the model at the LG and FT codes of its run, and fits the temperature terms
 about the corner's own temperature, so the model is not yet meant to predict the drift.

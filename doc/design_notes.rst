@@ -1617,22 +1617,36 @@ The defaults are the tt figures below.
    * - c, cx, cch and the channel's fall, cref, cpair, cgr, crp, MN14's charge terms
      - benches/model_caps.sp: the core's devices and wiring capacitors on each net, copied
        from the netlist, the other nets held at their time-weighted mean levels in the
-       transistor run, a 10 kHz AC source on the net or on the other net, over five VC
+       driven-ramp run (below), a 10 kHz AC source on the net or on the other net, over five VC
        levels from 0 to VREF. vcomp's sweep of 16 drain-source voltages at each VC level
        gives the channel's size, fall point and width as lines in MN14's overdrive, from
        which its charges on VC, vcomp and the gate are written.
    * - vtrip
-     - vcomp where rst rises through half its swing, in the transistor run, so the first
+     - vcomp where rst rises through half its swing, in the driven-ramp run, so the first
        gate's and the generator's delay are in it
    * - twidth
-     - rst's time above half its swing, in the transistor run
+     - rst's time above half its swing, in the driven-ramp run
    * - gr
-     - C over the time constant of VC falling from 75% to 25% of its value as rst rises
+     - C over the time constant of VC falling from 75% to 25% of its value as rst rises, in
+       the driven-ramp run
+
+The driven-ramp run (benches/model_ramp.sp) is a block run: the bias, regulator, core,
+clock-form generator and level shifter wired as in the macro, with VC brought out of the
+core and driven through a switch from a buffered ramp at IB / C, IB from the block run and C
+read on VC at the block run's operating levels. The switch opens while rst is up, so the
+core's own reset empties C, and the ramp starts again from 0 V as rst falls. The run holds
+six cycles; the trip, width and discharge are the means over the resets after the first two,
+and the running levels the time means over those cycles. The ramp does not slow as VC
+passes VREF, as the oscillator's own charge does when MN14 turns off, so MN14 turns off
+faster and vcomp is higher when rst rises: 665.6 mV against 624.0 mV in the transistor run
+at tt (below).
 
 The transistor run (benches/model_macro.sp) is the macro from its operating point as
-benches/running.inc sets it, with reltol=1e-5 as in the wake bench, for 900 us. CLK is half
-the osc frequency over the last eight osc periods, at least two coming before them, for both
-the transistors and the model. The transistor figures agree within 1 Hz with the wake
+benches/running.inc sets it, with reltol=1e-5 as in the wake bench, for 900 us. It gives the
+transistor CLK, and its trip, width and discharge, read as above, are printed beside the
+driven-ramp run's (macro_vtrip_mv, macro_twidth_us, macro_gr_us) for comparison alone; the
+model takes nothing from it. CLK is half the osc frequency over the last eight osc periods,
+at least two coming before them, for both the transistors and the model. The transistor figures agree within 1 Hz with the wake
 bench's CLK in the full run of d1fa639 at every corner. The model runs from a PD release at
 1 us for twelve periods of 1.8 C VREF / IB.
 
@@ -1814,6 +1828,30 @@ switch. The error still moves by about -1% from the 0 C to the 70 C corners, abo
 -130 ppm/C, which matters for the model's drift. At fs_hot the remaining 0.4 us is at the end
 of the reset, where the model treats MN14 as weakly inverted near VC = 0 and the kit is in
 moderate inversion.
+
+Parameters from the transistor run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until this change the model took its trip, reset width and discharge, and the levels at
+which the capacitances are read, from the transistor macro run whose CLK model_agreement
+compares it with, so the comparator's delay and the reset time, 22 to 34% of the period,
+were not predicted. They now come from the driven-ramp block run, and the transistor run
+gives only the transistor CLK. With ``signoff sim signoff/sictock.toml model --corner tt``
+(bias and core extracted):
+
+- The first deck drove a single ramp from the operating point and opened the switch for
+  good at the first reset. With no reset before it, vref rose from 124 to 130 mV by the trip,
+  where the running cycle averages 124 mV, because each reset pulls the comparator gate and
+  vref down through MN14. The run therefore holds six cycles and reads the settled ones:
+  vref, vg13 and g then average 123.95, 580.14 and 474.70 mV, against 123.85, 580.15 and
+  474.68 mV over the transistor run's last 600 us (read from the two runs' records).
+- In the first decks the ramp node was a capacitor charged through the switch, so the
+  core's own current into VC charged it too, and VC followed the core's charge and the ramp
+  together rather than the ramp (trip 652.1 mV in the six-cycle deck). The switch now takes
+  VC from a buffer of the ramp.
+- With the buffered ramp: trip 665.6 against 624.0 mV, width 1.139 against 1.126 us,
+  discharge 176.3 against 179.4 uS, and model_agreement 1.04% at tt, against 0.67% with the
+  transistor run's three (model 7.920 against 7.950 kHz, transistors 8.003 kHz).
 
 Model drift
 ~~~~~~~~~~~

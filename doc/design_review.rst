@@ -8,8 +8,9 @@ five places, and a reviewer with no part in the design reviewed those changes by
 calculation against the specification and the plan (C1 to C5). The fix of C3 added a sixth
 change, the kick and run ports. The landed first cut was then reviewed once more (FC1 to FC11),
 and the later changes to the plan once (PC1 to PC3). The landed macro was reviewed again
-(RV1 to RV8, and RV9 from a later reading of its documents), and so was the plan of the trim
-and the macro top (TP1 to TP5). RV4 to RV9 and TP4 are in the table. RV1 to RV3, TP1, TP2, TP3 and TP5 bear on the production trim, the
+(RV1 to RV8, and RV9 and MB1 from later readings of its documents and benches), and so was
+the plan of the trim and the macro top (TP1 to TP5). RV4 to RV9, MB1 and TP4 are in the
+table. RV1 to RV3, TP1, TP2, TP3 and TP5 bear on the production trim, the
 model that follows temperature and code, and the macro's layout, which are not built yet.
 The table gives each case, its
 severity, the fix in the design or the reason for none, and the test or run that covers it.
@@ -318,6 +319,12 @@ Where that test is not built yet, the table says so, and the item is on signoff/
        stays stopped, READY high.
      - None; README and datasheet say which stop re-arms.
      - No bench; signoff/pending.
+   * - MB1
+     - medium
+     - The model took its trip, reset width, discharge and levels from the transistor run
+       it was judged against.
+     - A driven-ramp block run gives them.
+     - Model bench, model_agreement; macro_* figures beside.
    * - TP4
      - medium
      - A 7-bit FT array cannot meet the step, the range and the reset at once, and at the

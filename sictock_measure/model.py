@@ -1,11 +1,12 @@
 """Model bench: the Verilog-A oscillator against the transistor macro at one corner.
 
-The model's parameters come from the netlist that sign-off simulates: IB, VREF and MN14's
-source and gate factors from the bias and core as blocks at three temperatures, every
-capacitance from the core's devices, and the trip, the discharge and the reset width from
-the core's nets in the transistor run. The same three are also read from a block run, the
-core and its generator on a ramp of VC driven at the corner's slope, and printed beside
-the transistor run's.
+The model's parameters come from block runs of the netlist that sign-off simulates: IB, VREF
+and MN14's source and gate factors from the bias and core at their operating point at three
+temperatures; the trip, the reset width, the discharge and the levels the core's nets run at
+from the core and its generator on VC driven at the corner's slope IB / C; and every
+capacitance from the core's devices at those levels. The transistor macro run gives the
+transistor CLK, and its trip, width and discharge are printed beside the block run's for
+comparison; the model takes nothing from it.
 """
 
 import math
@@ -501,9 +502,9 @@ def ramp_cycles(time, wave):
 
 
 def running_levels(time, wave, edges):
-    """Each net's mean over the settled cycles, weighted by time: the transistor run takes its
+    """Each net's mean over the settled cycles, weighted by time: a transient run takes its
     finest steps in the reset, where the comparator gate is low, so a plain mean of the
-    samples reads it about 18 mV low at ss, 0 C."""
+    samples of the transistor macro read it about 18 mV low at ss, 0 C."""
     window = (time >= edges[0]) & (time <= edges[-1])
     span = time[window][-1] - time[window][0]
     return {net: float(np.trapezoid(wave[net][window], time[window]) / span) for net in RUNNING_NETS}
@@ -595,7 +596,13 @@ class Corner:
 
 
 def parameters(corner):
-    """Model parameters at the corner and the transistor macro's CLK."""
+    """Model parameters at the corner from block runs alone, and VC's capacitance.
+
+    IB, VREF and MN14's factors come from the blocks at their operating point. The trip, the
+    reset width, the discharge and the running levels of the core's nets come from the core
+    and its generator on VC driven at the slope IB / C, with C read on VC at the blocks'
+    operating levels. Every capacitance is then read at the driven run's levels.
+    """
     temperature = corner.temperature
     temperatures = [temperature - SPAN_C, temperature, temperature + SPAN_C]
     points, slopes, op_levels = corner.blocks("blocks", temperatures)
@@ -605,15 +612,19 @@ def parameters(corner):
     unit, _ = power_fit([p[0] for p in points], [p[2] for p in points], temperature)
     vref, vref_exp = power_fit([p[0] for p in points], [p[3] for p in points], temperature)
 
-    time, wave = corner.macro()
-    edges = settled_edges(time, wave)
-    transistor = clk_khz(edges)
-    levels = {**{net: (corner.vdd if level == "vdd" else level) for net, level in LOGIC_LEVELS.items()},
-              **trim_levels(corner.ft, corner.vdd), **running_levels(time, wave, edges)}
-
     # Every capacitance is read along VC's ramp, vcomp following VC or MN14 saturated at the
     # trip, and the reference nodes' are averaged, so that each stands for its charge in a cycle.
     ramp = np.linspace(0, vref, RAMP_POINTS)
+    logic = {**{net: (corner.vdd if level == "vdd" else level) for net, level in LOGIC_LEVELS.items()},
+             **trim_levels(corner.ft, corner.vdd)}
+
+    # the driven ramp
+    start = {**logic, **op_levels[1], "vc": vref / 2, "vcomp": vref / 2 + FOLLOW_V}
+    start_caps = corner.capacitance("vc", start, [{"vc": v, "vcomp": v + FOLLOW_V, "net": v} for v in ramp],
+                                    tag="_start")
+    ramp_time, ramp_wave = corner.ramp(ib / float(np.mean(start_caps)), vref)
+    trip, width, tau, running = ramp_cycles(ramp_time, ramp_wave)
+    levels = {**logic, **running}
     base = {**levels, "vc": vref / 2, "vcomp": vref / 2 + FOLLOW_V}
 
     def along(net, driven=(), vcomp=None, signed=False):
@@ -625,18 +636,7 @@ def parameters(corner):
         return np.array(corner.capacitance(net, base, points, driven, signed, tag))
 
     vc_caps = along("vc")
-    trip, width, conductance = core_cycle(time, wave, edges, float(np.mean(vc_caps)))
-
-    # The same three from the block run: the ramp's slope is IB over VC's capacitance read
-    # at the block run's operating levels, and the discharge is read against the same.
-    logic = {**{net: (corner.vdd if level == "vdd" else level) for net, level in LOGIC_LEVELS.items()},
-             **trim_levels(corner.ft, corner.vdd)}
-    start = {**logic, **op_levels[1], "vc": vref / 2, "vcomp": vref / 2 + FOLLOW_V}
-    start_caps = corner.capacitance("vc", start, [{"vc": v, "vcomp": v + FOLLOW_V, "net": v} for v in ramp],
-                                    tag="_start")
-    c_start = float(np.mean(start_caps))
-    ramp_time, ramp_wave = corner.ramp(ib / c_start, vref)
-    block_trip, block_width, block_tau, block_levels = ramp_cycles(ramp_time, ramp_wave)
+    c_vc = float(np.mean(vc_caps))
     cref = float(np.mean(along("vref")))
     cpair = float(np.mean(along("g")))
     cgr = float(np.mean((along("vg13", ("vref",)) + along("vref", ("vg13",))) / 2))
@@ -662,10 +662,16 @@ def parameters(corner):
 
     values = {"tnom": temperature, "ib": ib, "ib_exp": ib_exp, "ibu": unit, "vref": vref,
               "vref_exp": vref_exp, **mos, "cref": cref, "cpair": cpair, "cgr": cgr, "crp": crp,
-              "n": n, "m": m, "m_exp": m_exp, "vtrip": trip, "gr": conductance, "twidth": width,
-              "block_vtrip": block_trip, "block_twidth": block_width,
-              "block_gr": float(np.mean(vc_caps)) / block_tau}
-    return values, transistor
+              "n": n, "m": m, "m_exp": m_exp, "vtrip": trip, "gr": c_vc / tau, "twidth": width}
+    return values, c_vc
+
+
+def transistor_run(corner, c_vc):
+    """The transistor macro's CLK, and for comparison alone its trip, width and discharge."""
+    time, wave = corner.macro()
+    edges = settled_edges(time, wave)
+    trip, width, conductance = core_cycle(time, wave, edges, c_vc)
+    return clk_khz(edges), {"macro_vtrip": trip, "macro_twidth": width, "macro_gr": conductance}
 
 
 FIGURES = [("ib", "ib_na", 1e9), ("ib_exp", "ib_exp", 1), ("ibu", "ibu_na", 1e9),
@@ -675,25 +681,29 @@ FIGURES = [("ib", "ib_na", 1e9), ("ib_exp", "ib_exp", 1), ("ibu", "ibu_na", 1e9)
            ("kch", "kch_per_v", 1), ("vch", "vch_mv", 1e3), ("ksat", "ksat", 1),
            ("vchw", "vchw_mv", 1e3), ("kwidth", "kwidth", 1), ("cgg", "cgg_pf", 1e12),
            ("csch", "csch_ff", 1e15), ("cgch", "cgch_ff", 1e15), ("cref", "cref_pf", 1e12), ("cpair", "cpair_pf", 1e12),
-           ("cgr", "cgr_ff", 1e15), ("crp", "crp_ff", 1e15), ("vtrip", "vtrip_mv", 1e3),
-           ("gr", "gr_us", 1e6), ("twidth", "twidth_us", 1e6),
-           ("block_vtrip", "block_vtrip_mv", 1e3), ("block_gr", "block_gr_us", 1e6),
-           ("block_twidth", "block_twidth_us", 1e6)]
+           ("cgr", "cgr_ff", 1e15), ("crp", "crp_ff", 1e15), ("vtrip", "block_vtrip_mv", 1e3),
+           ("gr", "block_gr_us", 1e6), ("twidth", "block_twidth_us", 1e6)]
+# read from the transistor run and printed beside the block run's, which the model takes
+MACRO_FIGURES = [("macro_vtrip", "macro_vtrip_mv", 1e3), ("macro_gr", "macro_gr_us", 1e6),
+                 ("macro_twidth", "macro_twidth_us", 1e6)]
 
 
-def figures(values, model, transistor):
+def figures(values, model, transistor, macro):
     """The bench's figures; MN14's other charge terms are in the model line of osc.sp."""
     return [("clk_khz", model), ("transistor_clk_khz", transistor),
             ("error_pct", abs(model - transistor) / transistor * 100),
-            *((name, values[key] * scale) for key, name, scale in FIGURES)]
+            *((name, values[key] * scale) for key, name, scale in FIGURES),
+            *((name, macro[key] * scale) for key, name, scale in MACRO_FIGURES)]
 
 
 def run():
     corner = Corner()
-    values, transistor = parameters(corner)
+    values, c_vc = parameters(corner)
     model = corner.model("osc", values)
+    transistor, macro = transistor_run(corner, c_vc)
     pair = slope_factor(values["vref"], corner.temperature)
-    return figures(values, model, transistor), [f"VREF over Ut ln {PAIR_RATIO} is {pair:.4f}, m is {values['m']:.4f}"]
+    return (figures(values, model, transistor, macro),
+            [f"VREF over Ut ln {PAIR_RATIO} is {pair:.4f}, m is {values['m']:.4f}"])
 
 
 # DRIFT AGAINST TEMPERATURE AT EVERY LG CODE

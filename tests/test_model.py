@@ -455,12 +455,13 @@ def test_missing_include_fails(tmp_path):
 def test_error_is_against_the_transistors():
     values = {key: 1.0 for key in ("ib", "ib_exp", "ibu", "vref", "vref_exp", "n", "m", "m_exp", "c", "cx",
                                    "cch", "kch", "vch", "ksat", "vchw", "kwidth", "cgg", "csch", "cgch",
-                                   "cref", "cpair", "cgr", "crp", "vtrip", "gr", "twidth",
-                                   "block_vtrip", "block_gr", "block_twidth")}
-    printed = dict(figures(values, 8.2, 8.0))
+                                   "cref", "cpair", "cgr", "crp", "vtrip", "gr", "twidth")}
+    macro = {"macro_vtrip": 0.6, "macro_gr": 2e-4, "macro_twidth": 1.1e-6}
+    printed = dict(figures(values, 8.2, 8.0, macro))
     assert printed["clk_khz"] == 8.2 and printed["transistor_clk_khz"] == 8.0
     assert printed["error_pct"] == pytest.approx(2.5)
-    assert dict(figures(values, 7.8, 8.0))["error_pct"] == pytest.approx(2.5)
+    assert printed["block_vtrip_mv"] == 1e3 and printed["macro_vtrip_mv"] == pytest.approx(600)
+    assert dict(figures(values, 7.8, 8.0, macro))["error_pct"] == pytest.approx(2.5)
 
 
 def test_drift_is_end_points_over_the_nominal_frequency():
