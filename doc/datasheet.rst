@@ -104,13 +104,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table and the plots below are still those of the first released macro, with its three
-CODE pins and without the trim: one run of ``make test`` (the CI check) on a clean clone of
-commit 0341ac3, on 2026-12-24, from whose output ``make datasheet`` wrote them
-(scripts/datasheet.py). They have not been remade for the LG and FT design, because its last
-whole run (commit bd33ddb) gave no value for the model row and for the mode benches at
-ss_cold, and the datasheet script takes every row from one run. That run's figures, at the
-nominal codes, are in the README's Results. The macro rows simulate the whole macro with the drawn
+The table and the plots below come from one run of ``make test`` (the CI check) on a clean
+clone of commit 9ee4167, on 2026-12-25, at the nominal codes, from whose output ``make
+datasheet`` wrote them (scripts/datasheet.py). The macro rows simulate the whole macro with the drawn
 bias and core extracted, the regulator, clock-form generator, level shifter and PD filter as
 schematics, and the sequencer's netlist on the kit's extracted cells. The start-up rows
 simulate the extracted bias with its real loads. The model row compares the Verilog-A model
@@ -197,7 +193,7 @@ ignored at every corner, so READY stays high and no CLK period moves. A pulse of
 more restarts the macro at every corner, holding every block in power-down for at least
 3.8 us, and READY then comes on the eighth full charge. Between the two widths the outcome
 depends on the corner, but it is always one of the two. In power-down the macro draws about
-0.35 nA at tt.
+0.38 nA at tt.
 
 Restarts
 --------

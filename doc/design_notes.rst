@@ -761,7 +761,11 @@ Benches
   reltol 1e-4, with 0 C at 6.4485 against 6.4324 kHz and 10 C below 0 C at the default only
   (``signoff sim signoff/sictock.toml drift --corner ss_cold``, bias and core extracted, before
   and after the change). Fix: both decks take the trim table's reltol of 1e-4. The run took
-  129 s of CPU against 92 s at the default, so the two benches cost about 40% more.
+  129 s of CPU against 92 s at the default, so the two benches cost about 40% more. In the
+  CI run of 9ee4167 the drift was 104.2, 136.3, 78.57, 130.3 and 75.69 ppm/C and the line
+  sensitivity 0.997, 1.203, 0.730, 1.146 and 0.907 %/V at tt, ss_cold, ff_hot, sf_cold and
+  fs_hot, against 133.3, 91.0, 111.3, 158.6 and 91.0 ppm/C and 2.794, 1.270, 0.633, 1.773
+  and 0.850 %/V at the default reltol in the run of bd33ddb, on the same circuit.
 
 CPU time
 --------
@@ -1852,6 +1856,13 @@ gives only the transistor CLK. With ``signoff sim signoff/sictock.toml model --c
 - With the buffered ramp: trip 665.6 against 624.0 mV, width 1.139 against 1.126 us,
   discharge 176.3 against 179.4 uS, and model_agreement 1.04% at tt, against 0.67% with the
   transistor run's three (model 7.920 against 7.950 kHz, transistors 8.003 kHz).
+
+In the whole CI run of 9ee4167 the bench gave model_agreement 1.04, 0.81, 2.32, 0.85 and
+1.47% at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 0.67, 0.63, 1.21, 0.32 and 1.11%
+with the transistor run's three (the CI run of d678489), so the row is met at every corner.
+The model is slow at every corner. The driven ramp's trip is higher at every corner, most at
+ff_hot (731.9 against 595.2 mV in the transistor run), where the error grew most; its width
+is 1.0 to 1.4% longer and its discharge 1.2 to 2.4% weaker than the transistor run's.
 
 Model drift
 ~~~~~~~~~~~

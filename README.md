@@ -57,25 +57,13 @@ The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The last run of `make test` (the CI check) on a clean clone of commit bd33ddb, on 2026-12-25
-with an empty HOME, did not pass. signoff/bias.toml and signoff/core.toml ended SIGNOFF PASS.
-signoff/sictock.toml ended SIGNOFF FAIL: 39 of its 55 spec items passed and the other 16 gave
-no value, and so one planted fault (the FT6 gate swap) could not be judged.
-
-- The model bench gave no figure at any corner, because the core's new lift net had no level
-  in the model's capacitance runs (model_agreement, model_clk_typical).
-- At ss_cold READY came 620 us after the release, later than the PD pulse bench's first
-  pulse and too late for two CLK periods before the power-cycle and dip events, so those
-  three benches gave no figure there (pulse_*, step_*, cycle_*, dip_*).
-
-Each was mended after the run and checked with its bench at the corners named, not by a
-whole run: the model bench gave model_agreement 0.67% at tt, 0.63% at ss_cold and 1.21% at
-ff_hot on the extracted bias and core, and the modes benches' results at ss_cold are in
-doc/design_notes.rst. The run took 49 minutes 29 seconds on 8 cores and 329 CPU-minutes, over
-the 200 CPU-minute budget (see CI time). The table is printed by `python3 scripts/datasheet.py
---results build/signoff/sictock/spec` from that run; the rows that gave no value are left
-out. The bias and the core were simulated from their extracted layouts and the other blocks
-from their schematics, so `signoff` labels the macro's rows "met on the schematic".
+The last run of `make test` (the CI check) on a clean clone of commit 9ee4167, on 2026-12-25
+with an empty HOME, passed: signoff/bias.toml, signoff/core.toml and signoff/sictock.toml
+each ended SIGNOFF PASS, and the four planted faults were caught. The table is printed by
+`python3 scripts/datasheet.py --results build/signoff/sictock/spec` from that run. The bias
+and the core were simulated from their extracted layouts and the other blocks from their
+schematics, so `signoff` labels the macro's rows "met on the schematic". The drift and line
+benches run at reltol 1e-4.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -84,9 +72,9 @@ from their schematics, so `signoff` labels the macro's rows "met on the schemati
 | clk_corners | none (stretch) kHz | 8.003 | 6.435 | 9.834 | 7.989 | 7.966 |
 | ready_time | at most 1000 us | 500.6 | 620.2 | 413 | 489.6 | 522.9 |
 | first_period | at most 5 % | 0.009124 | 0.01804 | 0.02607 | 0.04204 | 0.01221 |
-| drift | at most 1000 ppm/C | 133.3 | 91 | 111.3 | 158.6 | 91.02 |
-| drift_stretch | at most 500 (stretch) ppm/C | 133.3 | 91 | 111.3 | 158.6 | 91.02 |
-| line_sensitivity | at most 5 %/V | 2.794 | 1.27 | 0.6329 | 1.773 | 0.8496 |
+| drift | at most 1000 ppm/C | 104.2 | 136.3 | 78.57 | 130.3 | 75.69 |
+| drift_stretch | at most 500 (stretch) ppm/C | 104.2 | 136.3 | 78.57 | 130.3 | 75.69 |
+| line_sensitivity | at most 5 %/V | 0.997 | 1.203 | 0.7297 | 1.146 | 0.9072 |
 | mismatch_sigma | at most 0.1 | 0.02692 |  |  |  |  |
 | jitter | none (stretch) ppm | 1433 |  |  |  |  |
 | supply_current | at most 120 nA | 69.29 |  |  |  |  |
@@ -95,11 +83,13 @@ from their schematics, so `signoff` labels the macro's rows "met on the schemati
 | regulator_phase_margin | at least 60 deg | 85.38 | 85.44 | 85.33 | 85.39 | 85.34 |
 | bias_startup | at most 500 us | 224.5 | 414.4 | 293.1 | 406 | 396.4 |
 | startup_static | at most 0.05 nA | 0.00649 | 0.005153 | 0.01039 | 0.005145 | 0.00965 |
+| model_agreement | at most 3 % | 1.039 | 0.812 | 2.316 | 0.8457 | 1.474 |
 | logic_bench | at most 0 | 0 |  |  |  |  |
 | logic_reset | at most 0 | 0 |  |  |  |  |
 | flow_violations | at most 0 | 0 |  |  |  |  |
 | setup_slack | at least 0 ns | 999.8 |  |  |  |  |
 | hold_slack | at least 0 ns | 0.227 |  |  |  |  |
+| model_clk_typical | at least 7.2 and at most 8.8 kHz | 7.92 |  |  |  |  |
 | osc_per_charge | exactly 1 | 1 | 1 | 1 | 1 | 1 |
 | charges_to_ready | exactly 8 | 8 | 8 | 8 | 8 | 8 |
 | vdig_dip | at most 5 % | 3.375 | 3.373 | 3.506 | 3.158 | 3.697 |
@@ -120,8 +110,22 @@ from their schematics, so `signoff` labels the macro's rows "met on the schemati
 | slow_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | slow_period | at most 5 % | 0.2468 | 0.04417 | 2.381 | 0.1356 | 0.5622 |
 | slow_vc_step | at most 10 mV | 3.755 | 3.666 | 3.995 | 3.993 | 3.606 |
+| pulse_charges | exactly 8 | 8 | 8 | 8 | 8 | 8 |
+| pulse_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| pulse_period | at most 5 % | 0.005827 | 0.01347 | 0.02913 | 0.0378 | 0.01414 |
+| pulse_vc_step | at most 10 mV | 2.153 | 1.283 | 2.196 | 1.373 | 2.023 |
+| step_wakes | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| step_period | at most 5 % | 0.2312 | 1.006 | 0.8378 | 1.043 | 1.415 |
+| cycle_charges | exactly 8 |  | 8 |  |  | 8 |
+| cycle_wakes | at most 0 |  | 0 |  |  | 0 |
+| cycle_period | at most 5 % |  | 0.01393 |  |  | 0.01495 |
+| cycle_vc_step | at most 10 mV |  | 1.283 |  |  | 2.023 |
 | filter_pass | at least 0.4 and at most 3 us | 0.9 | 1.3 | 0.7 | 1 | 0.9 |
 | filter_width | at least 3 us | 6.037 | 11.1 | 3.771 | 9.309 | 4.633 |
+| dip_charges | exactly 8 |  | 8 |  |  | 8 |
+| dip_wakes | at most 0 |  | 0 |  |  | 0 |
+| dip_period | at most 5 % |  | 0.01392 |  |  | 0.01389 |
+| dip_vc_step | at most 10 mV |  | 1.283 |  |  | 2.172 |
 
 The supply current misses the 60 nA stretch row, and the nominal LG is three codes below the
 least drift on the extracted macro: both stand in signoff/pending with the items not built
@@ -129,39 +133,41 @@ yet.
 
 ## CI time
 
-The run above spent its CPU time as below, per bench and corner in seconds, read from the run
-folders' file times by `python3 scripts/bench_times.py build/signoff/sictock/spec` (each
-ngspice run is single-threaded, so with at most one job a core this is its CPU time).
-signoff/bias.toml took 9.1 CPU-minutes, signoff/core.toml 8.0 and the three planted faults
-6.4. Every whole-macro bench now costs about 1.7 times as much per simulated millisecond as
-in the landed CI (the wake bench 673 to 874 s a corner for 2.8 ms, against 450 to 620 s for
-3.3 ms). The extracted core now carries the FT array, its 15 switches, seven AND gates and
-their wiring, and the redrawn bias its LG groups; how the added cost splits between them was
-not measured. CI is therefore over its budget, which stands in signoff/pending: on a 2-core
-machine it would take about 165 minutes, over CI's 120-minute limit.
+The run above took 42 minutes 44 seconds on 8 cores and 279.6 CPU-minutes (user and system
+time of the whole `make test`), over the 200 CPU-minute budget: on a 2-core machine it would
+take about 140 minutes, over CI's 120-minute limit. This stands in signoff/pending. The
+table gives each bench's time per corner in seconds, read from the run folders' file times by
+`python3 scripts/bench_times.py build/signoff/sictock/spec` (each ngspice run is
+single-threaded, so with at most one job a core this is its CPU time). signoff/bias.toml took
+8.3 CPU-minutes and signoff/core.toml 7.7 by the same reading, and the planted faults 217 s
+and 5 s of wall time as `signoff` prints them. The same benches on the same circuits took up
+to 20% more in the run of bd33ddb (the wake bench 63.1 CPU-minutes there, 51.9 here), so a
+difference of that size between runs is not a change of cost. The drift and line benches at
+reltol 1e-4 cost about 40% more than at the default (design notes, Benches), and the model
+bench's driven-ramp block run about 15 s a corner.
 
 | Bench | ff_hot | fs_hot | sf_cold | ss_cold | tt | all, min |
 |---|---|---|---|---|---|---|
-| drift | 277 | 205 | 219 | 179 | 249 | 18.8 |
-| flow |  |  |  |  | 64 | 1.1 |
-| ft | 301 | 229 | 255 | 211 | 235 | 20.5 |
-| jitter |  |  |  |  | 4 | 0.1 |
-| lg_ends |  |  |  |  | 179 | 3.0 |
-| line | 107 | 74 | 92 | 53 | 72 | 6.6 |
+| drift | 367 | 233 | 235 | 244 | 282 | 22.7 |
+| flow |  |  |  |  | 63 | 1.0 |
+| ft | 274 | 214 | 186 | 159 | 227 | 17.7 |
+| jitter |  |  |  |  | 3 | 0.1 |
+| lg_ends |  |  |  |  | 166 | 2.8 |
+| line | 113 | 94 | 88 | 82 | 87 | 7.7 |
 | logic |  |  |  |  | 1 | 0.0 |
-| mismatch |  |  |  |  | 1073 | 17.9 |
-| model | 160 | 173 | 151 | 118 | 147 | 12.5 |
-| modes_cycle |  | 532 |  | 461 |  | 16.5 |
-| modes_dip |  | 617 |  | 466 |  | 18.0 |
-| modes_filter | 22 | 21 | 20 | 24 | 21 | 1.8 |
-| modes_pulse | 1008 | 804 | 821 | 642 | 757 | 67.2 |
-| modes_ramp | 420 | 308 | 291 | 308 | 351 | 28.0 |
-| modes_slow | 518 | 508 | 354 | 331 | 438 | 35.8 |
+| mismatch |  |  |  |  | 844 | 14.1 |
+| model | 149 | 137 | 140 | 119 | 137 | 11.4 |
+| modes_cycle |  | 554 |  | 436 |  | 16.5 |
+| modes_dip |  | 489 |  | 466 |  | 15.9 |
+| modes_filter | 22 | 18 | 20 | 20 | 24 | 1.7 |
+| modes_pulse | 732 | 595 | 661 | 551 | 693 | 53.9 |
+| modes_ramp | 296 | 260 | 259 | 238 | 229 | 21.4 |
+| modes_slow | 396 | 366 | 273 | 208 | 271 | 25.2 |
 | regulator | 1 | 1 | 1 | 1 | 1 | 0.1 |
-| startup | 54 | 43 | 54 | 44 | 45 | 4.0 |
-| supply |  |  |  |  | 393 | 6.6 |
-| wake | 874 | 703 | 737 | 673 | 797 | 63.1 |
-| all |  |  |  |  |  | 321.5 |
+| startup | 27 | 35 | 30 | 49 | 31 | 2.9 |
+| supply |  |  |  |  | 292 | 4.9 |
+| wake | 757 | 647 | 596 | 505 | 609 | 51.9 |
+| all |  |  |  |  |  | 271.7 |
 
 ## Power-down and supply events
 
@@ -252,9 +258,9 @@ Runs kept outside CI, with their results in doc/design_notes.rst:
 | make plots | the pictures of the drawn cells (needs KLayout's Python module, PYTHON_EXE) |
 
 `signoff` is the project's sign-off command and a tool this project needs. Its last line is
-its verdict, and only SIGNOFF PASS is signed off. In the last whole run bias.toml and
-core.toml ended SIGNOFF PASS and sictock.toml SIGNOFF FAIL (see Results). What the project
-still holds open is listed in signoff/pending, which CI prints.
+its verdict, and only SIGNOFF PASS is signed off. In the last whole run bias.toml,
+core.toml and sictock.toml each ended SIGNOFF PASS (see Results). What the project still
+holds open is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
