@@ -11,18 +11,13 @@ Sictock model bench: the transistor macro from its operating point
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xdut.osc) v(xdut.xcore.vc) v(xdut.xcore.vcomp) v(xdut.trip_b) v(xdut.rst) v(xdut.vbp) v(xdut.xcore.cs) v(xdut.xcore.vg13) v(xdut.xcore.g) v(xdut.xcore.vref)
+save v(vdd) v(xdut.osc) v(xdut.xcore.vc) v(xdut.xcore.vcomp) v(xdut.trip_b) v(xdut.rst)
 tran 1u 900u
 let osc = v(xdut.osc)
 let vc = v(xdut.xcore.vc)
 let vcomp = v(xdut.xcore.vcomp)
 let trip_b = v(xdut.trip_b)
 let rst = v(xdut.rst)
-let vbp = v(xdut.vbp)
-let cs = v(xdut.xcore.cs)
-let vg13 = v(xdut.xcore.vg13)
-let g = v(xdut.xcore.g)
-let vref = v(xdut.xcore.vref)
-wrdata macro.dat vdd osc vc vcomp trip_b rst vbp cs vg13 g vref
+wrdata macro.dat vdd osc vc vcomp trip_b rst
 .endc
 .end

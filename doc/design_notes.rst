@@ -762,7 +762,7 @@ Benches
   (``signoff sim signoff/sictock.toml drift --corner ss_cold``, bias and core extracted, before
   and after the change). Fix: both decks take the trim table's reltol of 1e-4. The run took
   129 s of CPU against 92 s at the default, so the two benches cost about 40% more. In the
-  CI run of 9ee4167 the drift was 104.2, 136.3, 78.57, 130.3 and 75.69 ppm/C and the line
+  CI run of 9ee4167 (bias and core extracted) the drift was 104.2, 136.3, 78.57, 130.3 and 75.69 ppm/C and the line
   sensitivity 0.997, 1.203, 0.730, 1.146 and 0.907 %/V at tt, ss_cold, ff_hot, sf_cold and
   fs_hot, against 133.3, 91.0, 111.3, 158.6 and 91.0 ppm/C and 2.794, 1.270, 0.633, 1.773
   and 0.850 %/V at the default reltol in the run of bd33ddb, on the same circuit.
@@ -1848,7 +1848,8 @@ gives only the transistor CLK. With ``signoff sim signoff/sictock.toml model --c
   where the running cycle averages 124 mV, because each reset pulls the comparator gate and
   vref down through MN14. The run therefore holds six cycles and reads the settled ones:
   vref, vg13 and g then average 123.95, 580.14 and 474.70 mV, against 123.85, 580.15 and
-  474.68 mV over the transistor run's last 600 us (read from the two runs' records).
+  474.68 mV over the transistor run's last 600 us (read from the two runs' records, made while the
+  transistor run still saved those nets).
 - In the first decks the ramp node was a capacitor charged through the switch, so the
   core's own current into VC charged it too, and VC followed the core's charge and the ramp
   together rather than the ramp (trip 652.1 mV in the six-cycle deck). The switch now takes
@@ -1857,7 +1858,7 @@ gives only the transistor CLK. With ``signoff sim signoff/sictock.toml model --c
   discharge 176.3 against 179.4 uS, and model_agreement 1.04% at tt, against 0.67% with the
   transistor run's three (model 7.920 against 7.950 kHz, transistors 8.003 kHz).
 
-In the whole CI run of 9ee4167 the bench gave model_agreement 1.04, 0.81, 2.32, 0.85 and
+In the whole CI run of 9ee4167 (bias and core extracted) the bench gave model_agreement 1.04, 0.81, 2.32, 0.85 and
 1.47% at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 0.67, 0.63, 1.21, 0.32 and 1.11%
 with the transistor run's three (the CI run of d678489), so the row is met at every corner.
 The model is slow at every corner. The driven ramp's trip is higher at every corner, most at

@@ -191,7 +191,8 @@ def with_port(text, cell, net, name):
     lines = subcircuit(text, cell)
     if not any(net in nodes_of(line) for line in lines):
         raise MeasureError(f"no device of {cell} touches {net}")
-    header = next((line.split() for line in text.splitlines() if line.split()[:2] == [".subckt", cell]), None)
+    # subcircuit() has found the cell, so its header is there
+    header = next(line.split() for line in text.splitlines() if line.split()[:2] == [".subckt", cell])
     if net in header[2:]:
         raise MeasureError(f"{net} is already a port of {cell}")
     return "\n".join([" ".join([".subckt", name, *header[2:], net]), *lines, f".ends {name}", ""])
@@ -475,6 +476,11 @@ def one_reset(time, wave, rise, falls):
     return float(np.interp(rise, time, wave["vcomp"])), after[0] - rise, (low[0] - high[0]) / math.log(3)
 
 
+def mean_reads(reads):
+    """The mean trip, width and time constant of several resets."""
+    return tuple(float(np.mean(column)) for column in zip(*reads))
+
+
 def core_cycle(time, wave, edges, capacitance):
     """Trip, reset width and discharge conductance, each the mean over the settled cycles."""
     rises, falls = reset_edges(time, wave["rst"])
@@ -484,7 +490,7 @@ def core_cycle(time, wave, edges, capacitance):
         if len(inside) != 1:
             raise MeasureError(f"{len(inside)} rst rises in the cycle from {start * 1e6:.1f} us")
         reads.append(one_reset(time, wave, inside[0], falls))
-    trip, width, tau = (float(np.mean(column)) for column in zip(*reads))
+    trip, width, tau = mean_reads(reads)
     return trip, width, capacitance / tau
 
 
@@ -496,8 +502,7 @@ def ramp_cycles(time, wave):
     if len(rises) < needed:
         raise MeasureError(f"{len(rises)} resets on the driven ramp, {needed} needed")
     edges = rises[SETTLING_PERIODS:]
-    reads = [one_reset(time, wave, rise, falls) for rise in edges[:-1]]
-    trip, width, tau = (float(np.mean(column)) for column in zip(*reads))
+    trip, width, tau = mean_reads([one_reset(time, wave, rise, falls) for rise in edges[:-1]])
     return trip, width, tau, running_levels(time, wave, [edges[0], edges[-1]])
 
 
@@ -571,8 +576,7 @@ class Corner:
 
     def macro(self):
         self.run("macro", BENCHES / "model_macro.sp")
-        columns = ["vdd", "osc", "vc", "vcomp", "trip_b", "rst", *RUNNING_NETS]
-        wave = read(self.folder / "macro.dat", columns)
+        wave = read(self.folder / "macro.dat", ["vdd", "osc", "vc", "vcomp", "trip_b", "rst"])
         time = wave.pop("time")
         return time, wave
 
