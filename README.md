@@ -141,8 +141,10 @@ table gives each bench's time per corner in seconds, read from the run folders' 
 single-threaded, so with at most one job a core this is its CPU time). signoff/bias.toml took
 8.3 CPU-minutes and signoff/core.toml 7.7 by the same reading, and the planted faults 217 s
 and 5 s of wall time as `signoff` prints them. The same benches on the same circuits took up
-to 20% more in the run of bd33ddb (the wake bench 63.1 CPU-minutes there, 51.9 here), so a
-difference of that size between runs is not a change of cost. The drift and line benches at
+to 20% more in the run of bd33ddb (the wake bench 63.1 CPU-minutes there, 51.9 here), and a
+later whole run on a clean clone of d273118, which gave the same figure in every row of the
+table above, took 52 minutes 48 seconds and 349.0 CPU-minutes (wake 67.2), so the cost of
+one run varies by a quarter on this machine. The drift and line benches at
 reltol 1e-4 cost about 40% more than at the default (design notes, Benches), and the model
 bench's driven-ramp block run about 15 s a corner.
 
